@@ -1,0 +1,50 @@
+# Sawnec: build and sign-off targets. `make check` is what CI runs (.ci/run calls it).
+# signoff (the project's sign-off command) judges; the benches, cells and model are this project's.
+
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+MAIN := signoff/sawnec.toml
+BENCHES := modulator ncgain comparator opamp_loop buffer_loop startup psrr noise phases
+CORNERS := tt slow cold fast
+BENCH ?=
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: help check demo sim lock clean
+
+help:
+	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
+	@echo "make demo                     the whole modulator on transistors at typical, with its figures"
+	@echo "make sim BENCH=name CORNER=c  one bench at one corner (benches: $(BENCHES); corners: $(CORNERS))"
+	@echo "make lock                     compare the locked files with ../shared/lock"
+
+# Every configuration of kind models or analog is run whole; a configuration that is only included (the locked
+# limits) is not one to run. The verdict is signoff's last line: only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# means that everything that failed stands in signoff/pending. FAIL or ERROR fails the target.
+check:
+	@mkdir -p build; status=0; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee build/check-$$(basename $$config .toml).txt; \
+	  verdict=$$(tail -n 1 build/check-$$(basename $$config .toml).txt); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	done; \
+	echo "=== signoff/pending: what is not met or not built yet"; \
+	cat signoff/pending; \
+	exit $$status
+
+demo:
+	signoff sim $(MAIN) modulator --corner tt
+
+sim:
+	@if [ -z "$(filter $(BENCH),$(BENCHES))" ] || [ -z "$(BENCH)" ]; then \
+	  echo "make sim: unknown bench '$(BENCH)'; the benches are: $(BENCHES)"; exit 2; fi
+	@if [ -z "$(filter $(CORNER),$(CORNERS))" ]; then \
+	  echo "make sim: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
+	signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

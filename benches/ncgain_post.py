@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Measures the ncgain bench (benches/ncgain.sp) from the waveforms it wrote in $SIGNOFF_DIR. Prints:
+
+  gain_error_pct  100*(c - 1), c = c0 + c1 fitted with the residue from V_int and the codes (benches/loopfit.py)
+  gain0_pct       100*c0: the part of the injection delivered before the next sampling instant
+  hold_error_pct  100*(c - 1) with the residue taken as the volts held on C_res (blind to capture errors)
+  gamma_fit       the array's gamma from the same fit
+  buffer_gain     slope of the buffer's output (end of its window) against the volts held on C_res
+  offset_mv       that line's offset, in mV differential, apart from the gain
+  fit_cycles      cycles inside the residue range (+-1.5 steps, +-2 at the fast corner)
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopfit  # noqa: E402
+
+PERIOD, FIRST_EDGE, STEP_V = 15.625e-9, 1.0e-9, 0.2
+COLUMNS = ["vop", "von", "qh", "ql", "bop", "bon", "tra", "trb",
+           "ratp", "rabp", "ratn", "rabn", "rbtp", "rbbp", "rbtn", "rbbn"]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    dvdd = float(os.environ["SIGNOFF_DVDD"])
+    limit = 2.0 if os.environ.get("SIGNOFF_CORNER") == "fast" else 1.5
+    data = np.loadtxt(folder / "ncgain.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
+        print(f"ncgain: ncgain.txt has shape {data.shape}")
+        sys.exit(1)
+    time = data[:, 0]
+    w = {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
+    cycles = int((time[-1] - FIRST_EDGE) / PERIOD) - 1
+    rise = FIRST_EDGE + 0.05e-9 + PERIOD * np.arange(cycles + 1)
+
+    def at(name, when):
+        return np.interp(when, time, w[name])
+
+    vint = (at("vop", rise + 0.2e-9) - at("von", rise + 0.2e-9)) / STEP_V
+    # V[n]: the SR latches hold the decision of cycle n until the next one; read them before the clock falls.
+    code = (at("qh", rise[:cycles] + 7e-9) > dvdd / 2).astype(int) - (at("ql", rise[:cycles] + 7e-9) > dvdd / 2).astype(int)
+    vb = (at("bop", rise[1:] - 0.4e-9) - at("bon", rise[1:] - 0.4e-9))
+    held = np.full(cycles, np.nan)
+    for name, plates in (("tra", ("ratp", "rabp", "ratn", "rabn")), ("trb", ("rbtp", "rbbp", "rbtn", "rbbn"))):
+        above = w[name] > dvdd / 2
+        for i in np.where(above[:-1] & ~above[1:])[0]:
+            n = int(np.floor((time[i] - FIRST_EDGE) / PERIOD))
+            if 0 <= n < cycles:
+                tp, bp, tn, bn = (at(p, time[i] + 0.15e-9) for p in plates)
+                held[n] = ((tp - bp) - (tn - bn)) / STEP_V
+    chosen = np.array([n for n in range(3, cycles - 1)
+                       if np.all(np.isfinite(held[n - 2:n + 1])) and np.all(np.abs(held[n - 2:n + 1]) <= limit)])
+    if len(chosen) < 20:
+        print(f"ncgain: only {len(chosen)} cycles with the residue inside +-{limit} steps")
+        sys.exit(1)
+    found = loopfit.fit(vint, code, held, chosen, lag=True)
+    print(f"gain_error_pct = {100 * (found['c_loop'] - 1):.4f}")
+    print(f"gain0_pct = {100 * found['c0_loop']:.4f}")
+    print(f"hold_error_pct = {100 * (found['c_hold'] - 1):.4f}")
+    if found["gamma"] is not None:
+        print(f"gamma_fit = {found['gamma']:.5f}")
+    line = np.polyfit(held[chosen] * STEP_V, vb[chosen], 1)
+    print(f"buffer_gain = {line[0]:.5f}")
+    print(f"offset_mv = {1e3 * line[1]:.4f}")
+    print(f"fit_cycles = {len(chosen)}")
+    print(f"residue_span_steps = {np.nanmax(np.abs(held[3:])):.4f}")
+    np.savetxt(folder / "ncgain_cycles.txt", np.column_stack([np.arange(cycles), code, vint[:cycles], held, vb]),
+               header="cycle V[n] V_int[n] r_held[n] V_b[n](V)", fmt="%.6g")
+
+
+if __name__ == "__main__":
+    main()

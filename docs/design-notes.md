@@ -1,0 +1,58 @@
+# Sawnec design notes
+
+Each design failure met on the way, with its cause and its fix. Figures are from schematic simulations
+(`signoff sim signoff/sawnec.toml BENCH --corner ...`) unless a note says otherwise.
+
+## Whole core (first landing)
+
+1. **DAC legs floating at mid-rail; the integrator stayed saturated.** Cause: two pairs of nets in
+   `cells/dac.sp` differed only in case (`eupb`/`EUPb`, and the decoded `dn` against the pin `DN`). ngspice
+   folds case, so a driver's output was tied to its own input and the decode output to the code pin. Fix:
+   the nets were renamed (`eup_i`, `EUPB`, `dwn`), and every cell file was checked for nets that differ only
+   in case.
+2. **DAC enables stuck half on from the operating point.** Cause: the first break-before-make was a ring of
+   NOR3 gates fed back from the drivers; the operating point found its metastable solution and a transient
+   without noise never left it. Fix: no loop: each enable is its code AND the code delayed by one
+   dlygate4sd2, so an enable falls one gate after its code and rises a delay later.
+3. **The loop starts with V_int at the rail.** Cause: the integrator has no DC path, so the operating point
+   puts the op-amp's outputs at the rails (V_int about +5.9 steps). Not a fault of the circuit: the loop
+   recovers within about 12 cycles at typical (it is in the 32 cycles that the mean leaves out). The
+   start-up bench and the recorded sweep from the rails (pending) cover it.
+4. **The in-loop fit of c was ill-conditioned at a DC input.** Cause: at half scale the codes settle into a
+   short cycle (1, 0, 1, 0), so the code differences that carry gamma, and a lagged term for the buffer's
+   late charge, are collinear with the rest. Fix: the modulator bench fits the form of architecture section
+   6 (no lagged term) and prints gamma only where the codes tell it; the ncgain bench, whose input walks
+   V_int through every code, fits the lagged term too (benches/loopfit.py).
+
+## Op-amp (first cut by a helper; figures from its opamp_loop runs)
+
+5. **Output common mode 27 mV high.** Cause: a low-gain CM amplifier and fixed PMOS loads that disagreed with
+   the NMOS tail by about 10% (poor NMOS output resistance). Fix: part of each load is steered by the CMFB
+   and the fixed part is mirrored from a one-unit copy of the tail source; within 3 mV at every corner.
+6. **Input noise 11 nV/rtHz.** Cause: flicker noise of small short-channel PMOS loads. Fix: loads at L = 1 um
+   with 35 um2 of gate, input pair W = 100 um at 134 uA: 5.9 nV/rtHz at tt.
+7. **Input pair at the edge of triode.** Cause: the cascode bias diode's Vgs too close to the cascodes'.
+   Fix: that diode went from W/L 1/0.5 to 0.5/0.8.
+8. **Second stage 32% over its current.** Cause: sinks at 0.6 V drain against a reference at 0.34 V, and
+   IBOPA at 21.7 uA. Fix: resized from simulation.
+
+## SC buffer (first cut by a helper; figures from its buffer_loop runs)
+
+9. **Wide single-finger devices read a wrong threshold** (a 100 um single-finger PMOS read |Vth| 0.68 V in
+   the kit's PSP model). Fix: every wide device is fingered at 10 um or less.
+10. **Open-loop gain only 41 dB.** Cause: the input pair's low output resistance loaded the fold nodes. Fix:
+    cascoded input pair, longer sources and cascodes: 54.5 dB at tt.
+11. **Output common mode 30 to 100 mV low; tail out of saturation at cold.** Fix: cascoded matched legs, a
+    replica tail reference, undegenerated CMFB pairs with a 4:1 mirror; within 6 mV at rest.
+12. **Settling too slow (6.1 ns at tt).** Cause: real input capacitance about twice the intrinsic gate
+    capacitance. Fix: input current from 120 to 165 uA at the same total: 4.6 ns at tt against the bench's
+    stand-in load. With the real integrator it settles in about 10 ns (open, see the review table).
+
+## Comparator (first cut by a helper; figures from its comparator runs)
+
+13. **Decision depended on the last one** (at least 2 mV of hysteresis). Cause: the NAND SR latch loaded the
+    StrongARM outputs with a state-dependent gate charge. Fix: two inverters between them; under 0.25 mV.
+14. **Clock edge kicked the threshold taps by 55 to 61 mV.** Fix: 0.5 pF cap_cmim on each tap.
+15. **Latch NMOS added 8.3 mV rms of offset.** Fix: 3/0.2 um instead of 2/0.13 um: 5.3 mV.
+16. **DONE rose before the latch had finished** (50 to 120 ps early). Fix: an OAI22 that waits for the latch's
+    second output; DONE now trails by 0.13 to 0.34 ns.
