@@ -7,7 +7,7 @@
   gamma_fit       the array's gamma from the same fit
   buffer_gain     slope of the buffer's output (end of its window) against the volts held on C_res
   offset_mv       that line's offset, in mV differential, apart from the gain
-  fit_cycles      cycles inside the residue range (+-1.5 steps, +-2 at the fast corner)
+  fit_cycles      cycles whose new and replaced residues lie inside +-1.5 steps (+-2 at the fast corner)
 """
 
 import os
@@ -52,9 +52,10 @@ def main():
             if 0 <= n < cycles:
                 tp, bp, tn, bn = (at(p, time[i] + 0.15e-9) for p in plates)
                 held[n] = ((tp - bp) - (tn - bn)) / STEP_V
+    # A cycle counts where the residue it adds to the loop, and the one it replaces, lie inside the range.
     chosen = np.array([n for n in range(3, cycles - 1)
-                       if np.all(np.isfinite(held[n - 2:n + 1])) and np.all(np.abs(held[n - 2:n + 1]) <= limit)])
-    if len(chosen) < 20:
+                       if np.all(np.isfinite(held[n - 2:n + 1])) and np.all(np.abs(held[n - 1:n + 1]) <= limit)])
+    if len(chosen) < 12:
         print(f"ncgain: only {len(chosen)} cycles with the residue inside +-{limit} steps")
         sys.exit(1)
     found = loopfit.fit(vint, code, held, chosen, lag=True)

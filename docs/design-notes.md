@@ -18,7 +18,24 @@ Each design failure met on the way, with its cause and its fix. Figures are from
    puts the op-amp's outputs at the rails (V_int about +5.9 steps). Not a fault of the circuit: the loop
    recovers within about 12 cycles at typical (it is in the 32 cycles that the mean leaves out). The
    start-up bench and the recorded sweep from the rails (pending) cover it.
-4. **The in-loop fit of c was ill-conditioned at a DC input.** Cause: at half scale the codes settle into a
+4. **The operating point failed at the cold corner** (every node NaN; ngspice's gmin and source stepping both
+   failed) for the whole core and for the static psrr and noise circuits, while each block alone converged.
+   Cause: nodes with no DC path (the integrator's outputs, the flipped buffer's inputs) and latches with a
+   metastable solution, on which Newton's iteration ran away. Fix: in the benches, `.ic` holds V_int at 0 and
+   the buffer's inputs at VCM for a transient's operating point, `.nodeset` gives the latches logic 0 and the
+   analog nodes VCM as a first guess, the .ac and .noise decks give the buffer's inputs a DC path through 1 MH
+   inductors (open above 1 kHz), and `.option rshunt=1e11` (100 GOhm to ground at every node) aids the rest.
+5. **The start-up bench back-fed the supply.** Cause: the bench held VREFP at 1.0 V while AVDD ramped from 0,
+   which forward-biased the DAC's PMOS source-to-well junctions (10 mA at t = 0). Fix: the bench ramps the
+   references, the input and the bias current with the supplies, as the SoC's reference buffers would.
+6. **The sampled V_int carries a gain of about 1.13** (the held residue regressed on V_int and the codes, 48
+   cycles at tt, slow and fast; modulator bench). Cause: the top-plate switch is a long-channel transmission
+   gate (8 um x 0.5 um each side) whose channel charge depends on the signal, and it lands on the floating top
+   plate at the sampling instant (about 30 fF of channel against 0.45 pF). The loop then sees an effective
+   coefficient g*c: with c = 0.91 from the buffer and C_nc, g*c = 1.03 at tt. Not mended in this landing;
+   the fix is bottom-plate sampling (open the bottom-plate switches first) or a smaller, compensated top
+   switch, and then C_nc/C_int set for c = 0.98 (pending).
+7. **The in-loop fit of c was ill-conditioned at a DC input.** Cause: at half scale the codes settle into a
    short cycle (1, 0, 1, 0), so the code differences that carry gamma, and a lagged term for the buffer's
    late charge, are collinear with the rest. Fix: the modulator bench fits the form of architecture section
    6 (no lagged term) and prints gamma only where the codes tell it; the ncgain bench, whose input walks
@@ -26,33 +43,33 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 
 ## Op-amp (first cut by a helper; figures from its opamp_loop runs)
 
-5. **Output common mode 27 mV high.** Cause: a low-gain CM amplifier and fixed PMOS loads that disagreed with
+8. **Output common mode 27 mV high.** Cause: a low-gain CM amplifier and fixed PMOS loads that disagreed with
    the NMOS tail by about 10% (poor NMOS output resistance). Fix: part of each load is steered by the CMFB
    and the fixed part is mirrored from a one-unit copy of the tail source; within 3 mV at every corner.
-6. **Input noise 11 nV/rtHz.** Cause: flicker noise of small short-channel PMOS loads. Fix: loads at L = 1 um
+9. **Input noise 11 nV/rtHz.** Cause: flicker noise of small short-channel PMOS loads. Fix: loads at L = 1 um
    with 35 um2 of gate, input pair W = 100 um at 134 uA: 5.9 nV/rtHz at tt.
-7. **Input pair at the edge of triode.** Cause: the cascode bias diode's Vgs too close to the cascodes'.
+10. **Input pair at the edge of triode.** Cause: the cascode bias diode's Vgs too close to the cascodes'.
    Fix: that diode went from W/L 1/0.5 to 0.5/0.8.
-8. **Second stage 32% over its current.** Cause: sinks at 0.6 V drain against a reference at 0.34 V, and
+11. **Second stage 32% over its current.** Cause: sinks at 0.6 V drain against a reference at 0.34 V, and
    IBOPA at 21.7 uA. Fix: resized from simulation.
 
 ## SC buffer (first cut by a helper; figures from its buffer_loop runs)
 
-9. **Wide single-finger devices read a wrong threshold** (a 100 um single-finger PMOS read |Vth| 0.68 V in
+12. **Wide single-finger devices read a wrong threshold** (a 100 um single-finger PMOS read |Vth| 0.68 V in
    the kit's PSP model). Fix: every wide device is fingered at 10 um or less.
-10. **Open-loop gain only 41 dB.** Cause: the input pair's low output resistance loaded the fold nodes. Fix:
+13. **Open-loop gain only 41 dB.** Cause: the input pair's low output resistance loaded the fold nodes. Fix:
     cascoded input pair, longer sources and cascodes: 54.5 dB at tt.
-11. **Output common mode 30 to 100 mV low; tail out of saturation at cold.** Fix: cascoded matched legs, a
+14. **Output common mode 30 to 100 mV low; tail out of saturation at cold.** Fix: cascoded matched legs, a
     replica tail reference, undegenerated CMFB pairs with a 4:1 mirror; within 6 mV at rest.
-12. **Settling too slow (6.1 ns at tt).** Cause: real input capacitance about twice the intrinsic gate
+15. **Settling too slow (6.1 ns at tt).** Cause: real input capacitance about twice the intrinsic gate
     capacitance. Fix: input current from 120 to 165 uA at the same total: 4.6 ns at tt against the bench's
     stand-in load. With the real integrator it settles in about 10 ns (open, see the review table).
 
 ## Comparator (first cut by a helper; figures from its comparator runs)
 
-13. **Decision depended on the last one** (at least 2 mV of hysteresis). Cause: the NAND SR latch loaded the
+16. **Decision depended on the last one** (at least 2 mV of hysteresis). Cause: the NAND SR latch loaded the
     StrongARM outputs with a state-dependent gate charge. Fix: two inverters between them; under 0.25 mV.
-14. **Clock edge kicked the threshold taps by 55 to 61 mV.** Fix: 0.5 pF cap_cmim on each tap.
-15. **Latch NMOS added 8.3 mV rms of offset.** Fix: 3/0.2 um instead of 2/0.13 um: 5.3 mV.
-16. **DONE rose before the latch had finished** (50 to 120 ps early). Fix: an OAI22 that waits for the latch's
+17. **Clock edge kicked the threshold taps by 55 to 61 mV.** Fix: 0.5 pF cap_cmim on each tap.
+18. **Latch NMOS added 8.3 mV rms of offset.** Fix: 3/0.2 um instead of 2/0.13 um: 5.3 mV.
+19. **DONE rose before the latch had finished** (50 to 120 ps early). Fix: an OAI22 that waits for the latch's
     second output; DONE now trails by 0.13 to 0.34 ns.

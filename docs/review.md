@@ -4,4 +4,31 @@ One row for each finding of the design review of the plan (R1 to R12), and for e
 of the plan, with the test or run that shows it fixed, its figure and its state. Figures are schematic
 simulations; the run that made each is named (CI: the `signoff run signoff/sawnec.toml` of `make check`).
 
-REVIEW_TABLE
+Run named "pre-CI": `signoff run signoff/sawnec.toml -j 8` in the work tree on 2026-12-19/20 (the first commit,
+with reltol 1e-4 in every bench), schematic netlists. The ncgain figures were measured again from that run's
+own waveforms after its post-processing was corrected (its fast run had stopped with too few cycles in range).
+CI's run of the landing recomputes all of them.
+
+## Design review of the plan
+
+| # | finding | test or run that shows it fixed | figure | state |
+|---|---|---|---|---|
+| R1 | NC polarity inverted in the plan | modulator prints nc_loop_c in the real loop (row nc_loop, tt); ncgain prints a signed gain; the wiring rule is in cells/integrator.sp (NCP from BOP, the P-side residue, into the summing node fed by INP) | pre-CI, tt: nc_loop_c 0.829 (lagged total 1.08, positive: polarity right); ncgain +1.6% at tt. NC_OFF = 1 (64 cycles at tt, signoff sim with NC_OFF tied high): -0.026 on C_res volts (nc_hold_c), -0.21 from V_int and codes, whose fit is ill-conditioned when the codes repeat | polarity shown; the row nc_loop is missed (0.83 < 0.9) by the buffer's late charge: pending |
+| R2 | overload is routine; SNDR budget from 66 dB | the model's sndr_ideal_db, overload_pct, peak V_int and residue; opamp_loop's swing_v; ncgain's residue range | pre-CI swing_v (+-V per side at 1% closed-loop gain drop): 0.513 tt, 0.367 slow, 0.414 cold, 0.560 fast; peak V_int in the modulator 2.0 steps (tt), residue 0.87 | model part pending (model not built) |
+| R3 | C_p misbooked; c never corrected for C_p | ncgain defines c per volt of residue; C_nc/C_int = 1.02 is set for the summing-node leak only; the model's gamma from the extracted qcore | ncgain gamma_fit 0.78 (tt) | shown on the schematic; the extracted gamma waits for the qcore layout (pending) |
+| R4 | comparators latched at capture | phases bench: CK falls before the capturing C_res opens (gap_ck_tr); ncgain runs phasegen's real sequence | pre-CI gap_ck_tr at least 0.39 ns (fast); min_gap_ns 0.327 tt, 0.501 slow, 0.474 cold, 0.226 fast | shown (schematic) |
+| R5 | summing-node leak invisible to the planned bench | ncgain measures the step of V_int with Rin + 1 kOhm and Rdac terminated, not the charge through C_nc | ncgain gain_error_pct +1.6 tt, -3.9 slow, +0.1 cold, +4.4 fast (row +-5%) | shown (schematic); the extracted quantizer waits for the layout |
+| R6 | ncgain definition would pass a bad loop | ncgain fits c over the cycles whose residue lies within +-1.5 steps (+-2 at fast), with the offset printed apart (offset_mv) and a lagged term for late charge | offset_mv -3.7 tt; buffer_gain 0.91 | shown; the fit uses 17 to 41 cycles per corner, so its figure moves by about 2% with the cycles chosen |
+| R7 | SNDR record could read 8 dB low | the model's windowed record (Blackman-Harris, 65,536 points) | - | pending (model not built) |
+| R8 | op-amp and buffer allocations | power row; modulator prints each supply's current | pre-CI power 2.080 mW at tt (AVDD 1.608 mA, DVDD 0.125 mA), references 29.4 uA apart; buffer 5% settling 4.6 ns into the stand-in load but about 10 ns into the real integrator | power met; buffer settling missed with the real load (pending scbuffer_settling) |
+| R9 | the 30 uV noise stretch | noise bench (.noise estimate) at every corner; the model adds C_res kT/C | pre-CI vn_in_uvrms 42.5 tt, 49.6 slow, 40.1 cold, 37.2 fast | stretch, printed unmet as expected |
+| R10 | mid-rail switches and a switch in the input path | no switch in the input path (cells/integrator.sp); DAC references through single devices of 16 Ohm at tt; long-channel mid-rail gates in qcore and the DAC; modulator at cold | pre-CI dc_mean at cold 0.893 %FS | shown at cold; the Ron sweep (make target) pending |
+| R11 | a 7 ns delay line | phases bench: order and gaps at all four corners (row phases) | min_gap_ns 0.226 ns at fast (row 0.2) | shown |
+| R12 | power-up never simulated | dac decodes DP.DN as 0; startup runs the whole core with the clock from t = 0 (rows startup and startup_mean) | pre-CI settle_us 0, 0.001, 0.001, 0 us (tt, slow, cold, fast; row 2 us); mean_after_pct 0, 1.56, 0, 1.56 %FS (row 5) | shown (schematic); the sweeps from the rails and from the bubble state (make targets) pending |
+
+## Second review of the plan
+
+| case | what was run | figure | state |
+|---|---|---|---|
+| 1. ncgain and nc_loop_c can't see errors made while the residue is extracted | Both benches now take the residue from V_int at the sampling instant and the codes, r = V_int - gamma*(V[n-1] + V[n]), with gamma fitted (benches/loopfit.py); the C_res-volts figure is printed apart (nc_hold_c, hold_error_pct). The case held: the top-plate switch's charge scales the sampled V_int by about 1.13, which the C_res form cannot see | pre-CI tt: ncgain +1.6% from V_int and codes against -6.0% from the C_res volts | fixed in both benches |
+| 2. a low-RC chip on 1.08 V clips the integrator | project row opamp_swing_low_rc: opamp_loop's gain at +-0.42 V per side, fast corner at AVDD 1.08 V | 42.3 dB (row 50 dB) | still open: pending with attempt 1; the model's SNDR there comes with the model |
