@@ -35,7 +35,9 @@ nothing is extracted yet. Two rows were measured again from that run's own wavef
 run had stopped in its post-processing (fixed since), and startup, whose figure signoff read as mis-scaled
 (it is in us and about 0: the core is settled by the end of the ramp). "Worst" is the worst corner (or
 mismatch sample); "not measured" rows wait for the model and the test mode. The binding rows not met, and
-every part not built, stand in `signoff/pending`. CI's run of each landing prints the table anew.
+every part not built, stand in `signoff/pending`. The run of `.ci/run` on a clean clone of the second commit
+(2026-12-20, 87 minutes on 8 cores) ended SIGNOFF OPEN with 13 of 24 rows met and the same figures, nc_gain and
+startup included. CI's run of each landing prints the table anew.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
