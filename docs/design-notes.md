@@ -14,10 +14,12 @@ Each design failure met on the way, with its cause and its fix. Figures are from
    NOR3 gates fed back from the drivers; the operating point found its metastable solution and a transient
    without noise never left it. Fix: no loop: each enable is its code AND the code delayed by one
    dlygate4sd2, so an enable falls one gate after its code and rises a delay later.
-3. **The loop starts with V_int at the rail.** Cause: the integrator has no DC path, so the operating point
-   puts the op-amp's outputs at the rails (V_int about +5.9 steps). Not a fault of the circuit: the loop
-   recovers within about 12 cycles at typical (it is in the 32 cycles that the mean leaves out). The
-   start-up bench and the recorded sweep from the rails (pending) cover it.
+3. **The loop started with V_int at the rail.** Cause: the integrator has no DC path, so the operating point
+   put the op-amp's outputs at the rails (V_int about +5.9 steps; 48-cycle modulator run at tt, schematic,
+   before the fix of note 4). The loop recovered within about 12 cycles. Since note 4, the modulator bench
+   holds V_int at 0 for the operating point; the release still kicks it to about 2.7 steps, from which it
+   recovers within about 10 cycles (16-cycle run at tt, schematic), inside the 32 cycles the mean leaves out.
+   Start-up from the rails is the startup bench's, and the recorded sweep from the rails is pending.
 4. **The operating point failed at the cold corner** (every node NaN; ngspice's gmin and source stepping both
    failed) for the whole core and for the static psrr and noise circuits, while each block alone converged.
    Cause: nodes with no DC path (the integrator's outputs, the flipped buffer's inputs) and latches with a
