@@ -4,18 +4,19 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/sawnec.toml
-BENCHES := modulator ncgain comparator opamp_loop buffer_loop startup psrr noise phases
+BENCHES := modulator ncgain track comparator opamp_loop buffer_loop startup psrr noise phases
 CORNERS := tt slow cold fast
 BENCH ?=
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: help check demo sim lock clean
+.PHONY: help check demo sim crossings lock clean
 
 help:
 	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
 	@echo "make demo                     the whole modulator on transistors at typical, with its figures"
 	@echo "make sim BENCH=name CORNER=c  one bench at one corner (benches: $(BENCHES); corners: $(CORNERS))"
+	@echo "make crossings                each block's shortest bench at the crossings outside the locked corners"
 	@echo "make lock                     compare the locked files with ../shared/lock"
 
 # Every configuration of kind models or analog is run whole; a configuration that is only included (the locked
@@ -42,6 +43,10 @@ sim:
 	@if [ -z "$(filter $(CORNER),$(CORNERS))" ]; then \
 	  echo "make sim: unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2; fi
 	signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
+
+# Outside CI: writes build/crossings/crossings.toml and records the figures in docs/crossings.md.
+crossings:
+	python3 benches/crossings.py --jobs $(JOBS)
 
 lock:
 	signoff lock

@@ -1,151 +1,201 @@
-* Sawnec bench buffer_loop: the SC buffer in its flip-around loop with its real loads (architecture, section 6)
+* Sawnec bench buffer_loop: the SC buffer in its flip-around loop, driving C_nc into the real integrator
 *
-* What it holds: the bias block (10 uA from the bench into IBIAS) feeding scbuffer through IBBUF; per side
-* C_res = 100 fF (cap_cmim 8.2 x 8.2 um) flipped around the buffer (BOP to BIN, BON to BIP, so V_b = +r),
-* and C_nc = 4 pF (4 x cap_cmim 25.75 um) into a stand-in for the integrator's summing node: 3.9 pF
-* (4 x cap_cmim 25.5 um) to a node held at VCM that stands for the op-amp output, and 8 kOhm of rppd
-* ((Rin + Rs) parallel Rdac) to VCM. Estimated wire loads on the nets that run between blocks.
+* Circuit A (.ac) breaks scbuffer_core at its outputs, between the amplifier (OPA, ONA) and all it drives: its own
+* CMFB sense inputs, qcore's C_res network and C_nc, so one break opens the differential and the common-mode loop.
+* Circuit B (.tran) is the cell scbuffer as the IP uses it, on its own supply. Each copy has the real bias cell on
+* 10 uA, cells/integrator.sp with cells/opamp.sp, its inputs at VCM through the 1 kOhm source, and Rdac into the
+* real DAC held at code 0. The C_res network copies qcore's: both capacitors of a side with their gates (tracking
+* 2/0.5 um, flip 4/0.5 um), the buffer's reset gates held open, and qcore's wire loads.
 *
-* Two copies of the circuit. Circuit A (.ac): the loop is broken at each output, between the amplifier
-* (OP, ON) and everything it drives (BOPA, BONA: C_res, C_nc and the CMFB sense inputs SOP SON), with Tian's
-* voltage-and-current injection. Circuit B (.tran): the cell scbuffer itself, as its users see it.
-* scbuffer_core is the cell's own amplifier with its sense inputs as ports (scbuffer ties them to its
-* outputs); breaking there opens the differential loop (through C_res) and the common-mode loop (through the
-* CMFB) at one point.
-* Differential runs inject +1/-1 on the two sides, common-mode runs +1/+1. With v(b) - v(a) = Vt and It into a:
-*   Tv = -v(a)/v(b) (voltage run), Ti = i_a/i_b (current run), T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* The flipped inputs see only capacitors. In A, 1 MH with 1 MOhm in series from each output to the input it feeds
+* back sets their DC level, and is 63 GOhm at 10 kHz, where the gain is read. With bare inductors gmin stepping
+* found no operating point. A is not read in the transient, where its inductors are cut to 1 mH to keep the matrix
+* well conditioned. In B, 1 GOhm and .ic do the same job. An ideal servo with a 1 Gs time constant sets each
+* integrator's operating point and stays open in every analysis.
 *
-* Operating point of the floating inputs. Circuit A (.ac): neither .nodeset nor .ic gives a floating node an
-* operating point for .ac, so each input gets a DC-only path, a 1 MH bench inductor from the output whose
-* C_res feeds it (BOP to BIN, BON to BIP). It closes the loop at DC, so the inputs sit at the outputs' common
-* mode, as the charge on C_res sets them in the modulator (input CM = output CM). A very large resistor was
-* tried first and dropped: the input gates' tunnelling leakage (about 14 pA at fast) across 10 GOhm put the
-* inputs 0.14 V below the outputs. The inductor is 63 GOhm at 10 kHz, where gain_db and the loop gains are read
-* (C_res: 160 MOhm), and resonates with C_res near 0.4 kHz, below the sweep. Circuit B (.tran): 1 GOhm bench
-* resistors (leakage drop 14 mV at most; R*C_res = 0.1 ms against a 40 ns run).
+* Loop gain is found by Tian's double injection, +1/-1 for the differential loop and +1/+1 for the common-mode
+* one. With v(b) - v(a) = Vt and It into a: Tv = -v(a)/v(b), Ti = i_a/i_b, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 *
-* The residue step: flipping in a C_res that holds r is a step of r in series with C_res (bench sources VSTP,
-* VSTN in the load network), the buffer starting from its common mode (previous residue 0): 0 to +0.2 V
-* differential at 2 ns (one step, +-0.1 V per side, 100 ps edge) for settle5_ns, then +0.2 to -0.4 V
-* differential at 20 ns (to -0.2 V per side, the edge of the linear range: slewing) for settle5_big_ns.
-* Settling is read against the value 17.5 ns after each step. The stand-in's summing node is no virtual ground:
-* C_nc and C_int divide the step onto it and the 8 kOhm then drains it in about 63 ns, so the buffer keeps
-* delivering a few uA long after the step, and the output sits 2 to 3% under r at the end of each window
-* (1/(A0*beta) is 0.3 to 0.5% of it). That tail is the bench's, not the integrator's; the figures say it.
-*
-* Prints (figures from the schematic, this corner):
-*   pm_dm_deg, ugf_dm_mhz       differential loop: phase margin, crossover
-*   pm_cm_deg, ugf_cm_mhz       common-mode loop (CMFB and the path through C_res): phase margin, crossover
-*   gain_db                     open-loop differential DC gain (at 10 kHz, loaded), outputs at VCM
-*   loopgain_db, inv_abeta_pct  A0*beta at 10 kHz, and 100/(A0*beta)
-*   loopgain_cm_db              common-mode loop gain at 10 kHz
-*   gain_sw_db, inv_abeta_sw_pct      open-loop gain and 100/(A*beta) with the outputs at +-0.2 V per side
-*   gain_sw15_db, inv_abeta_sw15_pct  the same at +-0.15 V per side
-*   gain_icm_lo_db, vicm_lo, gain_icm_hi_db, vicm_hi   open-loop gain with the inputs' common mode moved
-*                               0.1 V below and above the outputs' (vicm_* are the input CM reached, V)
-*   settle5_ns                  0.2 V differential step to within 5%
-*   settle5_big_ns              0.6 V differential step (ending at -0.2 V per side) to within 5%
-*   ocm_mv, ocm_fs_mv, ocm_pk_mv   output common mode minus VCM: at rest, at -0.2 V per side, peak in the
-*                               big step
-*   power_mw                    the buffer's AVDD power (its 20 uA IBBUF diode included), transient at rest
+* The transient flips C_res three times, 40 ns apart, in qcore's order: the tracking C_res opens, the flipped one
+* leaves, and 0.3 ns later the new one is flipped in. The residue goes from 0 to +2 steps, then to -2 and back to
+* +2 steps (0.4 V differential). The charge delivered into C_nc is read as d = (BOP - SP) - (BON - SN) from just
+* before the old C_res leaves, and its share is taken against d 38 ns after the flip, whose instant is the new
+* C_res's NMOS gate at DVDD/2. delivered_pct is that share 9 ns after the flip (the window at slow and cold) and
+* delivered10_pct 10 ns after (tt), each for the flip that lies farther from 100%. t98_ns is the last time that
+* the share leaves 98 to 102%, and settle1_ns the same for the output within 1% of its step.
 
-* ---------------- the load network, per side (bench stand-in for qcore's C_res and the integrator) ----------------
-.subckt bufload BOP BON BIP BIN VCM
-* C_res flipped around, with the residue step in series: 0 to +0.2 V diff at 2 ns, then to -0.4 V diff at 20 ns.
-VSTP RP BOP dc 0 pwl(0 0 2n 0 2.1n -0.1 20n -0.1 20.1n 0.2)
-VSTN RN BON dc 0 pwl(0 0 2n 0 2.1n 0.1 20n 0.1 20.1n -0.2)
-XCRP RP BIN cap_cmim w=8.2u l=8.2u
-XCRN RN BIP cap_cmim w=8.2u l=8.2u
-* C_nc = 4 pF per side into the summing-node stand-in.
-XCNP1 BOP SUMP cap_cmim w=25.75u l=25.75u
-XCNP2 BOP SUMP cap_cmim w=25.75u l=25.75u
-XCNP3 BOP SUMP cap_cmim w=25.75u l=25.75u
-XCNP4 BOP SUMP cap_cmim w=25.75u l=25.75u
-XCNN1 BON SUMN cap_cmim w=25.75u l=25.75u
-XCNN2 BON SUMN cap_cmim w=25.75u l=25.75u
-XCNN3 BON SUMN cap_cmim w=25.75u l=25.75u
-XCNN4 BON SUMN cap_cmim w=25.75u l=25.75u
-* C_int = 3.9 pF to the stand-in op-amp output, held at VCM by the bench.
-VOA OA 0 0.6
-XCIP1 SUMP OA cap_cmim w=25.5u l=25.5u
-XCIP2 SUMP OA cap_cmim w=25.5u l=25.5u
-XCIP3 SUMP OA cap_cmim w=25.5u l=25.5u
-XCIP4 SUMP OA cap_cmim w=25.5u l=25.5u
-XCIN1 SUMN OA cap_cmim w=25.5u l=25.5u
-XCIN2 SUMN OA cap_cmim w=25.5u l=25.5u
-XCIN3 SUMN OA cap_cmim w=25.5u l=25.5u
-XCIN4 SUMN OA cap_cmim w=25.5u l=25.5u
-* (Rin + Rs) parallel Rdac = 8 kOhm to VCM: rppd 1 x 31 um.
-XRSP SUMP VCM 0 rppd w=1u l=31u b=0
-XRSN SUMN VCM 0 rppd w=1u l=31u b=0
-* Estimated wire loads: buffer inputs (qcore's plates, ~50 um), outputs (to C_nc, ~100 um), summing nodes.
-XWIP BIP 0 cparasitic c=10f
-XWIN BIN 0 cparasitic c=10f
-XWOP BOP 0 cparasitic c=20f
-XWON BON 0 cparasitic c=20f
-XWSP SUMP 0 cparasitic c=15f
-XWSN SUMN 0 cparasitic c=15f
-.ends bufload
+.include cells/integrator.sp
 
-* ---------------- supplies and references ----------------
+* ---------------- C_res network of qcore, per side two capacitors and their gates ----------------
+.subckt flipload BOP BON BIP BIN TP TN VCM TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb AVDD DVDD VSS
+XCAP RATP RABP cap_cmim w=8.2u l=8.2u
+XCBP RBTP RBBP cap_cmim w=8.2u l=8.2u
+XCAN RATN RABN cap_cmim w=8.2u l=8.2u
+XCBN RBTN RBBN cap_cmim w=8.2u l=8.2u
+* C_res A, P side: tracking on TRA (top to TP, bottom to VCM), flipped on FLA (bottom to BIN, top to BOP)
+XAPT1 RATP TRAt TP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAPT2 RATP TRAb TP AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAPB1 RABP TRAt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAPB2 RABP TRAb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XAPF1 RABP FLAt BIN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XAPF2 RABP FLAb BIN AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XAPO1 RATP FLAt BOP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XAPO2 RATP FLAb BOP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* C_res A, N side
+XANT1 RATN TRAt TN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XANT2 RATN TRAb TN AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XANB1 RABN TRAt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XANB2 RABN TRAb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XANF1 RABN FLAt BIP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XANF2 RABN FLAb BIP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XANO1 RATN FLAt BON VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XANO2 RATN FLAb BON AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* C_res B, P side
+XBPT1 RBTP TRBt TP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPT2 RBTP TRBb TP AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPB1 RBBP TRBt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPB2 RBBP TRBb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPF1 RBBP FLBt BIN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBPF2 RBBP FLBb BIN AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBPO1 RBTP FLBt BOP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBPO2 RBTP FLBb BOP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* C_res B, N side
+XBNT1 RBTN TRBt TN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNT2 RBTN TRBb TN AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNB1 RBBN TRBt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNB2 RBBN TRBb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNF1 RBBN FLBt BIP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBNF2 RBBN FLBb BIP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBNO1 RBTN FLBt BON VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBNO2 RBTN FLBb BON AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* buffer reset gates, held open
+XRSP1 BOP VSS BIN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSP2 BOP DVDD BIN AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSN1 BON VSS BIP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSN2 BON DVDD BIP AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* qcore's wire loads on these nets
+XWAP RATP VSS cparasitic c=3f
+XWAN RATN VSS cparasitic c=3f
+XWBP RBTP VSS cparasitic c=3f
+XWBN RBTN VSS cparasitic c=3f
+XWBIP BIP VSS cparasitic c=8f
+XWBIN BIN VSS cparasitic c=8f
+XWBOP BOP VSS cparasitic c=8f
+XWBON BON VSS cparasitic c=8f
+.ends flipload
+
+* ---------------- the buffer's surroundings: C_res network, integrator, DAC at code 0, bias ----------------
+.subckt rig BOP BON BIP BIN IBBUF TP TN TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb CKD VCM VREFP VREFN AVDD DVDD VSS
+IBIAS AVDD IBIAS 10u
+XBIAS IBIAS IBOPA IBBUF AVDD VSS bias
+XL BOP BON BIP BIN TP TN VCM TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb AVDD DVDD VSS flipload
+XI INP INN DACP DACN BOP BON VOP VON VCM IBOPA AVDD VSS integrator
+XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD VSS dac
+VQH QH VSS 0
+VQL QL VSS 0
+RSP srvp INP 1k
+RSN srvn INN 1k
+* operating-point servo for V_int
+BSP srvp VSS V = 0.6 - v(srv)
+BSN srvn VSS V = 0.6 + v(srv)
+BSRV srvx VSS V = 10*(v(VOP) - v(VON))
+RSRV srvx srv 1G
+CSRV srv VSS 1
+.ends rig
+
+* ---------------- supplies, references, phases ----------------
 VDD AVDD 0 {vdd}
-VCMS VCM 0 0.6
+VDVDD DVDD 0 {dvdd}
+VREFP vrefp_s 0 1.0
+VREFN vrefn_s 0 0.2
+VVCM vcm_s 0 0.6
+RREFP vrefp_s VREFP 10
+RREFN vrefn_s VREFN 10
+RVCM vcm_s VCM 10
+* Switch gates, true and complement, driven by the bench with 100 ps edges: flips at 5, 45 and 85 ns. The gaps of
+* 0.2 ns between edges hold at the gates themselves (qcore's inv_1 drivers added 0.3 to 0.5 ns of skew between
+* the two gates of one switch, and let the new C_res join before the old one had left).
+VTRA TRAt 0 pwl(0 0 6n 0 6.1n {dvdd} 45n {dvdd} 45.1n 0)
+VTRB TRBt 0 pwl(0 {dvdd} 5n {dvdd} 5.1n 0 46n 0 46.1n {dvdd} 85n {dvdd} 85.1n 0)
+VFLA FLAt 0 pwl(0 {dvdd} 5.3n {dvdd} 5.4n 0 45.6n 0 45.7n {dvdd} 85.3n {dvdd} 85.4n 0)
+VFLB FLBt 0 pwl(0 0 5.6n 0 5.7n {dvdd} 45.3n {dvdd} 45.4n 0 85.6n 0 85.7n {dvdd})
+ETRA TRAb 0 DVDD TRAt 1
+ETRB TRBb 0 DVDD TRBt 1
+EFLA FLAb 0 DVDD FLAt 1
+EFLB FLBb 0 DVDD FLBt 1
+* top plates: +2 steps for C_res B, then -2 steps for A, then +2 for B again
+VTP TP 0 pwl(0 0.7 5.8n 0.7 5.9n 0.5 45.8n 0.5 45.9n 0.7)
+VTN TN 0 pwl(0 0.5 5.8n 0.5 5.9n 0.7 45.8n 0.7 45.9n 0.5)
+* DAC clock: two edges with QH = QL = 0 leave the flops at code 0
+VCKD CKD 0 pulse(0 {dvdd} 1n 100p 100p 0.5n 1.5n 2)
 
-* ---------------- circuit A: the loop, broken at the amplifier's outputs (.ac) ----------------
-IBIASA AVDD IBIASA 10u
-XBIASA IBIASA IBOPAA IBBUFA AVDD 0 bias
-* The op-amp's bias pin held near its diode's voltage (the op-amp is not part of this bench).
-VIBOPAA IBOPAA 0 {vdd-0.5}
-XUA BIPA BINA OP ON BOPA BONA VCM IBBUFA AVDD 0 scbuffer_core
-VTP BOPA OP dc 0 ac 0
-VTN BONA ON dc 0 ac 0
-ITP 0 OP dc 0 ac 0
-ITN 0 ON dc 0 ac 0
-XLA BOPA BONA BIPA BINA VCM bufload
-* DC-only paths for the floating inputs, with a source that can move the input common mode (0 V but in the
-* input-range runs).
-LDCPA BOPA XSPA 1e6
-VSHPA BINA XSPA dc 0
-LDCNA BONA XSNA 1e6
-VSHNA BIPA XSNA dc 0
+* ---------------- circuit A (.ac): the amplifier broken at its outputs ----------------
+VDDA AVDDA 0 {vdd}
+XUA BIPA BINA OPA ONA BOPA BONA VCM IBBUFA AVDDA 0 scbuffer_core
+VBKP BOPA OPA dc 0 ac 0
+VBKN BONA ONA dc 0 ac 0
+IBKP 0 OPA dc 0 ac 0
+IBKN 0 ONA dc 0 ac 0
+LDCP BOPA LXP 1e6
+RDCPA LXP BINA 1meg
+LDCN BONA LXN 1e6
+RDCNA LXN BIPA 1meg
+XA BOPA BONA BIPA BINA IBBUFA TP TN TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb CKD VCM VREFP VREFN AVDD DVDD 0 rig
 
-* ---------------- circuit B: the cell as its users see it, for the residue steps (.tran) ----------------
-* Its own supply source, so that the buffer's current is read alone (its 20 uA IBBUF diode included).
+* ---------------- circuit B (.tran): the cell as the IP uses it, on its own supply ----------------
 VDDB AVDDB 0 {vdd}
-IBIASB AVDD IBIASB 10u
-XBIASB IBIASB IBOPAB IBBUF AVDD 0 bias
-VIBOPAB IBOPAB 0 {vdd-0.5}
-XU BIP BIN BOP BON VCM IBBUF AVDDB 0 scbuffer
-XL BOP BON BIP BIN VCM bufload
-* Circuit B's DC paths: 1 GOhm (the leakage drop is 14 mV at most, and R*C_res = 0.1 ms is far beyond the
-* 40 ns run; an inductor here stalls the transient's first step).
+XUB BIP BIN BOP BON VCM IBBUF AVDDB 0 scbuffer
+XB BOP BON BIP BIN IBBUF TP TN TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb CKD VCM VREFP VREFN AVDD DVDD 0 rig
+* DC paths for the inputs
+* R*C_res is 0.1 ms against the 125 ns run. An inductor here would carry charge comparable to C_res's own within
+* the run, or stall the first time step.
 RDCP BOP BIN 1G
 RDCN BON BIP 1G
+.ic v(BIP)=0.6 v(BIN)=0.6 v(xb.vop)=0.6 v(xb.von)=0.6
+
+.nodeset v(xa.dp)=0 v(xa.dn)=0 v(BIPA)=0.6 v(BINA)=0.6 v(BOPA)=0.6 v(BONA)=0.6 v(xa.vop)=0.6 v(xa.von)=0.6
+.nodeset v(xa.xi.sp)=0.6 v(xa.xi.sn)=0.6 v(xa.dacp)=0.6 v(xa.dacn)=0.6
+.nodeset v(xb.dp)=0 v(xb.dn)=0 v(BIP)=0.6 v(BIN)=0.6 v(BOP)=0.6 v(BON)=0.6 v(xb.vop)=0.6 v(xb.von)=0.6
+.nodeset v(xb.xi.sp)=0.6 v(xb.xi.sn)=0.6 v(xb.dacp)=0.6 v(xb.dacn)=0.6
+* first guesses inside the two buffers
+.nodeset v(xua.tail)=0.13 v(xua.g1)=0.7 v(xua.g2)=0.7 v(xua.fp)=1.0 v(xua.fn)=1.0
+.nodeset v(xub.xcore.tail)=0.13 v(xub.xcore.g1)=0.7 v(xub.xcore.g2)=0.7 v(xub.xcore.fp)=1.0
++ v(xub.xcore.fn)=1.0
+
+* 100 GOhm from every node to ground: a convergence aid for the operating point at the cold corner.
+.option rshunt=1e11
 
 .control
-* ---- differential loop: +1 / -1 ----
-alter VTP acmag = 1
-alter VTN acmag = -1
+* check the DAC legs at code 0
+op
+let legs = vector(4)
+let legs[0] = abs(v(xa.dacp) - v(vcm))
+let legs[1] = abs(v(xa.dacn) - v(vcm))
+let legs[2] = abs(v(xb.dacp) - v(vcm))
+let legs[3] = abs(v(xb.dacn) - v(vcm))
+let dac_leg_mv = 1000*vecmax(legs)
+print dac_leg_mv
+
+* inject the differential loop, +1/-1
+alter VBKP acmag = 1
+alter VBKN acmag = -1
 ac dec 40 10k 10g
-let vod_a = v(op) - v(on)
-let vod_b = v(bopa) - v(bona)
-let tv_dm = -vod_a/vod_b
-let a_dm = (v(op) - v(on))/(v(bipa) - v(bina))
-alter VTP acmag = 0
-alter VTN acmag = 0
-alter ITP acmag = 1
-alter ITN acmag = -1
+let tv_dm = -(v(opa) - v(ona))/(v(bopa) - v(bona))
+let a_dm = (v(opa) - v(ona))/(v(bipa) - v(bina))
+alter VBKP acmag = 0
+alter VBKN acmag = 0
+alter IBKP acmag = 1
+alter IBKN acmag = -1
 ac dec 40 10k 10g
-let ib_dm = -(i(vtp) - i(vtn))/2
-let ia_dm = 1 - ib_dm
-let ti_dm = ia_dm/ib_dm
+let ib_dm = -(i(vbkp) - i(vbkn))/2
+let ti_dm = (1 - ib_dm)/ib_dm
 let t_dm = (ac1.tv_dm*ti_dm - 1)/(ac1.tv_dm + ti_dm + 2)
 let mag_dm = abs(t_dm)
 let ph_dm = cph(t_dm)*180/pi
+let tdb_dm = db(t_dm)
+let mag_a = abs(ac1.a_dm)
 meas ac ugf_dm when mag_dm=1 fall=1
 meas ac phu_dm find ph_dm at=ugf_dm
-let mag_a = abs(ac1.a_dm)
-let tdb_dm = db(t_dm)
 meas ac a0 find mag_a at=10k
 meas ac lg_dm find tdb_dm at=10k
 let pm_dm_deg = 180 + phu_dm
@@ -155,100 +205,118 @@ let loopgain_db = lg_dm
 let inv_abeta_pct = 100/10^(lg_dm/20)
 let beta_db = lg_dm - gain_db
 print pm_dm_deg ugf_dm_mhz gain_db loopgain_db inv_abeta_pct
-* ---- common-mode loop: +1 / +1 ----
-alter ITP acmag = 0
-alter ITN acmag = 0
-alter VTP acmag = 1
-alter VTN acmag = 1
+
+* inject the common-mode loop, +1/+1
+alter IBKP acmag = 0
+alter IBKN acmag = 0
+alter VBKP acmag = 1
+alter VBKN acmag = 1
 ac dec 40 10k 10g
-let tv_cm = -(v(op) + v(on))/(v(bopa) + v(bona))
-alter VTP acmag = 0
-alter VTN acmag = 0
-alter ITP acmag = 1
-alter ITN acmag = 1
+let tv_cm = -(v(opa) + v(ona))/(v(bopa) + v(bona))
+alter VBKP acmag = 0
+alter VBKN acmag = 0
+alter IBKP acmag = 1
+alter IBKN acmag = 1
 ac dec 40 10k 10g
-let ib_cm = -(i(vtp) + i(vtn))/2
-let ia_cm = 1 - ib_cm
-let ti_cm = ia_cm/ib_cm
+let ib_cm = -(i(vbkp) + i(vbkn))/2
+let ti_cm = (1 - ib_cm)/ib_cm
 let t_cm = (ac3.tv_cm*ti_cm - 1)/(ac3.tv_cm + ti_cm + 2)
 let mag_cm = abs(t_cm)
 let ph_cm = cph(t_cm)*180/pi
 meas ac ugf_cm when mag_cm=1 fall=1
 meas ac phu_cm find ph_cm at=ugf_cm
-let tdb_cm = db(t_cm)
-meas ac lg_cm find tdb_cm at=10k
 let pm_cm_deg = 180 + phu_cm
 let ugf_cm_mhz = ugf_cm/1e6
-let loopgain_cm_db = lg_cm
-print pm_cm_deg ugf_cm_mhz loopgain_cm_db
-alter ITP acmag = 0
-alter ITN acmag = 0
-* ---- open-loop gain at the edges: outputs at +-0.2 V per side, inputs at 0.5 and 0.7 V ----
-* A DC offset in the break sources moves the amplifier's outputs apart (OP - ON = -(Vtp - Vtn) through the
-* DC-only paths); a DC source in those paths moves the input common mode away from the output's.
-alter VTP acmag = 1
-alter VTN acmag = -1
-alter VTP dc = -0.2
-alter VTN dc = 0.2
+print pm_cm_deg ugf_cm_mhz
+alter IBKP acmag = 0
+alter IBKN acmag = 0
+
+* repeat the gain with the outputs at +-0.125 V per side, set by a DC offset in the break sources
+alter VBKP acmag = 1
+alter VBKN acmag = -1
+alter VBKP dc = -0.125
+alter VBKN dc = 0.125
 ac lin 1 10k 10k
-let a_sw = abs((v(op) - v(on))/(v(bipa) - v(bina)))
-let gain_sw_db = db(a_sw)
-let inv_abeta_sw_pct = 100/(a_sw*10^(ac2.beta_db/20))
-print gain_sw_db inv_abeta_sw_pct
-alter VTP dc = -0.15
-alter VTN dc = 0.15
-ac lin 1 10k 10k
-let a_sw15 = abs((v(op) - v(on))/(v(bipa) - v(bina)))
-let gain_sw15_db = db(a_sw15)
-let inv_abeta_sw15_pct = 100/(a_sw15*10^(ac2.beta_db/20))
-print gain_sw15_db inv_abeta_sw15_pct
-alter VTP dc = 0
-alter VTN dc = 0
-alter VSHPA dc = -0.1
-alter VSHNA dc = -0.1
-ac lin 1 10k 10k
-let gain_icm_lo_db = db((v(op) - v(on))/(v(bipa) - v(bina)))
-print gain_icm_lo_db
-op
-let vicm_lo = (v(bipa) + v(bina))/2
-print vicm_lo
-alter VSHPA dc = 0.1
-alter VSHNA dc = 0.1
-ac lin 1 10k 10k
-let gain_icm_hi_db = db((v(op) - v(on))/(v(bipa) - v(bina)))
-print gain_icm_hi_db
-op
-let vicm_hi = (v(bipa) + v(bina))/2
-print vicm_hi
-alter VSHPA dc = 0
-alter VSHNA dc = 0
-alter VTP acmag = 0
-alter VTN acmag = 0
-* ---- residue steps on the cell itself: 0 to +0.2 V diff at 2 ns, then to -0.4 V diff at 20 ns ----
-* Circuit A's 1 MH paths make the transient matrix ill-conditioned (L/dt near 1e29); A is not read here, so
-* they are shrunk to 1 mH for this run.
-alter LDCPA = 1e-3
-alter LDCNA = 1e-3
-tran 10p 40n
+let a_125 = abs((v(opa) - v(ona))/(v(bipa) - v(bina)))
+let gain_125_db = db(a_125)
+let inv_abeta_125_pct = 100/(a_125*10^(ac2.beta_db/20))
+print gain_125_db inv_abeta_125_pct
+alter VBKP acmag = 0
+alter VBKN acmag = 0
+alter VBKP dc = 0
+alter VBKN dc = 0
+
+* run the residue flips
+alter LDCP = 1e-3
+alter LDCN = 1e-3
+save v(bop) v(bon) v(xb.xi.sp) v(xb.xi.sn) v(vcm) v(flat) v(flbt) i(vddb) v(avddb)
+tran 20p 125n
+let d = v(bop) - v(xb.xi.sp) - (v(bon) - v(xb.xi.sn))
 let vod = v(bop) - v(bon)
 let vocm = (v(bop) + v(bon))/2 - v(vcm)
-meas tran vf1 find vod at=19.5n
-meas tran vf2 find vod at=39.5n
-let err1 = abs(vod - vf1)/0.2
-let err2 = abs(vod - vf2)/0.6
-meas tran tset1 when err1=0.05 cross=last from=2n to=19.5n
-meas tran tset2 when err2=0.05 cross=last from=20n to=39.5n
-meas tran ocm find vocm at=1.5n
-meas tran ocm2 find vocm at=39.5n
-meas tran ocmpk max vocm from=20n to=39.5n
-meas tran ib avg i(vddb) from=0.5n to=1.9n
-meas tran vsup avg v(avddb) from=0.5n to=1.9n
-let settle5_ns = (tset1 - 2n)*1e9
-let settle5_big_ns = (tset2 - 20n)*1e9
-let ocm_mv = ocm*1e3
-let ocm_fs_mv = ocm2*1e3
-let power_mw = -ib*vsup*1e3
-let ocm_pk_mv = ocmpk*1e3
-print settle5_ns settle5_big_ns ocm_mv ocm_fs_mv ocm_pk_mv power_mw
+
+* measure flip 2, +2 to -2 steps (C_res A flipped in)
+meas tran tf2 when v(flat)=0.6 rise=1 from=40n
+meas tran d02 find d at=45.2n
+meas tran v02 find vod at=45.2n
+let tend2 = tf2 + 38n
+meas tran dend2 find d at=tend2
+meas tran vend2 find vod at=tend2
+let share2 = (d - d02)/(dend2 - d02)
+let tw2 = tf2 + 9n
+let tw2b = tf2 + 10n
+meas tran sh2 find share2 at=tw2
+meas tran sh2b find share2 at=tw2b
+let err2 = abs(share2 - 1)
+meas tran t98_2 when err2=0.02 cross=last from=45.2n to=tend2
+let verr2 = abs(vod - vend2)/abs(vend2 - v02)
+meas tran ts2 when verr2=0.01 cross=last from=45.2n to=tend2
+
+* measure flip 3, -2 to +2 steps (C_res B flipped in)
+meas tran tf3 when v(flbt)=0.6 rise=1 from=80n
+meas tran d03 find d at=85.2n
+meas tran v03 find vod at=85.2n
+let tend3 = tf3 + 38n
+meas tran dend3 find d at=tend3
+meas tran vend3 find vod at=tend3
+let share3 = (d - d03)/(dend3 - d03)
+let tw3 = tf3 + 9n
+let tw3b = tf3 + 10n
+meas tran sh3 find share3 at=tw3
+meas tran sh3b find share3 at=tw3b
+let err3 = abs(share3 - 1)
+meas tran t98_3 when err3=0.02 cross=last from=85.2n to=tend3
+let verr3 = abs(vod - vend3)/abs(vend3 - v03)
+meas tran ts3 when verr3=0.01 cross=last from=85.2n to=tend3
+
+* keep the flip farther from 100%
+let delivered_pct = 100*sh3
+if abs(sh2 - 1) > abs(sh3 - 1)
+  let delivered_pct = 100*sh2
+end
+let delivered10_pct = 100*sh3b
+if abs(sh2b - 1) > abs(sh3b - 1)
+  let delivered10_pct = 100*sh2b
+end
+let t98a = t98_2 - tf2
+let t98b = t98_3 - tf3
+let t98_ns = 0.5e9*(t98a + t98b + abs(t98a - t98b))
+let tsa = ts2 - tf2
+let tsb = ts3 - tf3
+let settle1_ns = 0.5e9*(tsa + tsb + abs(tsa - tsb))
+print delivered_pct delivered10_pct t98_ns settle1_ns
+
+* measure common mode and power
+meas tran ocm find vocm at=44.9n
+meas tran ocmhi max vocm from=40n to=125n
+meas tran ocmlo min vocm from=40n to=125n
+let ocm_mv = 1000*ocm
+let ocm_pk_mv = 500*(abs(ocmhi) + abs(ocmlo) + abs(abs(ocmhi) - abs(ocmlo)))
+meas tran vsup avg v(avddb) from=3n to=4.9n
+meas tran ib avg i(vddb) from=3n to=4.9n
+meas tran ibrun avg i(vddb) from=45.2n to=60.825n
+let power_mw = -1000*ib*vsup
+let power_run_mw = -1000*ibrun*vsup
+print ocm_mv ocm_pk_mv power_mw power_run_mw
 .endc
 .end

@@ -1,6 +1,6 @@
 """The noise-coupling coefficient fitted from a transistor run (used by the modulator and ncgain benches).
 
-Loop equation (architecture, section 1), in steps (0.2 V differential on V_int):
+Loop equation (architecture, section 1), in steps (0.1 V differential on V_int):
 
     V_int[n+1] - V_int[n] = k*(u - V[n-1]) + c0*(r[n] - r[n-1]) + c1*(r[n-1] - r[n-2])
 
@@ -22,8 +22,9 @@ def _solve(columns, target):
     return coef, np.linalg.matrix_rank(matrix) == matrix.shape[1]
 
 
-def fit(vint, code, held, cycles, lag=True):
+def fit(vint, code, held, cycles, lag=True, u=None):
     """vint[n], code[n] = V[n], held[n] = r on C_res, all in steps; cycles: the n to fit (each n >= 3).
+    u[n], the input over period n in full scale, where it moves; None for a DC input (a constant term).
 
     lag=False fits c1 = 0: the form of architecture section 6, for a record whose codes repeat (a DC input), where
     the lagged terms are collinear with the others. Returns a dict: c_loop, c0_loop, gamma (None where the codes
@@ -38,15 +39,17 @@ def fit(vint, code, held, cycles, lag=True):
     dc1, dc2 = code[n] - code[n - 2], code[n - 1] - code[n - 3]
     if not lag:
         dv2, dc2 = 0 * dv2, 0 * dc2
-    coef, full = _solve([ones, code[n - 1], dv1, dc1] + [dv2, dc2] * lag, step)
+    drive = [ones] if u is None else [ones, np.asarray(u)[n]]
+    k_at = len(drive)
+    coef, full = _solve(drive + [code[n - 1], dv1, dc1] + [dv2, dc2] * lag, step)
     if full:
-        c0, c1 = coef[2], coef[4] if lag else 0.0
-        gamma = -(coef[3] + (coef[5] if lag else 0.0)) / (c0 + c1) if abs(c0 + c1) > 0.05 else None
+        c0, c1 = coef[k_at + 1], coef[k_at + 3] if lag else 0.0
+        gamma = -(coef[k_at + 2] + (coef[k_at + 4] if lag else 0.0)) / (c0 + c1) if abs(c0 + c1) > 0.05 else None
     else:
         # The codes repeat (a limit cycle at a DC input): their differences carry no information, so gamma can't be
         # told and the fit keeps the V_int terms alone, which hold the whole residue when the codes don't move.
-        coef, _ = _solve([ones, code[n - 1], dv1] + [dv2] * lag, step)
-        c0, c1, gamma = coef[2], coef[3] if lag else 0.0, None
-    hold, _ = _solve([ones, code[n - 1], held[n] - held[n - 1]] + [held[n - 1] - held[n - 2]] * lag, step)
-    return {"c_loop": c0 + c1, "c0_loop": c0, "gamma": gamma, "k": -coef[1],
-            "c_hold": hold[2] + (hold[3] if lag else 0.0), "c0_hold": hold[2]}
+        coef, _ = _solve(drive + [code[n - 1], dv1] + [dv2] * lag, step)
+        c0, c1, gamma = coef[k_at + 1], coef[k_at + 2] if lag else 0.0, None
+    hold, _ = _solve(drive + [code[n - 1], held[n] - held[n - 1]] + [held[n - 1] - held[n - 2]] * lag, step)
+    return {"c_loop": c0 + c1, "c0_loop": c0, "gamma": gamma, "k": -coef[k_at],
+            "c_hold": hold[k_at + 1] + (hold[k_at + 2] if lag else 0.0), "c0_hold": hold[k_at + 1]}

@@ -17,7 +17,7 @@ schematic netlists. Prints `name = value`:
                    delivers after the next sampling instant (the double zero at DC rests on this total)
   nc_hold_c        c fitted against the volts held on C_res after it opens (architecture section 6's form)
   gamma_fit        the array's gamma, where the codes move enough to tell it; k_ts the integrator's k*Ts
-  vint_peak_steps  largest |V_int| at a sampling instant, in steps (0.2 V differential)
+  vint_peak_steps  largest |V_int| at a sampling instant, in steps (0.1 V differential)
 
 Exits non-zero when ngspice fails or a waveform is missing. --cycles N shortens the run while designing (the
 configuration always runs the full 256 cycles).
@@ -37,7 +37,7 @@ import loopfit  # noqa: E402
 
 PERIOD = 15.625e-9          # 64 MHz
 FIRST_EDGE = 1.0e-9         # the bench clock's first rising edge starts here (10% point)
-STEP_V = 0.2                # one quantizer step on V_int, differential
+STEP_V = 0.1                # one quantizer step on V_int, differential
 FULL_SCALE_V = 0.8          # full scale, peak differential
 VIN_DIFF = 0.4              # the bench's input: half scale
 WINDOW = (32, 256)          # cycles whose codes count: the last 224 of 256
@@ -67,6 +67,7 @@ def simulate(root, folder, cycles):
     deck = folder / "modulator_run.sp"
     deck.write_text(deck_text(root, cycles))
     log = folder / "modulator_ngspice.log"
+    print(f"modulator: simulating {cycles} cycles of the whole core in {folder}", flush=True)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")

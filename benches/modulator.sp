@@ -1,6 +1,4 @@
-* Sawnec modulator bench: the whole core on transistors, 256 cycles, DC input at half scale (architecture, section 6)
-* Run by benches/modulator.py, which puts $SIGNOFF_HEADER (models, corner, {vdd}, {dvdd}) and $SIGNOFF_NETLIST (the
-* leaf cells) ahead of this deck and measures the saved waveforms in Python.
+* Sawnec modulator bench: the whole core, 256 cycles, DC input at half scale
 .include cells/integrator.sp
 .include cells/sawnec_core.sp
 
@@ -29,10 +27,10 @@ VNCOFF ncoff_s 0 0
 RNCOFF ncoff_s NC_OFF 1k
 
 XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
-* The integrator and the flipped buffer's inputs have no DC path: they are held at VCM for the operating point
-* (V_int = 0 at t = 0); without this the operating point fails at the cold corner.
-* Start-up from the rails, and the latches' power-up states, are the startup bench's.
-.ic v(xdut.vop)=0.6 v(xdut.von)=0.6 v(xdut.bip)=0.6 v(xdut.bin)=0.6
+* Hold V_int, the flipped buffer's inputs and its outputs at VCM for the operating point. The integrator and
+* the buffer's inputs have no DC path, and without this the operating point fails at the cold corner.
+* Start-up from the rails and from the latches' power-up states is the startup bench's.
+.ic v(xdut.vop)=0.6 v(xdut.von)=0.6 v(xdut.xint.sp)=0.6 v(xdut.xint.sn)=0.6 v(xdut.bip)=0.6 v(xdut.bin)=0.6 v(xdut.bop)=0.6 v(xdut.bon)=0.6
 * Flops and latches start from a clean state in the operating point's first guess (a metastable solution
 * would leave the DAC's switches half on).
 .nodeset v(DP)=0 v(DN)=0 v(xdut.qh)=0 v(xdut.ql)=0 v(xdut.xpg.x)=0 v(xdut.xpg.x1)=0 v(xdut.xpg.w)=0
@@ -43,10 +41,13 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 * 100 fF residue would leak with a 10 ms time constant, against a 15.6 ns period).
 .option rshunt=1e11
 
-* 256 cycles after the first clock edge at 1 ns. TSTEP 100 ps caps the step (known traps, ngspice).
+* Run at reltol 1e-3 with KLU: the 256-cycle transient takes half as long as at 1e-4 with Sparse, with the same
+* codes. KLU breaks .noise, so it is set in each transient deck and not for the configuration.
+.options reltol=1e-3 klu
 .tran 100p 4.001u
 
 .control
+echo "modulator: 256 cycles of the whole core"
 save v(CLK) v(DP) v(DN) v(xdut.vop) v(xdut.von) v(xdut.tra) v(xdut.trb)
 + v(xdut.xq.ratp) v(xdut.xq.rabp) v(xdut.xq.ratn) v(xdut.xq.rabn)
 + v(xdut.xq.rbtp) v(xdut.xq.rbbp) v(xdut.xq.rbtn) v(xdut.xq.rbbn)

@@ -2,12 +2,13 @@
 """Measures the ncgain bench (benches/ncgain.sp) from the waveforms it wrote in $SIGNOFF_DIR. Prints:
 
   gain_error_pct  100*(c - 1), c = c0 + c1 fitted with the residue from V_int and the codes (benches/loopfit.py)
+  lag_pct         100*|c1|/c: the share of each injection that lands a period late (or, negative c1, is taken back)
   gain0_pct       100*c0: the part of the injection delivered before the next sampling instant
   hold_error_pct  100*(c - 1) with the residue taken as the volts held on C_res (blind to capture errors)
   gamma_fit       the array's gamma from the same fit
   buffer_gain     slope of the buffer's output (end of its window) against the volts held on C_res
   offset_mv       that line's offset, in mV differential, apart from the gain
-  fit_cycles      cycles whose new and replaced residues lie inside +-1.5 steps (+-2 at the fast corner)
+  fit_cycles      cycles whose new and replaced residues lie inside +-2 steps
 """
 
 import os
@@ -19,15 +20,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopfit  # noqa: E402
 
-PERIOD, FIRST_EDGE, STEP_V = 15.625e-9, 1.0e-9, 0.2
-COLUMNS = ["vop", "von", "qh", "ql", "bop", "bon", "tra", "trb",
+PERIOD, FIRST_EDGE, STEP_V = 15.625e-9, 1.0e-9, 0.1
+COLUMNS = ["inp", "inn", "vop", "von", "qh", "ql", "bop", "bon", "tra", "trb",
            "ratp", "rabp", "ratn", "rabn", "rbtp", "rbbp", "rbtn", "rbbn"]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     dvdd = float(os.environ["SIGNOFF_DVDD"])
-    limit = 2.0 if os.environ.get("SIGNOFF_CORNER") == "fast" else 1.5
+    limit = 2.0
     data = np.loadtxt(folder / "ncgain.txt")
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
         print(f"ncgain: ncgain.txt has shape {data.shape}")
@@ -41,6 +42,8 @@ def main():
         return np.interp(when, time, w[name])
 
     vint = (at("vop", rise + 0.2e-9) - at("von", rise + 0.2e-9)) / STEP_V
+    # the input over each period, in full scale (0.8 V differential)
+    u = np.array([np.mean(np.interp(np.linspace(a, a + PERIOD, 64), time, w["inp"] - w["inn"])) for a in rise[:cycles]]) / 0.8
     # V[n]: the SR latches hold the decision of cycle n until the next one; read them before the clock falls.
     code = (at("qh", rise[:cycles] + 7e-9) > dvdd / 2).astype(int) - (at("ql", rise[:cycles] + 7e-9) > dvdd / 2).astype(int)
     vb = (at("bop", rise[1:] - 0.4e-9) - at("bon", rise[1:] - 0.4e-9))
@@ -55,11 +58,12 @@ def main():
     # A cycle counts where the residue it adds to the loop, and the one it replaces, lie inside the range.
     chosen = np.array([n for n in range(3, cycles - 1)
                        if np.all(np.isfinite(held[n - 2:n + 1])) and np.all(np.abs(held[n - 1:n + 1]) <= limit)])
-    if len(chosen) < 12:
+    if len(chosen) < 16:
         print(f"ncgain: only {len(chosen)} cycles with the residue inside +-{limit} steps")
         sys.exit(1)
-    found = loopfit.fit(vint, code, held, chosen, lag=True)
+    found = loopfit.fit(vint, code, held, chosen, lag=True, u=u)
     print(f"gain_error_pct = {100 * (found['c_loop'] - 1):.4f}")
+    print(f"lag_pct = {100 * abs(found['c_loop'] - found['c0_loop']) / found['c_loop']:.4f}")
     print(f"gain0_pct = {100 * found['c0_loop']:.4f}")
     print(f"hold_error_pct = {100 * (found['c_hold'] - 1):.4f}")
     if found["gamma"] is not None:

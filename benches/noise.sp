@@ -37,7 +37,7 @@ VCKD CKD 0 0
 
 XBIAS IBIAS IBOPA IBBUF AVDD 0 bias
 XINT INP INN DACP DACN BOP BON VOP VON VCM IBOPA AVDD 0 integrator
-XQ VOP VON BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL AVDD DVDD 0 qcore
+XQ VOP VON BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD 0 qcore
 XBUF BIP BIN BOP BON VCM IBBUF AVDD 0 scbuffer
 * The flipped buffer's inputs have no DC path (only capacitors reach them): 1 MH bench inductors from each output
 * to the input it feeds back to set their operating point at the output common mode; at 1 kHz and above they

@@ -1,9 +1,4 @@
-* Sawnec phases bench: the phase generator with its real loads, the whole core (architecture, sections 4 and 6)
-* Six clock cycles of the whole core; benches/phases_post.py finds each phase's edges at DVDD/2 and prints the
-* gaps between the ordered events of section 4, in the fifth and sixth cycles (one capture on C_res A, one on B):
-* rise: PS falls, PT falls, CK rises; fall: CK falls, TRx falls, FLy falls, FLx rises, tracking resumes
-* (the first of TRy, PS and PT rising). min_gap_ns is the least of these gaps: a wrong order reads negative.
-* hold_ns: from the DAC flops' clock (CKD) rising to CK rising; the SR latches cannot move before CK rises.
+* Sawnec phases bench: the phase generator with its real loads, measured at the switches' gates
 .include cells/integrator.sp
 .include cells/sawnec_core.sp
 VAVDD AVDD 0 {vdd}
@@ -27,7 +22,7 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 * The integrator and the flipped buffer's inputs have no DC path: they are held at VCM for the operating point
 * (V_int = 0 at t = 0); without this the operating point fails at the cold corner.
 * Start-up from the rails, and the latches' power-up states, are the startup bench's.
-.ic v(xdut.vop)=0.6 v(xdut.von)=0.6 v(xdut.bip)=0.6 v(xdut.bin)=0.6
+.ic v(xdut.vop)=0.6 v(xdut.von)=0.6 v(xdut.xint.sp)=0.6 v(xdut.xint.sn)=0.6 v(xdut.bip)=0.6 v(xdut.bin)=0.6
 * Flops and latches start from a clean state in the operating point's first guess (a metastable solution
 * would leave the DAC's switches half on).
 .nodeset v(DP)=0 v(DN)=0 v(xdut.qh)=0 v(xdut.ql)=0 v(xdut.xpg.x)=0 v(xdut.xpg.x1)=0 v(xdut.xpg.w)=0
@@ -36,11 +31,14 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 + v(xdut.xq.tp)=0.6 v(xdut.xq.tn)=0.6 v(INP)=0.7 v(INN)=0.5
 * 100 GOhm from every node to ground: a convergence aid for the operating point at the cold corner (a held
 * 100 fF residue would leak with a 10 ms time constant, against a 15.6 ns period).
-.option rshunt=1e11
+.option rshunt=1e11 klu
 .tran 20p 95n
 .control
-save v(CLK) v(xdut.ps) v(xdut.pt) v(xdut.ck) v(xdut.tra) v(xdut.trb) v(xdut.fla) v(xdut.flb) v(xdut.ckd)
+save v(CLK) v(xdut.xq.xswp.g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
++ v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop)
+echo "phases: six cycles of the whole core"
 run
-wrdata phases.txt v(CLK) v(xdut.ps) v(xdut.pt) v(xdut.ck) v(xdut.tra) v(xdut.trb) v(xdut.fla) v(xdut.flb) v(xdut.ckd)
+wrdata phases.txt v(CLK) v(xdut.xq.xswp.g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
++ v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop)
 .endc
 .end

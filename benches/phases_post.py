@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Measures the phases bench (benches/phases.sp): the order and gaps of architecture section 4's events.
+"""Measures the phases bench: order and gaps of the sampling and capture events at the switches' gates.
 
-Prints each gap in ns (gap_*), min_gap_ns (the least; negative where two events come in the wrong order) and
-hold_ns (CKD rising to CK rising). Exits non-zero when an expected edge is missing.
+Prints gap_*_ns for each ordered pair, min_gap_ns (negative where two events come in the wrong order) and
+hold_ns (the DAC flops' clock CKD rising to CK rising). Exits non-zero when an expected edge is missing.
 """
 
 import os
@@ -12,47 +12,55 @@ from pathlib import Path
 import numpy as np
 
 PERIOD, FIRST_EDGE = 15.625e-9, 1.0e-9
-COLUMNS = ["clk", "ps", "pt", "ck", "tra", "trb", "fla", "flb", "ckd"]
+COLUMNS = ["clk", "gate", "pt", "ck", "trat", "trbt", "tradt", "trbdt", "flat", "flbt", "ckd", "vop"]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     half = float(os.environ["SIGNOFF_DVDD"]) / 2
     data = np.loadtxt(folder / "phases.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
+        print(f"phases: phases.txt has shape {data.shape}")
+        sys.exit(1)
     time = data[:, 0]
     w = {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
 
-    def edge(name, rising, after, needed=True):
+    def edge(name, rising, after, level=half, needed=True):
         x = w[name]
-        up = x > half
+        up = x > level
         index = np.where((~up[:-1] & up[1:]) if rising else (up[:-1] & ~up[1:]))[0]
-        moments = time[index] + (half - x[index]) * (time[index + 1] - time[index]) / (x[index + 1] - x[index])
-        later = moments[(moments > after) & (moments < after + PERIOD / 2)]
+        moments = time[index] + (level - x[index]) * (time[index + 1] - time[index]) / (x[index + 1] - x[index])
+        later = moments[(moments > after) & (moments < after + PERIOD)]
         if not len(later) and not needed:
             return np.inf
         if not len(later):
-            print(f"phases: no {'rising' if rising else 'falling'} edge of {name.upper()} within half a period after {after * 1e9:.2f} ns")
+            print(f"phases: no {'rising' if rising else 'falling'} edge of {name} in the period after {after * 1e9:.2f} ns")
             sys.exit(1)
         return later[0]
 
+    # The bootstrapped gate opens the switch when it falls below the tracked V_int by a threshold.
+    gate_level = 0.6 + 0.35
     gaps = {}
     for k in (4, 5):
-        rise = FIRST_EDGE + k * PERIOD
-        fall = rise + PERIOD / 2
-        ps_f, pt_f, ck_r = edge("ps", False, rise - 1e-9), edge("pt", False, rise - 1e-9), edge("ck", True, rise - 1e-9)
-        ckd_r = edge("ckd", True, rise - 1e-9)
-        ck_f = edge("ck", False, fall - 1e-9)
-        tra_f, trb_f = edge("tra", False, fall - 1e-9, False), edge("trb", False, fall - 1e-9, False)
-        if np.isinf(min(tra_f, trb_f)):
-            print(f"phases: neither TRA nor TRB falls after the clock's fall at {fall * 1e9:.2f} ns")
+        rise = FIRST_EDGE + k * PERIOD - 0.5e-9
+        sample = edge("gate", False, rise, gate_level)
+        pt_f = edge("pt", False, sample - 0.2e-9)
+        ck_r = edge("ck", True, pt_f)
+        ckd_r = edge("ckd", True, rise)
+        ck_f = edge("ck", False, ck_r)
+        a_f, b_f = edge("trat", False, ck_r, needed=False), edge("trbt", False, ck_r, needed=False)
+        if np.isinf(min(a_f, b_f)):
+            print(f"phases: neither C_res opens after the decision of cycle {k}")
             sys.exit(1)
-        x, y = ("a", "b") if tra_f < trb_f else ("b", "a")
-        tr_x_f = min(tra_f, trb_f)
-        fl_y_f = edge(f"fl{y}", False, fall - 1e-9)
-        fl_x_r = edge(f"fl{x}", True, fall - 1e-9)
-        resume = min(edge(f"tr{y}", True, fall - 1e-9), edge("ps", True, fall - 1e-9), edge("pt", True, fall - 1e-9))
-        found = {"ps_pt": pt_f - ps_f, "pt_ck": ck_r - pt_f, "ck_tr": tr_x_f - ck_f, "tr_fl": fl_y_f - tr_x_f,
-                 "fl_fl": fl_x_r - fl_y_f, "fl_track": resume - fl_x_r, "hold": ck_r - ckd_r}
+        x, y = ("a", "b") if a_f < b_f else ("b", "a")
+        bottom_f = min(a_f, b_f)
+        top_f = edge(f"tr{x}dt", False, ck_r)
+        fl_y_f = edge(f"fl{y}t", False, ck_r)
+        fl_x_r = edge(f"fl{x}t", True, ck_r)
+        resume = min(edge(f"tr{y}t", True, fl_y_f), edge("gate", True, ck_r, gate_level), edge("pt", True, ck_r))
+        found = {"sample_pt": pt_f - sample, "pt_ck": ck_r - pt_f, "ck_capture": bottom_f - ck_f,
+                 "bottom_top": top_f - bottom_f, "capture_unflip": fl_y_f - bottom_f, "unflip_flip": fl_x_r - fl_y_f,
+                 "flip_track": resume - fl_x_r, "hold": ck_r - ckd_r}
         for name, value in found.items():
             gaps[name] = min(gaps.get(name, np.inf), value)
     for name, value in gaps.items():

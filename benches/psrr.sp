@@ -39,7 +39,7 @@ VCKD CKD 0 0
 
 XBIAS IBIAS IBOPA IBBUF AVDD 0 bias
 XINT INP INN DACP DACN BOP BON VOP VON VCM IBOPA AVDD 0 integrator
-XQ VOP VON BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL AVDD DVDD 0 qcore
+XQ VOP VON BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD 0 qcore
 XBUF BIP BIN BOP BON VCM IBBUF AVDD 0 scbuffer
 * The flipped buffer's inputs have no DC path (only capacitors reach them): 1 MH bench inductors from each output
 * to the input it feeds back to set their operating point at the output common mode; at 1 kHz and above they
@@ -56,7 +56,7 @@ XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD 0 dac
 
 .control
 op
-print v(DP) v(DN) v(QH) v(QL)
+print v(DP) v(DN) v(QH) v(QL) v(xq.xswp.g) v(xq.xswn.g) v(VOP) v(xq.tp)
 let vint_op_mv = 1000*(v(VOP) - v(VON))
 print vint_op_mv
 ac lin 1 1meg 1meg

@@ -1,12 +1,6 @@
-* Sawnec startup bench: the whole core from a supply ramp, clock running from t = 0 (architecture, section 6)
-* AVDD and DVDD ramp from 0 to the corner's supply in 1 us; the references, the bias current and the +0.4 V
-* differential input (half scale, 1 kOhm per leg) ramp with them, as the SoC's reference buffers would (a
-* reference held at 1 V over an unpowered well forward-biases the DAC switches' junctions); the clock runs at
-* full swing from t = 0. The run lasts 4 us.
-* benches/startup_post.py prints settle_us: from the ramp's end until, for the rest of the run, the op-amp's and
-* the buffer's output common modes stay within 20 mV of VCM, the AVDD current (each cycle's mean, which carries
-* the bias mirrors) within 5% of its final value, and V_int within +-4 steps, all read once per cycle; and
-* mean_after_pct: the mean code over the last 64 cycles against the input (design review R12).
+* Sawnec startup bench: the whole core from a 1 us supply ramp, clock running from t = 0
+* The references, the bias current and the +0.4 V input ramp with the supplies, as the SoC's reference buffers
+* would: a reference held at 1 V over an unpowered well forward-biases the DAC switches' junctions.
 .include cells/integrator.sp
 .include cells/sawnec_core.sp
 VAVDD AVDD 0 pwl(0 0 1u {vdd})
@@ -27,8 +21,10 @@ RCLK clk_s CLK 50
 VNCOFF ncoff_s 0 0
 RNCOFF ncoff_s NC_OFF 1k
 XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
-.tran 100p 4.001u
+.options reltol=1e-3 klu
+.tran 100p 3.001u
 .control
+echo "startup: 3 us of the whole core from a supply ramp"
 save v(DP) v(DN) v(xdut.vop) v(xdut.von) v(xdut.bop) v(xdut.bon) i(VAVDD)
 run
 wrdata startup.txt v(DP) v(DN) v(xdut.vop) v(xdut.von) v(xdut.bop) v(xdut.bon) i(VAVDD)

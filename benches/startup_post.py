@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-PERIOD, FIRST_EDGE, RAMP, VCM, STEP_V = 15.625e-9, 1.0e-9, 1.0e-6, 0.6, 0.2
+PERIOD, FIRST_EDGE, RAMP, VCM, STEP_V = 15.625e-9, 1.0e-9, 1.0e-6, 0.6, 0.1
 COLUMNS = ["dp", "dn", "vop", "von", "bop", "bon", "i_avdd"]
 
 
@@ -38,7 +38,7 @@ def main():
     current = np.array([-np.mean(w["i_avdd"][(time >= a) & (time < a + PERIOD)]) for a in rise[:cycles]])
     final = current[-16:].mean()
     bad = ((np.abs(opamp_cm - VCM) > 0.02) | (np.abs(buffer_cm - VCM) > 0.02) |
-           (np.abs(current - final) > 0.05 * abs(final)) | (np.abs(vint) > 4))
+           (np.abs(current - final) > 0.05 * abs(final)) | (np.abs(vint) > 8))
     last_bad = np.where(bad)[0]
     settle = max(0.0, (rise[last_bad[-1] + 1] - RAMP)) if len(last_bad) else 0.0
     code = (at("dp", rise[:cycles] + PERIOD / 2) > half).astype(int) - (at("dn", rise[:cycles] + PERIOD / 2) > half).astype(int)

@@ -1,74 +1,87 @@
-* Sawnec phase generator: sg13g2_stdcell gates only (architecture, section 4).
-*
-* Every event hangs on one of the clock's two edges through a short chain of delay stages c0..c5 (no long
-* delay line, design review R11). One stage is two dlygate4sd2 cells: 0.29 ns at fast, 0.39 ns at typical,
-* 0.57 ns at slow (measured on the bare cells), so each gap holds 0.2 ns at the fast corner and the whole
-* chain ends 2.9 ns after the edge at slow, well inside the 7.8 ns half period.
-*
-* CLK rise: PS falls (top plates open: the sampling instant, c0), PT falls (C_DAC1 bottom plates leave +V
-*           for VCM: y[n] forms, c1), CK rises (comparators evaluate, c2).
-* CLK fall: CK falls (comparators reset, c0), the capturing C_res leaves the array (TRA or TRB falls, c1),
-*           the other C_res leaves the buffer (FLB or FLA falls, c2), the capturing one is flipped around the
-*           buffer (FLA or FLB rises, c3), the freed one joins the array (TRB or TRA rises, c4), tracking
-*           resumes (PS and PT rise, c5).
-* A/B toggle: X toggles on each CLK rise (X = 1: A captures at this cycle's fall). Four flops copy X on the
-*           falling edges of c1..c4, so each C_res phase moves on its own edge with half a period of setup.
-* NC_OFF: two flops on CLK rise synchronise it (NCS); it holds both flip phases low and closes the buffer's
-*           reset (BRST), so the buffer's output sits at its common mode (V_b = 0).
-* CKD: the clock for the DAC's retiming flops (c0 buffered).
-*
-* Ports: CLK NC_OFF (inputs), CKD PS PT CK TRA TRB FLA FLB BRST (outputs), DVDD VSS.
-.subckt phasegen CLK NC_OFF CKD PS PT CK TRA TRB FLA FLB BRST DVDD VSS
-* Clock input buffer: one gate load for the bench's 50 Ohm source.
+* Sawnec phase generator
+* Every event hangs on the clock's rising edge, on the decision (DONE) or on the clock's falling edge through
+* short chains of delay stages. A stage is one dlygate4sd3 (0.25 ns fast, 0.35 ns typical, 0.52 ns slow),
+* so each ordered gap holds 0.2 ns at the fast corner and no event needs a long delay line.
+.subckt phasegen CLK NC_OFF DONE CKD PS PT CK TRA TRB FLA FLB BRST DVDD VSS
+XTH one DVDD VSS sg13g2_tiehi
+
+* clock input
 XB0 c0 CLK DVDD VSS sg13g2_buf_2
-* Delay stages: two dlygate4sd2 each (see above).
-XD1A c1a c0 DVDD VSS sg13g2_dlygate4sd2_1
-XD1B c1 c1a DVDD VSS sg13g2_dlygate4sd2_1
-XD2A c2a c1 DVDD VSS sg13g2_dlygate4sd2_1
-XD2B c2 c2a DVDD VSS sg13g2_dlygate4sd2_1
-XD3A c3a c2 DVDD VSS sg13g2_dlygate4sd2_1
-XD3B c3 c3a DVDD VSS sg13g2_dlygate4sd2_1
-XD4A c4a c3 DVDD VSS sg13g2_dlygate4sd2_1
-XD4B c4 c4a DVDD VSS sg13g2_dlygate4sd2_1
-XD5A c5a c4 DVDD VSS sg13g2_dlygate4sd2_1
-XD5B c5 c5a DVDD VSS sg13g2_dlygate4sd2_1
-* Edge phases: PS = high from c5 fall to c0 rise; PT = from c5 fall to c1 rise; CK = from c2 rise to c0 fall.
-XPS PSi c0 c5 DVDD VSS sg13g2_nor2_1
-XPT PTi c1 c5 DVDD VSS sg13g2_nor2_1
-XCK CKi c0 c2 DVDD VSS sg13g2_and2_1
-* Output drivers (x2): each phase fans out to the quantizer's local switch drivers on both sides.
-XOPS PS PSi DVDD VSS sg13g2_buf_2
+XI0 c0n c0 DVDD VSS sg13g2_inv_1
+XC1 c1 c0 DVDD VSS sg13g2_dlygate4sd3_1
+XI1 c1n c1 DVDD VSS sg13g2_inv_1
+
+* sampling pulse
+* RP is high for one stage after each rising clock edge and clears START and TE.
+XRP RP c0 c1n DVDD VSS sg13g2_and2_1
+
+* capture start
+* START rises one stage after both comparators are done, or at the clock's falling edge if that comes first,
+* so a slow or metastable decision still leaves the SC buffer half a period. It is a reset-dominant NOR
+* latch: from any power-up state the clock's fall sets it, and CK then falls and clears a stuck DONE.
+XDD doned DONE DVDD VSS sg13g2_dlygate4sd3_1
+XSS startset doned c0n DVDD VSS sg13g2_or2_1
+XSQ START RP STARTB DVDD VSS sg13g2_nor2_1
+XSQB STARTB startset START DVDD VSS sg13g2_nor2_1
+
+* capture chain
+XD0 d0 START DVDD VSS sg13g2_buf_1
+XD1 d1 d0 DVDD VSS sg13g2_dlygate4sd3_1
+XD2 d2 d1 DVDD VSS sg13g2_dlygate4sd3_1
+XD3 d3 d2 DVDD VSS sg13g2_dlygate4sd3_1
+XD4 d4 d3 DVDD VSS sg13g2_dlygate4sd3_1
+XD5 d5 d4 DVDD VSS sg13g2_dlygate4sd3_1
+
+* tracking
+* TE rises at the end of the capture chain and falls at the sampling pulse: PS = TE. PT follows one stage
+* later on the way down and together with PS on the way up; CK rises one stage after PT has fallen and
+* falls at START, so the comparators are in reset at the sampling instant and before C_res opens. TE's set
+* is d5 while START is high, so it is gone once the sampling pulse has cleared START.
+XTS teset d5 START DVDD VSS sg13g2_and2_1
+XTQ TE RP TEB DVDD VSS sg13g2_nor2_1
+XTQB TEB teset TE DVDD VSS sg13g2_nor2_1
+XT1 ted TE DVDD VSS sg13g2_dlygate4sd3_1
+XPT PTi TE ted DVDD VSS sg13g2_or2_1
+XT2 ptd PTi DVDD VSS sg13g2_dlygate4sd3_1
+XCK CKi ptd START DVDD VSS sg13g2_nor2_1
+
+* A/B toggle
+* X = 1: C_res A captures in this cycle. Each copy of X moves on its own stage of the capture chain.
+XFX X XN c0 XN one DVDD VSS sg13g2_dfrbp_1
+XF1 X1 X1N d1 X one DVDD VSS sg13g2_dfrbp_1
+XF2 W WN d2 X one DVDD VSS sg13g2_dfrbp_1
+XF3 Z ZN d3 X one DVDD VSS sg13g2_dfrbp_1
+XF4 Y YN d5 X one DVDD VSS sg13g2_dfrbp_1
+
+* NC_OFF synchroniser
+* The second flop takes NC_OFF at d2, when the flip phases are both low, so it never cuts a flip short.
+XS1 s1 s1n c0 NC_OFF one DVDD VSS sg13g2_dfrbp_1
+XS2 NCS NCSN d2 s1 one DVDD VSS sg13g2_dfrbp_1
+
+* C_res phases
+* A is out of the array from d1 of its capture cycle to d5 of the next; flipped from d3 to d2 of the next.
+XTA TRAi X1 Y DVDD VSS sg13g2_nor2_1
+XTB TRBi X1 Y DVDD VSS sg13g2_and2_1
+XFA FLAi W Z NCSN DVDD VSS sg13g2_and3_1
+XFB FLBi W Z NCS DVDD VSS sg13g2_nor3_1
+
+* buffer reset
+* BRST closes only while both flip phases are low, so a flipped C_res is never shorted.
+XFN flnone FLAi FLBi DVDD VSS sg13g2_nor2_1
+XBR BRSTi NCS flnone DVDD VSS sg13g2_and2_1
+
+* output drivers
+XOPS PS TE DVDD VSS sg13g2_buf_2
 XOPT PT PTi DVDD VSS sg13g2_buf_2
 XOCK CK CKi DVDD VSS sg13g2_buf_2
 XOCD CKD c0 DVDD VSS sg13g2_buf_4
-* Flops run free: their reset inputs are tied off (a power-up state is resolved within two cycles).
-XTH one DVDD VSS sg13g2_tiehi
-* A/B toggle on c0 rise.
-XFX X XN c0 XN one DVDD VSS sg13g2_dfrbp_1
-* Falling-edge clocks for the copies of X.
-XI1 c1n c1 DVDD VSS sg13g2_inv_1
-XI2 c2n c2 DVDD VSS sg13g2_inv_1
-XI3 c3n c3 DVDD VSS sg13g2_inv_1
-XI4 c4n c4 DVDD VSS sg13g2_inv_1
-XF1 X1 X1N c1n X one DVDD VSS sg13g2_dfrbp_1
-XF2 W WN c2n X one DVDD VSS sg13g2_dfrbp_1
-XF3 Z ZN c3n X one DVDD VSS sg13g2_dfrbp_1
-XF4 Y YN c4n X one DVDD VSS sg13g2_dfrbp_1
-* NC_OFF synchroniser (two flops on c0 rise).
-XS1 s1 s1n c0 NC_OFF one DVDD VSS sg13g2_dfrbp_1
-XS2 NCS NCSN c0 s1 one DVDD VSS sg13g2_dfrbp_1
-* C_res phases. A is in the array (TRA) unless it captured at this or the last fall: TRA = NOR(X1, Y).
-XTA TRAi X1 Y DVDD VSS sg13g2_nor2_1
-XTB TRBi X1 Y DVDD VSS sg13g2_and2_1
-* A is flipped (FLA) from c3 fall of its capture cycle to c2 fall of the next: FLA = W.Z, held low by NC_OFF.
-XFA FLAi W Z NCSN DVDD VSS sg13g2_and3_1
-XFB FLBi W Z NCS DVDD VSS sg13g2_nor3_1
 XOTA TRA TRAi DVDD VSS sg13g2_buf_2
 XOTB TRB TRBi DVDD VSS sg13g2_buf_2
 XOFA FLA FLAi DVDD VSS sg13g2_buf_2
 XOFB FLB FLBi DVDD VSS sg13g2_buf_2
-XOBR BRST NCS DVDD VSS sg13g2_buf_2
-* Estimated wire loads: each phase runs about 60 um across the quantizer (Metal2, ~0.15 fF/um).
+XOBR BRST BRSTi DVDD VSS sg13g2_buf_2
+
+* estimated wire loads, about 60 um of Metal2 per phase across the quantizer
 XW1 PS VSS cparasitic c=10f
 XW2 PT VSS cparasitic c=10f
 XW3 CK VSS cparasitic c=10f
@@ -78,4 +91,5 @@ XW6 FLA VSS cparasitic c=10f
 XW7 FLB VSS cparasitic c=10f
 XW8 BRST VSS cparasitic c=10f
 XW9 CKD VSS cparasitic c=15f
+XW10 DONE VSS cparasitic c=5f
 .ends phasegen

@@ -1,128 +1,136 @@
-* Sawnec SC buffer: single-stage fully differential folded cascode with its own continuous-time CMFB
-* (architecture, sections 1, 3 and 4). qcore's C_res (100 fF) is flipped around it: C_res from BOP to BIN
-* and from BON to BIP, so BOP - BON = +r at unity. The outputs drive C_nc (4 pF per side) into the
-* integrator's summing nodes. Output common mode is held at VCM; the inputs float and sit at the output
-* common mode by the charge on C_res.
-*
-* Ports of scbuffer:
-*   BIP BIN  inputs (gates of the NMOS pair and of its replica; only capacitors reach them)
-*   BOP BON  outputs: BOP - BON = A * (BIP - BIN)
-*   VCM      0.6 V reference for the output common mode (two gates, draws no current)
-*   IBBUF    bias input: the bias block sinks 20 uA out of this pin through the buffer's PMOS diode XMPB
-*   AVDD VSS supply
-*
-* scbuffer is the amplifier scbuffer_core with its CMFB sense inputs SOP SON tied to its outputs, as every
-* user of the block sees it. The loop bench (benches/buffer_loop.sp) instantiates scbuffer_core and breaks
-* the loop between the outputs and everything they drive (C_res, C_nc and the sense inputs), so that the
-* common-mode loop (outputs -> CMFB -> PMOS sources -> outputs) is broken as well as the differential one.
-*
-* Currents, designed for IBBUF = 20 uA (the bias block gives 21.8 uA at tt, and every current scales with it):
-* input pair 2 x 165 uA, output branches 2 x 90 uA (fold sources 2 x 260 uA), CMFB 2 x 20 uA, bias legs
-* 20 + 4 x 5 + 2 x 10 uA: 620 uA. Measured at tt: 0.76 mW with 21.8 uA (budget 0.8 mW).
-* Device units: PMOS mirrors L = 2 um at 0.5 uA/um, NMOS sinks L = 2 um at 0.63 uA/um, all fingered at 4 to 5 um
-* (10 um for the input pair). The kit's PSP cards drift for single fingers much wider than 10 um (one 100 um
-* PMOS finger reads |Vth| 0.68 V instead of 0.38 V), so every wide device here is fingered. Junction areas
-* and perimeters follow the kit's own formulas for the finger count (z1 = 0.34 um end, z2 = 0.38 um shared).
-* Headroom at 1.08 V sets most sizes: the input pair works with its gates at 0.5 to 0.7 V, and the output
-* keeps 0.14 to 0.18 V across each PMOS device (the top of the output range at slow is set there).
+* Sawnec SC buffer
 
 .subckt scbuffer BIP BIN BOP BON VCM IBBUF AVDD VSS
 XCORE BIP BIN BOP BON BOP BON VCM IBBUF AVDD VSS scbuffer_core
 .ends scbuffer
 
+* The CMFB sense inputs SOP and SON are ports so that a bench can break both loops at the outputs.
 .subckt scbuffer_core BIP BIN BOP BON SOP SON VCM IBBUF AVDD VSS
-* ---------------- bias: everything from the 20 uA that the bias block sinks out of IBBUF ----------------
-* PMOS reference diode on IBBUF: L = 2 um, 0.5 uA/um (8 fingers of 5 um), the unit of every PMOS source.
+* bias legs from the 20 uA sunk at IBBUF
 XMPB IBBUF IBBUF AVDD AVDD sg13_lv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
-* Start of the PMOS cascode bias: a plain 5 uA leg into an NMOS diode (NX). Its accuracy does not matter and it
-* hangs on IBBUF alone, so the cascoded legs below (which need PC) cannot hold each other off at power-up.
 XMPX NX IBBUF AVDD AVDD sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMNX NX NX VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 5 uA out of the PMOS cascode bias diode.
 XMNP PC NX VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* PMOS cascode bias: narrow long diode whose |Vgs| exceeds the cascodes' XM5 by 0.14 to 0.18 V over the
-* corners, the Vds that it leaves to the fold sources XM3A/XM3B (more buys gain, less buys output range).
-XMPP PC PC AVDD AVDD sg13_lv_pmos w=1.8u l=1u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
-* Accurate PMOS legs, cascoded by PC like the fold sources so that they sit at the same Vds and make the same
-* mirror error: the NMOS currents (tail, sinks) then scale with the PMOS sources and the CMFB only absorbs
-* mismatch. 10 uA each, for the tail reference and for the sink reference.
 XMPT PTY IBBUF AVDD AVDD sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 XMPTC NBX PC PTY AVDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMPS PSY IBBUF AVDD AVDD sg13_lv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 XMPSC NSX PC PSY AVDD sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-* Plain 5 uA legs for the NMOS cascode bias and the input-cascode bias (their currents only set voltages).
 XMPC NC IBBUF AVDD AVDD sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XMPD VB2 IBBUF AVDD AVDD sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-* Tail reference through a replica of the input pair: XMR1/XMR2 (gates on the inputs, 5 uA each at W = 2 um,
-* which with the narrow finger's higher Vth puts NBY within about 10 mV of TAIL) hold the reference XMNB at the
-* tail's own drain voltage. The tail then keeps its ratio to XMNB when a low input common mode or the cold
-* corner pushes it to the triode edge (TAIL is 0.085 V at cold with the inputs at 0.6 V).
+
+* PMOS cascode bias
+* Sized so that at 1.08 V and 85 C, with an output at VCM + 0.125 V, the fold sources and the cascodes keep
+* about 20 mV each above Vdsat. That corner sets the gain at the edge of the residue range.
+XMPP PC PC AVDD AVDD sg13_lv_pmos w=1.9u l=1u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u
+
+* NMOS cascode bias
+* Sets the sinks' Vds near 0.2 V, level with the recycling mirror's cascoded diode.
+XMNC NC NC VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* input-cascode bias
+* VB2 sits one long diode above the tail, so the input devices keep 0.2 V of Vds whatever the input common mode.
+XMD VB2 VB2 TAIL VSS sg13_lv_nmos w=0.35u l=2u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+
+* tail reference
+* The replica pair on the inputs holds XMNB at the tail's own drain voltage, so the tail keeps its ratio when the
+* cold corner pushes it to the edge of triode (0.10 V at cold).
 XMR1 NBX BIP NBY VSS sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMR2 NBX BIN NBY VSS sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNB NBY NBX VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-* Sink reference: a low-voltage cascoded diode (XMNSC has the output cascodes' density, gate NC), so the
-* reference XMNS sits at the sinks' own drain voltage. L = 2 um, 0.63 uA/um, 4 fingers of 4 um.
+
+* CMFB tail reference
 XMNS NSY NSX VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XMNSC NSX NC NSY VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* NMOS cascode bias: a narrow long diode, Vgs about 0.2 V above the cascodes': the sinks get 0.18 to 0.25 V,
-* which the sink reference can follow (its cascode XMNSC needs NSX above NSY).
-XMNC NC NC VSS VSS sg13_lv_nmos w=0.55u l=2u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
-* Input-cascode bias: VB2 = V(TAIL) + Vgs of a narrow long diode fed with 5 uA into the tail, so the input
-* devices keep 0.12 to 0.18 V of Vds wherever the input common mode sits.
-XMD VB2 VB2 TAIL VSS sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---------------- input pair, its cascodes and the tail ----------------
-* Input pair: NMOS at L = 0.2 um, the shortest whose Vgs (0.41 V tt, 0.49 V cold at 165 uA) leaves the tail
-* room with the gates at 0.5 to 0.7 V; W = 30 um in 3 fingers of 10 um (the wider finger reads about 20 mV
-* less Vth than 5 um ones). gm 2.5 mS for 69 fF per input, so beta = C_res/(C_res + C_in + wire) = 0.55;
-* a narrower pair trades gm for beta at no gain in gm*beta, and a longer one loses the tail's headroom.
-XM1A DN BIP TAIL VSS sg13_lv_nmos w=30u l=0.2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
-XM1B DP BIN TAIL VSS sg13_lv_nmos w=30u l=0.2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
-* Input cascodes, the pair's size: the pair's own ro (3 kOhm) would otherwise load the fold nodes and halve
-* the gain; they also keep the Miller part of Cgd off the inputs.
-XM2A FN VB2 DN VSS sg13_lv_nmos w=30u l=0.2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
-XM2B FP VB2 DP VSS sg13_lv_nmos w=30u l=0.2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
-* Tail: 335 uA (2 x 165 uA for the pair, 5 uA from XMD), 33.5 x XMNB (67 fingers of 4 um) at 1.25 uA/um,
-* L = 0.5 um: wide and weakly inverted so that it works down to 0.1 V.
-XM0 TAIL NBX VSS VSS sg13_lv_nmos w=268u l=0.5u ng=67 as=51.5p ad=51.5p ps=298u pd=298u
+* tail
+* 36.5 x XMNB: 4 x 90 uA for the halves and 5 uA for XMD.
+XM0 TAIL NBX VSS VSS sg13_lv_nmos w=292u l=0.5u ng=73 as=56.08p ad=56.08p ps=324u pd=324u
 
-* ---------------- folded cascode ----------------
-* PMOS sources into the fold nodes, 260 uA each: 180 uA fixed (XM3A, 18 x the 10 uA unit, L = 2 um for output
-* resistance; the fold node is the gain's weak point, ro 9 kOhm at 0.18 V) and 80 uA set by the CMFB (XM3B,
-* 4 x its diode XMCB, L = 0.5 um so that the CMB node's gate load stays small and its pole well above the
-* common-mode loop's 25 to 47 MHz crossover).
-XM3AP FP IBBUF AVDD AVDD sg13_lv_pmos w=360u l=2u ng=72 as=69.9p ad=68.4p ps=398u pd=387u
-XM3AN FN IBBUF AVDD AVDD sg13_lv_pmos w=360u l=2u ng=72 as=69.9p ad=68.4p ps=398u pd=387u
-XM3BP FP CMB AVDD AVDD sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
-XM3BN FN CMB AVDD AVDD sg13_lv_pmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.7u pd=86.1u
-* PMOS cascodes, 90 uA: L = 0.4 um for gm*ro near 70; W = 120 um (24 fingers, 0.75 uA/um) for a small Vdsat
-* at the top of the output range; the fold-node pole stays near 0.6 GHz (estimated; differential PM 78 deg).
-XM5P BOP PC FP AVDD sg13_lv_pmos w=120u l=0.4u ng=24 as=24.3p ad=22.8p ps=140u pd=129u
-XM5N BON PC FN AVDD sg13_lv_pmos w=120u l=0.4u ng=24 as=24.3p ad=22.8p ps=140u pd=129u
-* NMOS cascodes, 90 uA: L = 1 um (gm*ro about 25; NMOS ro in this kit gains little beyond that), 12 fingers
-* of 4 um at 1.9 uA/um.
-XM7P BOP NC SP VSS sg13_lv_nmos w=48u l=1u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u
-XM7N BON NC SN VSS sg13_lv_nmos w=48u l=1u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u
-* NMOS sinks, 90 uA: 9 x XMNS (36 fingers of 4 um), L = 2 um. Trimmed from 10 x to 9 x in the design to center
-* the CMFB (and to save 25 uW).
-XM9P SP NSX VSS VSS sg13_lv_nmos w=144u l=2u ng=36 as=28.6p ad=27.4p ps=166u pd=157u
-XM9N SN NSX VSS VSS sg13_lv_nmos w=144u l=2u ng=36 as=28.6p ad=27.4p ps=166u pd=157u
+* input halves
+* Each input device is split in two. One half folds into its own output branch, and the other feeds a PMOS diode
+* whose 3x copy sources the opposite fold node and whose 0.4x copy sets the opposite output's sink, both in phase
+* with the direct path. The pair's current is so used three times, and a large step drives the sinks to twice
+* their rest current in either direction.
+* 90 uA each at 5 uA/um: L = 0.2 um is the shortest whose Vgs leaves the tail room at cold. A wider pair buys
+* gm but its gate capacitance lowers beta as fast, since qcore's flip gates already put 80 fF on each input.
+XM1A DNA BIP TAIL VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XM1B DNB BIP TAIL VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XM2A DPA BIN TAIL VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XM2B DPB BIN TAIL VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 
-* ---------------- CMFB: two difference pairs (each output against VCM) ----------------
-* Sense devices: NMOS L = 0.5 um (low Vth: they work with their gates down to 0.4 V at 1.08 V), W = 4 um at
-* 10 uA (gm/Id about 15). No source degeneration: its resistors would drop the tail node out of saturation at
-* cold. For a purely differential swing the two pairs' currents still sum to the tails', so the common mode
-* stays put; only the restoring gain falls at large swings.
+* input cascodes
+* All four halves are cascoded, so they share one drain voltage and split the tail evenly.
+XM1AC FN VB2 DNA VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XM1BC G1 VB2 DNB VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XM2AC FP VB2 DPA VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+XM2BC G2 VB2 DPB VSS sg13_lv_nmos w=18u l=0.2u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
+
+* recycling diodes
+* L = 0.25 um and 1.2 uA/um keep the G1/G2 pole above 500 MHz and Vdsat at 0.14 V. Each diode is a
+* low-voltage cascode (XMD1C on PC), so its drain sits at the fold node's voltage and the 3x copy is exact.
+XMD1 X1 G1 AVDD AVDD sg13_lv_pmos w=75u l=0.25u ng=10 as=16.5p ad=14.25p ps=94.4u pd=78.8u
+XMD2 X2 G2 AVDD AVDD sg13_lv_pmos w=75u l=0.25u ng=10 as=16.5p ad=14.25p ps=94.4u pd=78.8u
+XMD1C G1 PC X1 AVDD sg13_lv_pmos w=110u l=0.4u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u
+XMD2C G2 PC X2 AVDD sg13_lv_pmos w=110u l=0.4u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u
+
+* recycled fold sources
+* 3x the diodes, crossed: the half driven by BIP sources BOP's fold node.
+XM3P FP G1 AVDD AVDD sg13_lv_pmos w=225u l=0.25u ng=30 as=45p ad=42.75p ps=252u pd=236.4u
+XM3N FN G2 AVDD AVDD sg13_lv_pmos w=225u l=0.25u ng=30 as=45p ad=42.75p ps=252u pd=236.4u
+
+* CMFB-steered fold sources
+* 2 x CMB, 40 uA at balance. Start-up rests on them: with the outputs and inputs low the pair and every
+* recycled current are off, and these alone pull the outputs up.
+XM3BP FP CMB AVDD AVDD sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XM3BN FN CMB AVDD AVDD sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+* sink drive copies
+* 0.4x the diodes (37 uA), cascoded like them, into the NMOS diodes NF1/NF2.
+XMS1 Y1 G1 AVDD AVDD sg13_lv_pmos w=30u l=0.25u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
+XMS2 Y2 G2 AVDD AVDD sg13_lv_pmos w=30u l=0.25u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
+XMS1C NF1 PC Y1 AVDD sg13_lv_pmos w=45u l=0.4u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+XMS2C NF2 PC Y2 AVDD sg13_lv_pmos w=45u l=0.4u ng=9 as=9.3p ad=9.3p ps=53.72u pd=53.72u
+
+* sink diodes
+* Low-voltage cascoded (XMNF1C on NC) so they sit at the sinks' Vds, and the sink ratio then holds the output
+* common mode within 7 mV of VCM over the corners.
+XMNF1 NY1 NF1 VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+XMNF2 NY2 NF2 VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
+XMNF1C NF1 NC NY1 VSS sg13_lv_nmos w=19u l=1u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u
+XMNF2C NF2 NC NY2 VSS sg13_lv_nmos w=19u l=1u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u
+
+* sink cross weight
+* 5 kOhm between the two sink gates roughly halves the differential swing of NF1/NF2 against the diodes'
+* 2 kOhm. Fully crossed sinks gave 1.6x the gm but only 35 deg of margin at cold, where qcore's flip gates reach
+* 6 kOhm each. 5 kOhm keeps 60 deg there and the slow corner's settling. It carries no DC current.
+XRNF NF1 NF2 VSS rppd w=1u l=19.2u b=0
+
+* PMOS cascodes
+* 224 uA at 0.66 uA/um: a low Vdsat for the top of the output range at 1.08 V.
+XM5P BOP PC FP AVDD sg13_lv_pmos w=340u l=0.4u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
+XM5N BON PC FN AVDD sg13_lv_pmos w=340u l=0.4u ng=68 as=66.1p ad=64.6p ps=376.4u pd=365.8u
+
+* NMOS cascodes
+* L = 1 um: at 2 um the source node's capacitance put a pole near 200 MHz into the sink path.
+XM7P BOP NC SP VSS sg13_lv_nmos w=112u l=1u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u
+XM7N BON NC SN VSS sg13_lv_nmos w=112u l=1u ng=28 as=22.48p ad=21.28p ps=131.2u pd=122.6u
+
+* sinks
+* 6.3 x the sink diodes, crossed: BIP drives BON's sink. 224 uA at rest, up to twice that in a step.
+XM9P SP NF2 VSS VSS sg13_lv_nmos w=57u l=0.5u ng=15 as=11.4p ad=11.4p ps=66.8u pd=66.8u
+XM9N SN NF1 VSS VSS sg13_lv_nmos w=57u l=0.5u ng=15 as=11.4p ad=11.4p ps=66.8u pd=66.8u
+
+* CMFB sense pairs
+* Each output against VCM, 20 uA tails. For a purely differential swing the two pairs' currents still sum to the
+* tails', so only common mode reaches CMB.
 XMC1 CMA SOP CT1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 CMB VCM CT1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC3 CMA SON CT2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC4 CMB VCM CT2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CMFB tails, 20 uA each: 2 x XMNS (8 fingers).
-XMCT1 CT1 NSX VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
-XMCT2 CT2 NSX VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
-* Loads: PMOS diodes, 20 uA at 1 uA/um, L = 0.5 um. CMB (VCM side) drives XM3B at 4 x: when the output common
-* mode rises, CMB's current falls and so does XM3B's, which pulls the outputs back down (about 0.55 mS of
-* common-mode transconductance per side). CMA only matches CMB's drain voltage.
-XMCA CMA CMA AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-XMCB CMB CMB AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+XMCT1 CT1 NSX VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMCT2 CT2 NSX VSS VSS sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+
+* CMFB loads
+XMCA CMA CMA AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMCB CMB CMB AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 .ends scbuffer_core

@@ -43,7 +43,7 @@ Each design failure met on the way, with its cause and its fix. Figures are from
    6 (no lagged term) and prints gamma only where the codes tell it; the ncgain bench, whose input walks
    V_int through every code, fits the lagged term too (benches/loopfit.py).
 
-## Op-amp (first cut by a helper; figures from its opamp_loop runs)
+## Op-amp, first cut (figures from its opamp_loop runs)
 
 8. **Output common mode 27 mV high.** Cause: a low-gain CM amplifier and fixed PMOS loads that disagreed with
    the NMOS tail by about 10% (poor NMOS output resistance). Fix: part of each load is steered by the CMFB
@@ -55,7 +55,7 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 11. **Second stage 32% over its current.** Cause: sinks at 0.6 V drain against a reference at 0.34 V, and
    IBOPA at 21.7 uA. Fix: resized from simulation.
 
-## SC buffer (first cut by a helper; figures from its buffer_loop runs)
+## SC buffer, first cut (figures from its buffer_loop runs)
 
 12. **Wide single-finger devices read a wrong threshold** (a 100 um single-finger PMOS read |Vth| 0.68 V in
    the kit's PSP model). Fix: every wide device is fingered at 10 um or less.
@@ -67,7 +67,7 @@ Each design failure met on the way, with its cause and its fix. Figures are from
     capacitance. Fix: input current from 120 to 165 uA at the same total: 4.6 ns at tt against the bench's
     stand-in load. With the real integrator it settles in about 10 ns (open, see the review table).
 
-## Comparator (first cut by a helper; figures from its comparator runs)
+## Comparator, first cut (figures from its comparator runs)
 
 16. **Decision depended on the last one** (at least 2 mV of hysteresis). Cause: the NAND SR latch loaded the
     StrongARM outputs with a state-dependent gate charge. Fix: two inverters between them; under 0.25 mV.
@@ -75,3 +75,35 @@ Each design failure met on the way, with its cause and its fix. Figures are from
 18. **Latch NMOS added 8.3 mV rms of offset.** Fix: 3/0.2 um instead of 2/0.13 um: 5.3 mV.
 19. **DONE rose before the latch had finished** (50 to 120 ps early). Fix: an OAI22 that waits for the latch's
     second output; DONE now trails by 0.13 to 0.34 ns.
+
+## Revision 2: scale, decision-timed capture, bootstrapped sampling
+
+20. **The phase generator hung from its operating point.** Cause: the first decision-timed version set the
+    capture flop on the rising edge of (DONE delayed OR clock low). The operating point left CK high, so the
+    comparators had decided, DONE sat high and hid the clock's falling edge, and CK never fell (six-cycle phases
+    run at tt: PS stuck low, CK stuck high). Fix: START is a reset-dominant NOR latch set by the level of
+    (DONE delayed OR clock low) and cleared for one stage after each rising clock edge; the clock's fall then
+    sets it from any state, CK falls and a stuck DONE clears. TE, which ends the capture chain, is the same kind
+    of latch, set by the last stage only while START is high.
+21. **C_res's bottom-then-top capture gap was 0.14 ns at fast.** Cause: one dlygate4sd2 between the bottom
+    and top switch drivers (phases bench at fast, gap_bottom_top_ns). Fix: a dlygate4sd3.
+22. **A track bench ran for half an hour on 15 cycles.** Cause: its first version drove the integrator's C_nc
+    from bench sources and left the SC buffer in reset with no load but the quantizer's plates; the tiny
+    timesteps came from that unloaded buffer and the bench's stiff sources. Fix: the buffer drives its real
+    C_nc (held at V_b = 0 by NC_OFF), and the bench's V_int steps enter through a 1 pF capacitor on each
+    summing node.
+23. **The whole-core transients were slow.** Cause: ngspice 45 here uses Sparse 1.3 unless told otherwise. Fix:
+    `.options klu` in each transient deck (not in the configuration, because KLU breaks .noise): a 100 ns
+    whole-core run at tt took 9,773 iterations and 91 s against 12,099 and 126 s, with the same waveforms.
+    Cutting three flops out of the phase generator (latches for START and TE) took 7% of the iterations.
+24. **Is reltol 1e-3 still good enough at 0.1 V a step?** Checked on 48 cycles of the modulator deck at tt
+    (schematic, KLU, gear; build/scratch, not kept): reltol 1e-3 and 1e-4 gave the same 48 codes, V_int within
+    0.08 step (8 mV differential) at every sampling instant, and nc_loop_c over cycles 32 to 47 of 1.151 and 1.154.
+    The 1e-4 run took about twice as long. The long whole-core decks (modulator, startup) keep 1e-3; ncgain and
+    track keep the configuration's 1e-4.
+25. **ncgain's open-loop walk ran away.** Cause: with the DAC's feedback open, once the codes saturate the
+    injections add up (r follows V_int, so V_int's step grows each cycle), and the operating point's release
+    kicked V_int by 4.5 steps, so the walk started in saturation (tt, ncgain at 0.2 of full scale: V_int past
+    11 steps by cycle 28). Fix: the summing nodes are held at VCM with V_int for the operating point (no kick,
+    in every bench that starts from .ic), and the bench runs the whole loop on a ramp from -0.75 to +0.75 of
+    full scale; the fit takes the input as a regressor of its own.
