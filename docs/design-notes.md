@@ -107,3 +107,27 @@ Each design failure met on the way, with its cause and its fix. Figures are from
     11 steps by cycle 28). Fix: the summing nodes are held at VCM with V_int for the operating point (no kick,
     in every bench that starts from .ic), and the bench runs the whole loop on a ramp from -0.75 to +0.75 of
     full scale; the fit takes the input as a regressor of its own.
+
+## SC buffer, revision 2 (figures from its buffer_loop runs on the real integrator)
+
+26. **A third of each injection landed a period late.** Cause: a class-A sink of 90 uA, and gm times beta of
+    1.4 mS into about 4.5 pF (first cut on the new bench: 79% delivered at tt and 73% at slow, 9 ns after the
+    flip). Fix: a recycling folded cascode whose sinks follow copies of the recycling diodes; 99 to 101%.
+27. **The output landed 7 to 14% off the residue on the bench.** Cause: the bench copied the quantizer's
+    inverter drivers with phasegen's 0.2 ns gaps at their inputs, so the new C_res joined before the old one
+    had left. Fix: the bench drives the switches' true and complement gates with the gaps measured there.
+28. **No operating point with bare 1 MH DC paths** once both circuits shared a deck. Fix: 1 MOhm in series.
+29. **A second operating point with the outputs at 0.03 V.** Cause: the inputs' common mode follows the
+    outputs' in the flip-around, and with all pull-up recycled from an idle pair nothing lifted the outputs.
+    Fix: the CMFB steers 40 uA of PMOS current into each fold node, which pulls the outputs up from any state.
+30. **Common-mode margin 29 degrees.** Cause: the CMFB drove the whole sink (crossover 77 MHz). Fix: it steers
+    the 40 uA of fold current instead: 83 to 89 degrees.
+31. **1/(A0 beta) of 0.58% at +-0.125 V, slow.** Cause: fold source and cascode at the edge of saturation at
+    1.08 V and 85 C. Fix: recycling PMOS at L = 0.25 um, lower current density in the cascodes, retuned cascode
+    biases: 0.44%.
+32. **Output common mode from -42 to +62 mV over the corners.** Cause: sink diode and sinks at different Vds.
+    Fix: low-voltage cascoded sink diodes: -5 to +13 mV.
+33. **Differential margin 30 to 41 degrees at cold.** Cause: fully crossed sinks, and the flip gates' 6 kOhm
+    at mid-rail at cold, which puts a pole near 230 MHz in beta. Fix: 5 kOhm between the sink gates keeps
+    part of the crossed signal, and NMOS cascodes at L = 1 um: 60 degrees. Wider flip gates (8 um) would give
+    the buffer more margin for the same power.
