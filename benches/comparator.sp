@@ -1,5 +1,5 @@
 Sawnec comparator bench: decision time at 10 mV overdrive, with real-looking loads (architecture, section 6)
-* The comparator alone for now (the lead will put qcore around it). Figures (schematic):
+* The comparator alone, on a stand-in for qcore's top plates and ladder. Figures (schematic):
 *   decision_ns  CLK pin at DVDD/2 to the SR output (Q or QB) at DVDD/2, worst of three decisions, each
 *                at 10 mV beyond the +0.1 V threshold (+10 mV: Q rises; -10 mV: QB rises).
 *   done_ns      CLK pin at DVDD/2 to DONE at DVDD/2, worst of the same three.
@@ -16,7 +16,7 @@ Sawnec comparator bench: decision time at 10 mV overdrive, with real-looking loa
 .include cells/comparator.sp
 
 .param tper=15.625n tr=100p td0=5n
-.param vcm=0.6 vth=0.1 vod=0.01
+.param vcm=0.6 vth=0.06 vod=0.01
 * differential input above / below the threshold by vod, around vcm
 .param vpa={vcm+(vth+vod)/2} vna={vcm-(vth+vod)/2}
 .param vpb={vcm+(vth-vod)/2} vnb={vcm-(vth-vod)/2}
@@ -45,12 +45,12 @@ XCIN INN VSS cap_cmim w=17.3u l=17.3u
 XWIP INP VSS cparasitic c=10f
 XWIN INN VSS cparasitic c=10f
 
-* ---- threshold ladder: 1.0 V - 35k - REFP (0.65 V) - 10k - REFN (0.55 V) - 35k - 0.2 V (rppd, w = 1 um) ----
+* ---- threshold ladder: 1.0 V - 37k - REFP (0.63 V) - 6k - REFN (0.57 V) - 37k - 0.2 V (rppd, w = 1 um) ----
 VRH RH 0 1.0
 VRL RL 0 0.2
-XRL1 RH REFP VSS rppd w=1u l=135.7u b=0
-XRL2 REFP REFN VSS rppd w=1u l=38.8u b=0
-XRL3 REFN RL VSS rppd w=1u l=135.7u b=0
+XRL1 RH REFP VSS rppd w=1u l=143.4u b=0
+XRL2 REFP REFN VSS rppd w=1u l=23.25u b=0
+XRL3 REFN RL VSS rppd w=1u l=143.4u b=0
 XWRP REFP VSS cparasitic c=10f
 XWRN REFN VSS cparasitic c=10f
 
