@@ -41,15 +41,15 @@ row anew in the README's table.
 
 | # | finding | test or run that shows it fixed | figure | state |
 |---|---|---|---|---|
-| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (subcircuit qboot), wider mid-rail gates on the array side; new bench track (project row track) | dev track: track_err_pct 0.6 at tt and 3.6 at cold (row 1%); g_mean 0.998 tt, 0.994 cold | switch fixed at tt; the cold row is missed, attempt 1 in docs/attempts/track-1.md (pending) |
-| F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch: g_mean about 1.00, g_spread_pct 1.4 to 1.6 over +-2.5 steps) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart | see the README's table (CI) | the row is judged on the schematic qcore until the layout (pending qcore_layout) |
-| F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer with cross-coupled sinks (cells/scbuffer.sp) | buffer_loop, dev: delivered_pct at 9 ns after the flip 101.2 tt, 99.0 slow, 101.4 cold, 100.7 fast (first cut on the same bench: 79 and 73) | the loop rows nc_lag and nc_loop are printed by CI |
-| F4 | margins and decision time judged on stand-ins | buffer_loop drives C_nc into the real integrator with the real op-amp, DAC and bias; opamp_loop holds the real buffer (hold and gap), qcore in track and the DAC; comparator holds qcore | see the README's table (CI) | buffer_loop's C_res network is a copy of qcore's gates (its tracking gates at the first cut's 2 um) |
-| F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | see the README's table (CI) | |
+| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (subcircuit qboot), wider mid-rail gates on the array side; new bench track (project row track) | clean-clone CI run: track_err_pct 7.5 tt, 30 slow, 36 cold, 2.0 fast (row 1%); g_mean 0.995 to 1.004, g_spread_pct 0.2 to 1.7 | sampling gain made signal-independent; the track row is missed, attempt 1 in docs/attempts/track-1.md (pending) |
+| F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch: g_mean 0.995 to 1.004 over +-2.5 steps) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart | clean-clone CI run: gain_error_pct -4.7 tt, -6.2 slow, -9.9 cold, -1.5 fast (row +-5%) | the row is judged on the schematic qcore until the layout (pending qcore_layout) |
+| F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer with cross-coupled sinks (cells/scbuffer.sp) | buffer_loop, dev: delivered_pct at 9 ns after the flip 101.2 tt, 99.0 slow, 101.4 cold, 100.7 fast (first cut on the same bench: 79 and 73) | the loop rows are missed: nc_loop_c 1.13 at tt, lag_pct 16 to 68 (docs/attempts/nc_loop-2.md, pending) |
+| F4 | margins and decision time judged on stand-ins | buffer_loop drives C_nc into the real integrator with the real op-amp, DAC and bias (pm_dm 60.6 to 78.0 deg, pm_cm 83.3 to 89.3 in the clean-clone CI run) | opamp_loop and comparator still hold stand-ins | pending bench_loads; buffer_loop's C_res network is a copy of qcore's gates |
+| F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | peak V_int 2.5 to 3.3 steps in the 256-cycle runs at half scale (clean-clone CI run) | the op-amp of revision 2 is not in this landing: opamp_swing not measured (pending) |
 | F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase | phases bench order (NC_OFF toggled while converting is a sweep not yet written) | sweep pending |
 | F7 | phases measured at phasegen's pins | phases bench reads the switches' gates inside qcore (bootstrapped gate, C_res bottom and top gates, flip gates) | dev phases: min_gap_ns 0.48 cold, 0.223 fast (row 0.2) | shown |
 | F8 | .ci/run on Debian's own Python | .ci/run makes build/venv with whichever python3 comes first and installs numpy>=2 there | a venv from /usr/bin/python3 (3.13) installed NumPy 2.5.5 | shown |
-| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the two whole-core transients, a 3 us start-up run, phase generator with three fewer flops | see the README (CI time) | over 60 minutes: pending ci_time |
-| F10 | comparator offset against the halved step | dead zone 1.2 steps (ladder taps at VCM +- 30 mV); comparator bench with 10 seeds (project row comparator_offset) | see the README's table (CI) | |
+| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the two whole-core transients, a 3 us start-up run, phase generator with three fewer flops | clean-clone run of .ci/run: 62 minutes on 8 cores | over 60 minutes: pending ci_time |
+| F10 | comparator offset against the halved step | dead zone 1.2 steps (ladder taps at VCM +- 30 mV) | decision 0.78 ns at cold on the stand-in bench (clean-clone CI run) | the comparator with 10 seeds inside qcore is not in this landing (pending comparator_offset) |
 | F11 | ladder taps for a half-scale C_DAC1 | C_DAC1 drawn as two half units, one switched between VCM and VREFP or VREFN, one held at VCM | ncgain and modulator on the new array | shown on the schematic |
 | F12 | CI time and tolerance | reltol 1e-3 only in modulator and startup; ncgain and track keep 1e-4 | the 1e-3 check at the new scale: see docs/design-notes.md, note 24 | |
