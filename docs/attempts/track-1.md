@@ -13,3 +13,9 @@
 - Next: find what moves the differential top-plate voltage at the sampling instant while V_int slews (the
   bootstrap capacitor's charge sharing, or the op-amp output's kick when the array leaves it), and measure the
   jump at the instant the real injection lands rather than 5 ns after the edge.
+- The clean-clone CI run (with the revised SC buffer, which drives C_nc and holds V_b = 0 in this bench) read
+  7.5% tt, 30% slow, 36% cold and 2.0% fast. There, V_int itself overshoots after the bench's step: at cold it
+  reads 1.96 steps at the sampling instant of the first cycle (1.35 once settled) while the top plates read
+  0.58, so the figure is dominated by the integrator's settling into its loads, not by the switch. The same
+  overshoot fits the noise-coupling rows (nc_loop_c 1.13 with c1 about -0.19, docs/attempts/nc_loop-2.md).
+  Next: the op-amp of revision 2 on its real loads, then this bench again.
