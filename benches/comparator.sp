@@ -1,108 +1,108 @@
-Sawnec comparator bench: decision time at 10 mV overdrive, with real-looking loads (architecture, section 6)
-* The comparator alone, on a stand-in for qcore's top plates and ladder. Figures (schematic):
-*   decision_ns  CLK pin at DVDD/2 to the SR output (Q or QB) at DVDD/2, worst of three decisions, each
-*                at 10 mV beyond the +0.1 V threshold (+10 mV: Q rises; -10 mV: QB rises).
-*   done_ns      CLK pin at DVDD/2 to DONE at DVDD/2, worst of the same three.
-*   latch_ns     CLK to the SR latch's second output (the one that follows), worst of the three.
-*   done_lag_ns  least time from the later of Q's and QB's edges to DONE's (DONE must trail the latch).
-*   kick_mv      largest move of INP - INN during a decision (the 1 kOhm feed recovers it with 0.45 ns).
-*   power_uw     the comparator's own DVDD power over two periods; clk_uw the power its CLK pin takes
-*                from the clock driver (C V^2 f, from the charge at one rising edge).
-* Stimulus: CLK 64 MHz, 50% duty, 100 ps edges, through 50 Ohm and a sg13g2_buf_4. INP and INN held on
-* 0.45 pF cap_cmim each (the top-plate size) through a 1 kOhm rppd (a switch's on-resistance); they move
-* while CLK is low. REFP/REFN from an rppd ladder between 1.0 V and 0.2 V, about 20 kOhm at each tap.
-* Decisions: cycle 1 -10 mV (sets Q = 0 from any power-up state), cycle 2 +10 mV, 3 -10 mV, 4 +10 mV.
+Sawnec comparator bench
 
-.include cells/comparator.sp
+* supplies and references
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFP vrefp_s 0 1.0
+VREFN vrefn_s 0 0.2
+VVCM vcm_s 0 0.6
+RREFP vrefp_s VREFP 10
+RREFN vrefn_s VREFN 10
+RVCM vcm_s VCM 10
 
-.param tper=15.625n tr=100p td0=5n
-.param vcm=0.6 vth=0.06 vod=0.01
-* differential input above / below the threshold by vod, around vcm
-.param vpa={vcm+(vth+vod)/2} vna={vcm-(vth+vod)/2}
-.param vpb={vcm+(vth-vod)/2} vnb={vcm-(vth-vod)/2}
-* input changes start 1 ns after each falling clock edge (the comparator is in reset then)
-.param tc1={td0+tper/2+1n} tc2={td0+1.5*tper+1n} tc3={td0+2.5*tper+1n}
+* clock and mode
+.param tper=15.625n td0=1n vm={dvdd/2}
+VCLK clk_s 0 PULSE(0 {dvdd} {td0} 100p 100p {tper/2-100p} {tper})
+RCLK clk_s CLK 50
+VNCOFF ncoff_s 0 0
+RNCOFF ncoff_s NC_OFF 1k
 
-* ---- supplies: the comparator on its own source, the clock buffer and the loads on another ----
-VDDC DVDDC 0 {dvdd}
-VDDL DVDDL 0 {dvdd}
-VSS VSS 0 0
+* quantizer, phases and DAC
+XQ VIP VIN BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD 0 qcore
+XPG CLK NC_OFF DONE CKD PS PT CK TRA TRB FLA FLB BRST DVDD 0 phasegen
+XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD 0 dac
+* The DAC legs end in Rdac at the integrator's virtual ground. The SC buffer is left out: its pins sit at
+* VCM through 1 kOhm, so a flipped C_res comes back to the array empty.
+RDP DACP VCM 32k
+RDN DACN VCM 32k
+RBIP BIP VCM 1k
+RBIN BIN VCM 1k
+RBOP BOP VCM 1k
+RBON BON VCM 1k
 
-* ---- clock: source, 50 Ohm, sg13g2_buf_4, wire to the comparator (about 100 um), ammeter at the pin ----
-VCK CKS 0 PULSE(0 {dvdd} {td0} {tr} {tr} {tper/2-tr} {tper})
-RCK CKS CKA 50
-XBCK CKB CKA DVDDL VSS sg13g2_buf_4
-VCKM CKB CLK 0
-XWCK CLK VSS cparasitic c=10f
+* cycle plan
+* Cycle k starts at CLK's rise, td0 + k*tper. 0-1 settle at V_int = 0. 2-9 search CH's threshold (sh).
+* 10 guard at sh - 10 mV, 11 at sh + 10 mV, where QH rises (decision time). 13 at -(sl - 10 mV), then
+* 14-21 search CL's threshold (sl, V_int = -sl). 22 guard, 23 at -(sl + 10 mV), where QL rises. V_int for
+* cycle k is set 7 ns into cycle k - 1, after that cycle's decision.
+.param tset={td0+7n}
+VMH mh 0 PWL(0 0 {tset+1*tper} 0 {tset+1*tper+0.1n} 1 {tset+11*tper} 1 {tset+11*tper+0.1n} 0)
+VML ml 0 PWL(0 0 {tset+12*tper} 0 {tset+12*tper+0.1n} 1)
+VOD od 0 PWL(0 0 {tset+9*tper} 0 {tset+9*tper+0.1n} -0.01 {tset+10*tper} -0.01 {tset+10*tper+0.1n} 0.01
++ {tset+11*tper} 0.01 {tset+11*tper+0.1n} -0.01 {tset+13*tper} -0.01 {tset+13*tper+0.1n} 0
++ {tset+21*tper} 0 {tset+21*tper+0.1n} -0.01 {tset+22*tper} -0.01 {tset+22*tper+0.1n} 0.01)
 
-* ---- inputs: bench source, 1 kOhm rppd (w 2 um, l 7.75 um, about 1 kOhm), 0.45 pF cap_cmim (17.3 um square) ----
-VIP SIP 0 PWL(0 {vpb} {tc1} {vpb} {tc1+0.2n} {vpa} {tc2} {vpa} {tc2+0.2n} {vpb} {tc3} {vpb} {tc3+0.2n} {vpa})
-VIN SIN 0 PWL(0 {vnb} {tc1} {vnb} {tc1+0.2n} {vna} {tc2} {vna} {tc2+0.2n} {vnb} {tc3} {vnb} {tc3+0.2n} {vna})
-XRIP SIP INP VSS rppd w=2u l=7.75u b=0
-XRIN SIN INN VSS rppd w=2u l=7.75u b=0
-XCIP INP VSS cap_cmim w=17.3u l=17.3u
-XCIN INN VSS cap_cmim w=17.3u l=17.3u
-XWIP INP VSS cparasitic c=10f
-XWIN INN VSS cparasitic c=10f
+* V_int from the op-amp's output resistance
+* A cycle after a +1 or -1 code sees V_int less one step, which the search cannot use. As soon as the latch
+* holds such a code, V_int is parked one step in its direction (y near 0), so the next cycle decides 0 and
+* the one after is clean again. Without it, a search near 48 mV let the two comparators fire in turn, and a
+* park 15 mV beyond the threshold did the same at cold, where y swings 70 mV past its value at PT's fall.
+BPK park 0 V = max(v(QH) > {vm} ? 1 : 0, v(QL) > {vm} ? 1 : 0)
+BVD vd 0 V = (1 - v(park))*(v(mh)*(v(sh) + v(od)) - v(ml)*(v(sl) + v(od))) + v(park)*0.1*(v(QH) - v(QL))/{dvdd}
+BVP vip_s 0 V = 0.6 + v(vd)/2
+BVN vin_s 0 V = 0.6 - v(vd)/2
+RSP vip_s VIP 300
+RSN vin_s VIN 300
 
-* ---- threshold ladder: 1.0 V - 37k - REFP (0.63 V) - 6k - REFN (0.57 V) - 37k - 0.2 V (rppd, w = 1 um) ----
-VRH RH 0 1.0
-VRL RL 0 0.2
-XRL1 RH REFP VSS rppd w=1u l=143.4u b=0
-XRL2 REFP REFN VSS rppd w=1u l=23.25u b=0
-XRL3 REFN RL VSS rppd w=1u l=143.4u b=0
-XWRP REFP VSS cparasitic c=10f
-XWRN REFN VSS cparasitic c=10f
+* threshold search
+* A successive approximation in the bench. In a cycle whose previous code was 0 (DP and DN low), a window
+* 4.5 ns after CLK's rise moves the search voltage one step against the decision, and a second window halves
+* the step. First step 12 mV: a reach of +-24 mV, and 0.4 mV after six clean cycles.
+.param s0=0.012 tw=0.85n
+VGH gh 0 PWL(0 0 {td0+2*tper} 0 {td0+2*tper+0.1n} 1 {td0+10*tper} 1 {td0+10*tper+0.1n} 0)
+VGL gl 0 PWL(0 0 {td0+14*tper} 0 {td0+14*tper+0.1n} 1 {td0+22*tper} 1 {td0+22*tper+0.1n} 0)
+VW1 w1 0 PULSE(0 1 {td0+4.5n} 50p 50p 0.8n {tper})
+VW2 w2 0 PULSE(0 1 {td0+5.6n} 50p 50p 0.8n {tper})
+BVAL valid 0 V = (v(DP) < {vm} ? 1 : 0)*(v(DN) < {vm} ? 1 : 0)
+CSH sh 0 1p
+CSL sl 0 1p
+CTH sth 0 1p
+CTL stl 0 1p
+BSH 0 sh I = 1p*v(gh)*v(w1)*v(valid)*(v(QH) > {vm} ? -1 : 1)*v(sth)/{tw}
+BSL 0 sl I = 1p*v(gl)*v(w1)*v(valid)*(v(QL) > {vm} ? -1 : 1)*v(stl)/{tw}
+BTH 0 sth I = -1p*v(gh)*v(w2)*v(valid)*v(sth)*0.693147/{tw}
+BTL 0 stl I = -1p*v(gl)*v(w2)*v(valid)*v(stl)*0.693147/{tw}
+.ic v(sh)=0.06 v(sl)=0.06 v(sth)={s0} v(stl)={s0}
 
-* ---- the comparator ----
-XDUT INP INN REFP REFN CLK Q QB DONE DVDDC VSS comparator
+* start state
+.nodeset v(QH)=0 v(QL)=0 v(DP)=0 v(DN)=0 v(xq.tp)=0.6 v(xq.tn)=0.6 v(xpg.x)=0 v(xpg.x1)=0 v(xpg.w)=0
++ v(xpg.z)=0 v(xpg.y)=0 v(xpg.s1)=0 v(xpg.ncs)=0
+.option rshunt=1e11 klu
+* reltol 1e-3 halves the run. On an earlier cut, CH's search at cold read -6.392 mV here and -6.381 mV
+* at 1e-4.
+.options reltol=1e-3
 
-* ---- loads: three sg13g2_inv_1 inputs (about 10 fF) and a short wire on each output ----
-XLQ1 LQ1 Q DVDDL VSS sg13g2_inv_1
-XLQ2 LQ2 Q DVDDL VSS sg13g2_inv_1
-XLQ3 LQ3 Q DVDDL VSS sg13g2_inv_1
-XLB1 LB1 QB DVDDL VSS sg13g2_inv_1
-XLB2 LB2 QB DVDDL VSS sg13g2_inv_1
-XLB3 LB3 QB DVDDL VSS sg13g2_inv_1
-XLD1 LD1 DONE DVDDL VSS sg13g2_inv_1
-XLD2 LD2 DONE DVDDL VSS sg13g2_inv_1
-XLD3 LD3 DONE DVDDL VSS sg13g2_inv_1
-XWQ Q VSS cparasitic c=5f
-XWQB QB VSS cparasitic c=5f
-XWD DONE VSS cparasitic c=5f
+.tran 1n {td0+23*tper+4n}
 
-* differential input seen by the comparator (for the kickback figure)
-BVD VD 0 V = v(INP) - v(INN)
+* decision time
+.meas tran tdh TRIG v(CK) VAL={vm} TD={td0+11*tper} RISE=1 TARG v(QH) VAL={vm} TD={td0+11*tper} RISE=1
+.meas tran tdl TRIG v(CK) VAL={vm} TD={td0+23*tper} RISE=1 TARG v(QL) VAL={vm} TD={td0+23*tper} RISE=1
+.meas tran decision_ns PARAM='1e9*max(tdh, tdl)'
+.meas tran tdone TRIG v(CK) VAL={vm} TD={td0+11*tper} RISE=1 TARG v(DONE) VAL={vm} TD={td0+11*tper} RISE=1
+.meas tran done_ns PARAM='1e9*tdone'
 
-.tran 2p 62n
-
-* ---- decisions: rising CLK edges at (k-1)*tper after the first (td0 + tr/2) ----
-.param tr2={td0+tper-1n} tr3={td0+2*tper-1n} tr4={td0+3*tper-1n}
-.meas tran tq2 TRIG v(CLK) VAL={dvdd/2} TD={tr2} RISE=1 TARG v(Q) VAL={dvdd/2} TD={tr2} RISE=1
-.meas tran tb3 TRIG v(CLK) VAL={dvdd/2} TD={tr3} RISE=1 TARG v(QB) VAL={dvdd/2} TD={tr3} RISE=1
-.meas tran tq4 TRIG v(CLK) VAL={dvdd/2} TD={tr4} RISE=1 TARG v(Q) VAL={dvdd/2} TD={tr4} RISE=1
-.meas tran td2 TRIG v(CLK) VAL={dvdd/2} TD={tr2} RISE=1 TARG v(DONE) VAL={dvdd/2} TD={tr2} RISE=1
-.meas tran td3 TRIG v(CLK) VAL={dvdd/2} TD={tr3} RISE=1 TARG v(DONE) VAL={dvdd/2} TD={tr3} RISE=1
-.meas tran td4 TRIG v(CLK) VAL={dvdd/2} TD={tr4} RISE=1 TARG v(DONE) VAL={dvdd/2} TD={tr4} RISE=1
-* the latch's second output: QB falls after Q rises, and the reverse
-.meas tran tb2 TRIG v(CLK) VAL={dvdd/2} TD={tr2} RISE=1 TARG v(QB) VAL={dvdd/2} TD={tr2} FALL=1
-.meas tran tq3 TRIG v(CLK) VAL={dvdd/2} TD={tr3} RISE=1 TARG v(Q) VAL={dvdd/2} TD={tr3} FALL=1
-.meas tran tb4 TRIG v(CLK) VAL={dvdd/2} TD={tr4} RISE=1 TARG v(QB) VAL={dvdd/2} TD={tr4} FALL=1
-.meas tran decision_ns PARAM='1e9*max(tq2, max(tb3, tq4))'
-.meas tran latch_ns PARAM='1e9*max(tb2, max(tq3, tb4))'
-.meas tran done_ns PARAM='1e9*max(td2, max(td3, td4))'
-.meas tran done_lag_ns PARAM='1e9*min(td2-max(tq2,tb2), min(td3-max(tb3,tq3), td4-max(tq4,tb4)))'
-
-* ---- kickback: INP - INN just before the cycle-2 edge, and its extremes in the 2 ns after it ----
-.meas tran vd0 FIND v(VD) AT={tr2+0.9n}
-.meas tran vdmax MAX v(VD) FROM={tr2+1n} TO={tr2+3n}
-.meas tran vdmin MIN v(VD) FROM={tr2+1n} TO={tr2+3n}
-.meas tran kick_mv PARAM='1e3*max(vdmax-vd0, vd0-vdmin)'
-
-* ---- power: the comparator's DVDD over cycles 2 and 3; the CLK pin's charge at the cycle-2 rise ----
-.meas tran iddc AVG i(VDDC) FROM={tr2} TO={tr2+2*tper}
-.meas tran power_uw PARAM='-1e6*iddc*dvdd'
-.meas tran qck INTEG i(VCKM) FROM={tr2} TO={tr2+2n}
-.meas tran clk_uw PARAM='1e6*qck*dvdd/tper'
-
+.control
+save v(CK) v(QH) v(QL) v(DONE) v(sh) v(sl) v(sth) v(stl) v(DP) v(DN)
+run
+let last = length(v(sh)) - 1
+let offset_h_mv = 1000*(v(sh)[last] - 0.06)
+let offset_l_mv = 1000*(v(sl)[last] - 0.06)
+let step_h_mv = 1000*v(sth)[last]
+let step_l_mv = 1000*v(stl)[last]
+echo "offset_h_mv = $&offset_h_mv"
+echo "offset_l_mv = $&offset_l_mv"
+echo "step_h_mv = $&step_h_mv"
+echo "step_l_mv = $&step_l_mv"
+quit
+.endc
 .end

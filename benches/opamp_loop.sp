@@ -1,167 +1,217 @@
-* Sawnec bench opamp_loop: the op-amp in its integrator, loop gain by Tian's method, DC gain and swing
-*
-* Three separate circuits share the supplies (each has its own bias block fed with 10 uA):
-*  A  the integrator as the IP uses it (instance of `integrator` from cells/integrator.sp) with its real loads:
-*     inputs INP/INN at 0.6 V through 1 kOhm each, DAC legs held at VCM through 20 Ohm (code 0, stand-in for the
-*     DAC cell), NCP/NCN at VCM through 2 kOhm (stand-in for the SC buffer's output), and per side the array in
-*     track: 0.45 pF cap_cmim through a 1 kOhm rppd to VCM (stand-in for qcore). A gives the op-amp's power and
-*     the closed-loop response that checks copy B.
-*  B  the same integrator written out element by element, with the op-amp's outputs broken between its output
-*     stage (opamp_core, driver side XOP/XON) and everything the outputs drive (C_int, CMFB sense network, wire
-*     load, array: load side VOP/VON). The break must lie inside the integrator, where no bench can reach, hence
-*     the copy. Each side of the break has a series voltage source VT (V(load) - V(driver)) and a current source
-*     IT into the driver side; both are 0 in DC and off except in their own AC run.
-*  C  the op-amp alone in a DC-coupled inverting loop of ideal, noiseless resistors, Ri = 150k, Rf = 160k
-*     (feedback factor Ri/(Ri+Rf) = 0.484, as in the integrator), driven by VDIF. The feedback resistors are fed
-*     from ideal buffers of VCM +- (VOP-VON)/2, not from the outputs: the op-amp's inputs then stay at VCM in
-*     common mode, as the integrator's resistors hold them, and the outputs carry no DC load, as in the
-*     integrator. (Fed from the outputs themselves, a low output CM would pull the inputs' CM down and starve the
-*     tail: a latch that the integrator, whose summing nodes are held at 0.6 V by Rin and Rdac, cannot enter.)
-*
-* Figures and how each is measured:
-*  power_mw     AVDD current of A's op-amp (CMFB and its IBOPA diode included) times AVDD, operating point.
-*  vocm_err_mv  A's output common mode less VCM, operating point (the CMFB's static error).
-*  copy_err_db  largest |dB| difference, 100 kHz to 1 GHz, between A's and B's closed-loop responses
-*               INP-INN to VOP-VON (B with its injection sources off): a check that B copies A.
-*  pm_dm_deg    differential loop: run 1 VT = +1/-1 (P/N), run 2 IT = +1/-1. Half-circuit quantities
-*               Vx = (v(XOP)-v(XON))/2, Vy = (v(VOP)-v(VON))/2, I2 = (i(VTP)-i(VTN))/2. Middlebrook's double
-*               injection: Tv = -Vx/Vy (run 1), Ti = (1+I2)/(-I2) (run 2), T = (Tv Ti - 1)/(Tv + Ti + 2).
-*               PM = 180 + phase(T) where |T| falls through 1 (sweep from 100 kHz, where |T| > 1).
-*  pm_cm_deg    the same with both sides driven in phase (+1/+1) and the half-sums of the same quantities.
-*  fc_dm_mhz, fc_cm_mhz   the loop crossover frequencies of those two loops.
-*  gbw_mhz      |A(f)| f at 10 MHz, A = (v(XOP)-v(XON))/(v(SP)-v(SN)) in B's differential voltage-injection
-*               run: the op-amp's own gain with its real loads, in its -20 dB/decade region.
-*  gain_db      op-amp open-loop differential DC gain at the common mode, from C: |v(VOP-VON)/v(VIP-VIN)| at
-*               1 Hz, small signal, VDIF = 0.
-*  swing_v      from a .dc sweep of C: per-side output (VOP-VON)/2 at which the incremental closed-loop gain
-*               d(VOP-VON)/dVDIF has fallen 1% below its value at the common mode (VDIF = 0); the smaller of the
-*               two sides. With a feedback factor of 0.484 a 1% drop means the open-loop gain is down to about
-*               46 dB there.
-*  a033_db, a042_db  op-amp open-loop differential gain (small signal, 1 Hz, from C) at +-0.33 V and +-0.42 V
-*               per side of output, the lower of the two signs: the A0 targets of the architecture (section 3).
-*  vn_nv        op-amp input-referred noise at 1 MHz in nV/rtHz (.noise on C: input noise referred to VDIF times
-*               Rf/(Ri+Rf); Ri and Rf are noiseless), an estimate from .noise.
-* The DC operating point of A and B needs no differential DC path: A, B and C are symmetric and nominal. Each
-* integrator still gets a DC servo for robustness: VCM +- (VOP-VON)/2 (ideal buffers, no load on the outputs)
-* through 100 H into the opposite input pin (INN, INP); above 100 kHz that is 63 MOhm against the 1 kOhm source
-* and does nothing.
+* Sawnec op-amp loop bench
 
 .include cells/integrator.sp
 
-VDD AVDD 0 {vdd}
-VCM VCM 0 0.6
+* Integrator copy with the op-amp's outputs broken between its output stage (XOP, XON) and everything the
+* outputs drive (VOP, VON). The break lies inside the integrator cell, where no bench can reach, so the cell
+* is written out here element for element, and copy_err_db shows when the two part.
+.subckt integrator_open INP INN DACP DACN NCP NCN XOP XON VOP VON VCM IBOPA AVDD VSS
+XRINP INP SP VSS rppd w=1u l=120.2u b=0
+XRINN INN SN VSS rppd w=1u l=120.2u b=0
+XRDP DACP SN VSS rppd w=1u l=124u b=0
+XRDN DACN SP VSS rppd w=1u l=124u b=0
+XCIP1 VON SP cap_cmim w=25.5u l=25.5u
+XCIP2 VON SP cap_cmim w=25.5u l=25.5u
+XCIP3 VON SP cap_cmim w=25.5u l=25.5u
+XCIP4 VON SP cap_cmim w=25.5u l=25.5u
+XCIN1 VOP SN cap_cmim w=25.5u l=25.5u
+XCIN2 VOP SN cap_cmim w=25.5u l=25.5u
+XCIN3 VOP SN cap_cmim w=25.5u l=25.5u
+XCIN4 VOP SN cap_cmim w=25.5u l=25.5u
+XCNP1 NCP SP cap_cmim w=25.75u l=25.75u
+XCNP2 NCP SP cap_cmim w=25.75u l=25.75u
+XCNP3 NCP SP cap_cmim w=25.75u l=25.75u
+XCNP4 NCP SP cap_cmim w=25.75u l=25.75u
+XCNN1 NCN SN cap_cmim w=25.75u l=25.75u
+XCNN2 NCN SN cap_cmim w=25.75u l=25.75u
+XCNN3 NCN SN cap_cmim w=25.75u l=25.75u
+XCNN4 NCN SN cap_cmim w=25.75u l=25.75u
+XCORE SP SN XOP XON VSNS VCM IBOPA AVDD VSS opamp_core
+XSNS VOP VON VSNS VSS opamp_cmsense
+XWSP SP VSS cparasitic c=15f
+XWSN SN VSS cparasitic c=15f
+XWOP VOP VSS cparasitic c=20f
+XWON VON VSS cparasitic c=20f
+.ends integrator_open
 
-* ======================= A: the integrator as used =======================
-IBA AVDD A_IBIAS 10u
-XBA A_IBIAS A_IBOPA A_IBBUF AVDD 0 bias
-VBBA A_IBBUF AVDD 0  $ the bias block's buffer output, unused here, returns to AVDD
+* Everything around the integrator: references, bias, the DAC at code 0, the quantizer in track and the SC
+* buffer. FLB high flips C_res B around the buffer through qcore's own switches (hold), and FLB low leaves
+* the buffer with no feedback (the swap gap).
+.subckt surround VOP VON DACP DACN NCP NCN IBOPA VCM FLB AVDD DVDD VSS
+* references from the bench, 10 Ohm each
+VREFPS RPS VSS {1.0*live}
+VREFNS RNS VSS {0.2*live}
+VVCMS CMS VSS {0.6*live}
+RREFP RPS VREFP 10
+RREFN RNS VREFN 10
+RVCM CMS VCM 10
+
+* bias cell fed with 10 uA
+IBIAS AVDD IBIAS {10u*live}
+XBIAS IBIAS IBOPA IBBUF AVDD VSS bias
+
+* DAC held at code 0: codes low, clock low
+XDAC VSS VSS VSS VREFP VREFN VCM DP DN DACP DACN AVDD DVDD VSS dac
+
+* quantizer in track: PS, PT and TRA high, TRB, FLA, CK and BRST low
+XQ VOP VON BIP BIN NCP NCN VREFP VREFN VCM DVDD DVDD VSS DVDD VSS VSS FLB VSS QH QL DONE AVDD DVDD VSS qcore
+
+* SC buffer driving C_nc
+XBUF BIP BIN NCP NCN VCM IBBUF AVDD VSS scbuffer
+
+* Give the buffer's inputs a DC path: only capacitors reach them. A 1 MH inductor from each output to the input
+* it feeds back to puts them at the outputs' common mode, and is open (over 600 MOhm) above 100 kHz.
+LBIN NCP BIN 1meg
+LBIP NCN BIP 1meg
+.ends surround
+
+* DC sweep points may take more Newton steps than the default 50 before ngspice falls back on gmin stepping.
+.option itl2=300
+
+* A, K, H and G run from AVDDL and DVDD, which follow live. The analyses of C alone set live to 0, so that their
+* operating points need not solve three quantizers, DACs and buffers again.
+.param live=1
+VDD AVDD 0 {vdd}
+VDDL AVDDL 0 {vdd*live}
+VDVDD DVDD 0 {dvdd*live}
+VCMB VCMB 0 0.6
+
+* Hold qcore's bootstrapped gates (xq.xswp.g, xq.xswn.g) at VCM + AVDD through 1 MH, as qcore.sp asks. The
+* operating point alone leaves them near AVDD, where the switches conduct far less than while tracking.
+VBOOT GBOOT 0 {(0.6 + vdd)*live}
+LBH1 GBOOT xrh.xq.xswp.g 1meg
+LBH2 GBOOT xrh.xq.xswn.g 1meg
+LBG1 GBOOT xrg.xq.xswp.g 1meg
+LBG2 GBOOT xrg.xq.xswn.g 1meg
+
+* ---- A and K: the integrator cell and its copy, for the copy check only ----
+* Both get the same plain terminations (DAC legs and C_nc to VCM). The loop margins are judged on H and G.
+IBA AVDDL A_IBIAS {10u*live}
+XBA A_IBIAS A_IBOPA A_IBBUF AVDDL 0 bias
+VBBA A_IBBUF AVDDL 0
+* EINA mirrors VINA about 0.6 V: ac +1/2 on INP's source and -1/2 on INN's
 VINA A_SIN 0 dc 0.6 ac 0
-* EINA mirrors VINA about VCM: DC 0.6 V on both sources, AC +1/2 on INP's and -1/2 on INN's.
-EINA A_SINN VCM A_SIN VCM -1
+EINA A_SINN VCMB A_SIN VCMB -1
 RSAP A_SIN A_INP 1k
 RSAN A_SINN A_INN 1k
-RDAP VCM A_DACP 20
-RDAN VCM A_DACN 20
-RNAP VCM A_NCP 2k
-RNAN VCM A_NCN 2k
-VIA AVDD A_AVDD 0
-XINTA A_INP A_INN A_DACP A_DACN A_NCP A_NCN A_VOP A_VON VCM A_IBOPA A_AVDD 0 integrator
-XRAAP A_VOP A_AP 0 rppd w=2u l=7.75u b=0
-XCAAP A_AP VCM cap_cmim w=17.3u l=17.3u
-XRAAN A_VON A_AN 0 rppd w=2u l=7.75u b=0
-XCAAN A_AN VCM cap_cmim w=17.3u l=17.3u
-ESAP A_QP VCM A_VOP A_VON 0.5
-ESAN A_QN VCM A_VOP A_VON -0.5
+RDAP VCMB A_DACP 250
+RDAN VCMB A_DACN 250
+RNAP VCMB A_NCP 1k
+RNAN VCMB A_NCN 1k
+XINTA A_INP A_INN A_DACP A_DACN A_NCP A_NCN A_VOP A_VON VCMB A_IBOPA AVDDL 0 integrator
+* The integrator has no DC path of its own. A servo of ideal buffers feeds VCM -+ V_int/2 through 100 H into the
+* input pins. Above 100 kHz that is 63 MOhm against the 1 kOhm source.
+ESAP A_QP VCMB A_VOP A_VON 0.5
+ESAN A_QN VCMB A_VOP A_VON -0.5
 LSAP A_QP A_INN 100
 LSAN A_QN A_INP 100
 
-* ======================= B: the integrator, copied, loop broken at the op-amp outputs =======================
-IBB AVDD B_IBIAS 10u
-XBB B_IBIAS B_IBOPA B_IBBUF AVDD 0 bias
-VBBB B_IBBUF AVDD 0  $ the bias block's buffer output, unused here, returns to AVDD
-VINB B_SIN 0 dc 0.6 ac 0
-EINB B_SINN VCM B_SIN VCM -1
-RSBP B_SIN B_INP 1k
-RSBN B_SINN B_INN 1k
-RDBP VCM B_DACP 20
-RDBN VCM B_DACN 20
-RNBP VCM B_NCP 2k
-RNBN VCM B_NCN 2k
-* copy of cells/integrator.sp (Rin, Rdac, C_int, C_nc, wire loads), element for element; copy_err_db shows
-* at once if cells/integrator.sp changes and this copy does not follow
-XBRINP B_INP B_SP 0 rppd w=1u l=58.2u b=0
-XBRINN B_INN B_SN 0 rppd w=1u l=58.2u b=0
-XBRDP B_DACP B_SN 0 rppd w=1u l=62u b=0
-XBRDN B_DACN B_SP 0 rppd w=1u l=62u b=0
-XBCIP1 B_VON B_SP cap_cmim w=25.5u l=25.5u
-XBCIP2 B_VON B_SP cap_cmim w=25.5u l=25.5u
-XBCIP3 B_VON B_SP cap_cmim w=25.5u l=25.5u
-XBCIP4 B_VON B_SP cap_cmim w=25.5u l=25.5u
-XBCIN1 B_VOP B_SN cap_cmim w=25.5u l=25.5u
-XBCIN2 B_VOP B_SN cap_cmim w=25.5u l=25.5u
-XBCIN3 B_VOP B_SN cap_cmim w=25.5u l=25.5u
-XBCIN4 B_VOP B_SN cap_cmim w=25.5u l=25.5u
-XBCNP1 B_NCP B_SP cap_cmim w=25.75u l=25.75u
-XBCNP2 B_NCP B_SP cap_cmim w=25.75u l=25.75u
-XBCNP3 B_NCP B_SP cap_cmim w=25.75u l=25.75u
-XBCNP4 B_NCP B_SP cap_cmim w=25.75u l=25.75u
-XBCNN1 B_NCN B_SN cap_cmim w=25.75u l=25.75u
-XBCNN2 B_NCN B_SN cap_cmim w=25.75u l=25.75u
-XBCNN3 B_NCN B_SN cap_cmim w=25.75u l=25.75u
-XBCNN4 B_NCN B_SN cap_cmim w=25.75u l=25.75u
-XBWSP B_SP 0 cparasitic c=15f
-XBWSN B_SN 0 cparasitic c=15f
-XBWOP B_VOP 0 cparasitic c=20f
-XBWON B_VON 0 cparasitic c=20f
-* the op-amp in its two parts (cells/opamp.sp), the break between them
-XBCORE B_SP B_SN B_XOP B_XON B_VSNS VCM B_IBOPA AVDD 0 opamp_core
-XBSNS B_VOP B_VON B_VSNS 0 opamp_cmsense
-VTP B_VOP B_XOP dc 0 ac 0
-VTN B_VON B_XON dc 0 ac 0
-ITP 0 B_XOP dc 0 ac 0
-ITN 0 B_XON dc 0 ac 0
-* array in track, as in A
-XRABP B_VOP B_AP 0 rppd w=2u l=7.75u b=0
-XCABP B_AP VCM cap_cmim w=17.3u l=17.3u
-XRABN B_VON B_AN 0 rppd w=2u l=7.75u b=0
-XCABN B_AN VCM cap_cmim w=17.3u l=17.3u
-ESBP B_QP VCM B_VOP B_VON 0.5
-ESBN B_QN VCM B_VOP B_VON -0.5
-LSBP B_QP B_INN 100
-LSBN B_QN B_INP 100
+IBK AVDDL K_IBIAS {10u*live}
+XBK K_IBIAS K_IBOPA K_IBBUF AVDDL 0 bias
+VBBK K_IBBUF AVDDL 0
+VINK K_SIN 0 dc 0.6 ac 0
+EINK K_SINN VCMB K_SIN VCMB -1
+RSKP K_SIN K_INP 1k
+RSKN K_SINN K_INN 1k
+RDKP VCMB K_DACP 250
+RDKN VCMB K_DACN 250
+RNKP VCMB K_NCP 1k
+RNKN VCMB K_NCN 1k
+XINTK K_INP K_INN K_DACP K_DACN K_NCP K_NCN K_VOP K_VON K_VOP K_VON VCMB K_IBOPA AVDDL 0 integrator_open
+ESKP K_QP VCMB K_VOP K_VON 0.5
+ESKN K_QN VCMB K_VOP K_VON -0.5
+LSKP K_QP K_INN 100
+LSKN K_QN K_INP 100
 
-* ======================= C: the op-amp in a resistive DC loop =======================
+* ---- H: the copy, broken at the op-amp's outputs, buffer in hold ----
+XRH H_VOP H_VON H_DACP H_DACN H_NCP H_NCN H_IBOPA H_VCM DVDD AVDDL DVDD 0 surround
+VINH H_SIN 0 dc 0.6 ac 0
+EINH H_SINN VCMB H_SIN VCMB -1
+RSHP H_SIN H_INP 1k
+RSHN H_SINN H_INN 1k
+VIH AVDDL H_AVDD 0
+XINTH H_INP H_INN H_DACP H_DACN H_NCP H_NCN H_XOP H_XON H_VOP H_VON H_VCM H_IBOPA H_AVDD 0 integrator_open
+* VT sets V(load) - V(driver) and IT flows into the driver side. Both are 0 in DC.
+VTPH H_VOP H_XOP dc 0 ac 0
+VTNH H_VON H_XON dc 0 ac 0
+ITPH 0 H_XOP dc 0 ac 0
+ITNH 0 H_XON dc 0 ac 0
+ESHP H_QP H_VCM H_VOP H_VON 0.5
+ESHN H_QN H_VCM H_VOP H_VON -0.5
+LSHP H_QP H_INN 100
+LSHN H_QN H_INP 100
+
+* ---- G: the copy, broken at the op-amp's outputs, buffer in the swap gap ----
+XRG G_VOP G_VON G_DACP G_DACN G_NCP G_NCN G_IBOPA G_VCM 0 AVDDL DVDD 0 surround
+VING G_SIN 0 dc 0.6 ac 0
+EING G_SINN VCMB G_SIN VCMB -1
+RSGP G_SIN G_INP 1k
+RSGN G_SINN G_INN 1k
+XINTG G_INP G_INN G_DACP G_DACN G_NCP G_NCN G_XOP G_XON G_VOP G_VON G_VCM G_IBOPA AVDDL 0 integrator_open
+VTPG G_VOP G_XOP dc 0 ac 0
+VTNG G_VON G_XON dc 0 ac 0
+ITPG 0 G_XOP dc 0 ac 0
+ITNG 0 G_XON dc 0 ac 0
+ESGP G_QP G_VCM G_VOP G_VON 0.5
+ESGN G_QN G_VCM G_VOP G_VON -0.5
+LSGP G_QP G_INN 100
+LSGN G_QN G_INP 100
+
+* ---- C: the op-amp alone in a DC-coupled inverting loop, Ri = 150k, Rf = 160k (beta = 0.484) ----
+* The feedback resistors are fed from ideal buffers of VCM -+ (VOP - VON)/2, so the inputs stay at VCM in common
+* mode, as Rin and Rdac hold them in the integrator, and the outputs carry no DC load. Fed from the outputs
+* themselves, a low output common mode would pull the inputs down and starve the tail, a latch that the
+* integrator cannot enter. Ri and Rf are noiseless.
 IBC AVDD C_IBIAS 10u
 XBC C_IBIAS C_IBOPA C_IBBUF AVDD 0 bias
-VBBC C_IBBUF AVDD 0  $ the bias block's buffer output, unused here, returns to AVDD
+VBBC C_IBBUF AVDD 0
 VDIF C_D 0 dc 0 ac 0
-ECP C_DP VCM C_D 0 0.5
-ECN C_DN VCM C_D 0 -0.5
+ECP C_DP VCMB C_D 0 0.5
+ECN C_DN VCMB C_D 0 -0.5
 RCIP C_DP C_SP 150k noisy=0
 RCIN C_DN C_SN 150k noisy=0
-EFP C_FP VCM C_VOP C_VON 0.5
-EFN C_FN VCM C_VOP C_VON -0.5
+EFP C_FP VCMB C_VOP C_VON 0.5
+EFN C_FN VCMB C_VOP C_VON -0.5
 RCFP C_FN C_SP 160k noisy=0
 RCFN C_FP C_SN 160k noisy=0
-XOPC C_SP C_SN C_VOP C_VON VCM C_IBOPA AVDD 0 opamp
+XOPC C_SP C_SN C_VOP C_VON VCMB C_IBOPA AVDD 0 opamp
+
+* Give C_res B's plates in G an operating point: in the gap every switch around them is off. Without these the
+* operating point fails gmin and source stepping at tt and ends in a transient op, which leaves the gap
+* buffer's inputs 0.1 V off. A global rshunt does the same but makes the slow corner's gmin stepping 30 times
+* slower. The DAC's flops and qcore's SR latches are not forced: dac_leg_mv shows that the DAC came up at
+* code 0 (both flops clear or both set), and the latches reach no analog node.
+RFGTP xrg.xq.rbtp 0 1e11
+RFGBP xrg.xq.rbbp 0 1e11
+RFGTN xrg.xq.rbtn 0 1e11
+RFGBN xrg.xq.rbbn 0 1e11
 
 .control
 set noaskquit
-* ---- operating point: power ----
-op
-let p_mw = i(via) * v(avdd) * 1000
-echo "power_mw = $&p_mw"
-let vcm_err_mv = 1000 * ((v(a_vop) + v(a_von))/2 - v(vcm))
-echo "vocm_err_mv = $&vcm_err_mv"
 
-* ---- run ac1: closed loop of A and B (copy check); C's small-signal gain at VDIF = 0 ----
+* ---- operating point ----
+op
+let p_mw = i(vih) * v(avddl) * 1000
+echo "power_mw = $&p_mw"
+let vocm_err_mv = 1000 * ((v(h_vop) + v(h_von))/2 - v(h_vcm))
+echo "vocm_err_mv = $&vocm_err_mv"
+* Check the DAC legs against VCM. They sit within a mV of it at code 0, and hundreds of mV away if a flop came up set.
+let legs = vector(4)
+let legs[0] = abs(v(h_dacp) - v(h_vcm))
+let legs[1] = abs(v(h_dacn) - v(h_vcm))
+let legs[2] = abs(v(g_dacp) - v(g_vcm))
+let legs[3] = abs(v(g_dacn) - v(g_vcm))
+let dac_leg_mv = 1000 * vecmax(legs)
+echo "dac_leg_mv = $&dac_leg_mv"
+
+* ---- closed loop of A and K (copy check), and C's gain at VDIF = 0 ----
 alter vina acmag=0.5
-alter vinb acmag=0.5
+alter vink acmag=0.5
 alter vdif acmag=1
 ac dec 20 1 10e9
 let ha = (v(a_vop) - v(a_von)) / (v(a_sin) - v(a_sinn))
-let hb = (v(b_vop) - v(b_von)) / (v(b_sin) - v(b_sinn))
-let dh = abs(db(ha) - db(hb))
+let hk = (v(k_vop) - v(k_von)) / (v(k_sin) - v(k_sinn))
+let dh = abs(db(ha) - db(hk))
 meas ac copy_err_db max dh from=1e5 to=1e9
 echo "copy_err_db = $&copy_err_db"
 let aol = mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn)))
@@ -169,166 +219,224 @@ meas ac a0 find aol at=1
 let gain_db = 20*log10(a0)
 echo "gain_db = $&gain_db"
 alter vina acmag=0
-alter vinb acmag=0
+alter vink acmag=0
 alter vdif acmag=0
 
-* ---- runs ac2/ac3: differential loop (voltage, then current injection) ----
-alter vtp acmag=1
-alter vtn acmag=1
-alter vtn acphase=180
+* ---- differential loop of H and G: voltage injection, then current injection ----
+alter vtph acmag=1
+alter vtnh acmag=1
+alter vtnh acphase=180
+alter vtpg acmag=1
+alter vtng acmag=1
+alter vtng acphase=180
 ac dec 40 1e5 10e9
-let dvx = (v(b_xop) - v(b_xon))/2
-let dvy = (v(b_vop) - v(b_von))/2
-let aopen = (v(b_xop) - v(b_xon)) / (v(b_sp) - v(b_sn))
-let amag = mag(aopen)
-meas ac a10 find amag at=10e6
+let hdvx = (v(h_xop) - v(h_xon))/2
+let hdvy = (v(h_vop) - v(h_von))/2
+let gdvx = (v(g_xop) - v(g_xon))/2
+let gdvy = (v(g_vop) - v(g_von))/2
+* GBW from H's own gain with its real loads, in its -20 dB/decade region
+let aopen = mag((v(h_xop) - v(h_xon)) / (v(xinth.sp) - v(xinth.sn)))
+meas ac a10 find aopen at=10e6
 let gbw_mhz = a10 * 10
 echo "gbw_mhz = $&gbw_mhz"
-alter vtp acmag=0
-alter vtn acmag=0
-alter vtn acphase=0
-alter itp acmag=1
-alter itn acmag=1
-alter itn acphase=180
+set dmplot = $curplot
+alter vtph acmag=0
+alter vtnh acmag=0
+alter vtnh acphase=0
+alter vtpg acmag=0
+alter vtng acmag=0
+alter vtng acphase=0
+alter itph acmag=1
+alter itnh acmag=1
+alter itnh acphase=180
+alter itpg acmag=1
+alter itng acmag=1
+alter itng acphase=180
 ac dec 40 1e5 10e9
-let di2 = (i(vtp) - i(vtn))/2
-let tv = -ac2.dvx / ac2.dvy
-let ti = (1 + di2) / (-di2)
-let tdm = (tv*ti - 1) / (tv + ti + 2)
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi * cph(tdm)
-meas ac fc_dm when tdm_db=0 fall=1
-meas ac ph_dm find tdm_ph at=fc_dm
-let pm_dm_deg = 180 + ph_dm
-let fc_dm_mhz = fc_dm / 1e6
+* Double injection: Tv = -Vx/Vy, Ti = (1 + I)/(-I), T = (Tv Ti - 1)/(Tv + Ti + 2)
+let hdi = (i(vtph) - i(vtnh))/2
+let htv = -{$dmplot}.hdvx / {$dmplot}.hdvy
+let hti = (1 + hdi) / (-hdi)
+let th = (htv*hti - 1) / (htv + hti + 2)
+let th_db = db(th)
+let th_ph = 180/pi * cph(th)
+let gdi = (i(vtpg) - i(vtng))/2
+let gtv = -{$dmplot}.gdvx / {$dmplot}.gdvy
+let gti = (1 + gdi) / (-gdi)
+let tg = (gtv*gti - 1) / (gtv + gti + 2)
+let tg_db = db(tg)
+let tg_ph = 180/pi * cph(tg)
+* Scan every crossing of |T| = 1 and keep the least margin: the buffer's own loop can lift |T| back above 1
+* after the first crossing.
+foreach loop th tg
+  let tdb = {$loop}_db
+  let tph = {$loop}_ph
+  let npts = length(tdb)
+  let worst = 1000
+  let fworst = 0
+  let ncross = 0
+  let k = 1
+  while k < npts
+    let a = tdb[k-1]
+    let b = tdb[k]
+    if a * b <= 0
+      let x = -a / (b - a)
+      let pmnow = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
+      let ncross = ncross + 1
+      if pmnow < worst
+        let worst = pmnow
+        let fworst = real(frequency[k-1]) * (real(frequency[k]) / real(frequency[k-1]))^x / 1e6
+      end
+    end
+    let k = k + 1
+  end
+  let pm_{$loop} = worst
+  let fc_{$loop} = fworst
+  let n_{$loop} = ncross
+end
+let pm_dm_hold_deg = pm_th
+let pm_dm_gap_deg = pm_tg
+let fc_dm_hold_mhz = fc_th
+let fc_dm_gap_mhz = fc_tg
+let crossings_dm_hold = n_th
+let crossings_dm_gap = n_tg
+let pm_dm_deg = pm_dm_hold_deg
+if pm_dm_gap_deg < pm_dm_deg
+  let pm_dm_deg = pm_dm_gap_deg
+end
+echo "pm_dm_hold_deg = $&pm_dm_hold_deg"
+echo "pm_dm_gap_deg = $&pm_dm_gap_deg"
+echo "fc_dm_hold_mhz = $&fc_dm_hold_mhz"
+echo "fc_dm_gap_mhz = $&fc_dm_gap_mhz"
+echo "crossings_dm_hold = $&crossings_dm_hold"
+echo "crossings_dm_gap = $&crossings_dm_gap"
 echo "pm_dm_deg = $&pm_dm_deg"
-echo "fc_dm_mhz = $&fc_dm_mhz"
-alter itp acmag=0
-alter itn acmag=0
-alter itn acphase=0
+alter itph acmag=0
+alter itnh acmag=0
+alter itnh acphase=0
+alter itpg acmag=0
+alter itng acmag=0
+alter itng acphase=0
 
-* ---- runs ac4/ac5: common-mode (CMFB) loop ----
-alter vtp acmag=1
-alter vtn acmag=1
+* ---- common-mode loop of H and G: both sides in phase ----
+alter vtph acmag=1
+alter vtnh acmag=1
+alter vtpg acmag=1
+alter vtng acmag=1
 ac dec 40 1e5 10e9
-let cvx = (v(b_xop) + v(b_xon))/2
-let cvy = (v(b_vop) + v(b_von))/2
-alter vtp acmag=0
-alter vtn acmag=0
-alter itp acmag=1
-alter itn acmag=1
+let hcvx = (v(h_xop) + v(h_xon))/2
+let hcvy = (v(h_vop) + v(h_von))/2
+let gcvx = (v(g_xop) + v(g_xon))/2
+let gcvy = (v(g_vop) + v(g_von))/2
+set cmplot = $curplot
+alter vtph acmag=0
+alter vtnh acmag=0
+alter vtpg acmag=0
+alter vtng acmag=0
+alter itph acmag=1
+alter itnh acmag=1
+alter itpg acmag=1
+alter itng acmag=1
 ac dec 40 1e5 10e9
-let ci2 = (i(vtp) + i(vtn))/2
-let ctv = -ac4.cvx / ac4.cvy
-let cti = (1 + ci2) / (-ci2)
-let tcm = (ctv*cti - 1) / (ctv + cti + 2)
-let tcm_db = db(tcm)
-let tcm_ph = 180/pi * cph(tcm)
-meas ac fc_cm when tcm_db=0 fall=1
-meas ac ph_cm find tcm_ph at=fc_cm
-let pm_cm_deg = 180 + ph_cm
-let fc_cm_mhz = fc_cm / 1e6
+let hci = (i(vtph) + i(vtnh))/2
+let hctv = -{$cmplot}.hcvx / {$cmplot}.hcvy
+let hcti = (1 + hci) / (-hci)
+let tch = (hctv*hcti - 1) / (hctv + hcti + 2)
+let tch_db = db(tch)
+let tch_ph = 180/pi * cph(tch)
+let gci = (i(vtpg) + i(vtng))/2
+let gctv = -{$cmplot}.gcvx / {$cmplot}.gcvy
+let gcti = (1 + gci) / (-gci)
+let tcg = (gctv*gcti - 1) / (gctv + gcti + 2)
+let tcg_db = db(tcg)
+let tcg_ph = 180/pi * cph(tcg)
+foreach loop tch tcg
+  let tdb = {$loop}_db
+  let tph = {$loop}_ph
+  let npts = length(tdb)
+  let worst = 1000
+  let fworst = 0
+  let ncross = 0
+  let k = 1
+  while k < npts
+    let a = tdb[k-1]
+    let b = tdb[k]
+    if a * b <= 0
+      let x = -a / (b - a)
+      let pmnow = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
+      let ncross = ncross + 1
+      if pmnow < worst
+        let worst = pmnow
+        let fworst = real(frequency[k-1]) * (real(frequency[k]) / real(frequency[k-1]))^x / 1e6
+      end
+    end
+    let k = k + 1
+  end
+  let pm_{$loop} = worst
+  let fc_{$loop} = fworst
+  let n_{$loop} = ncross
+end
+let pm_cm_hold_deg = pm_tch
+let pm_cm_gap_deg = pm_tcg
+let fc_cm_hold_mhz = fc_tch
+let fc_cm_gap_mhz = fc_tcg
+let crossings_cm_hold = n_tch
+let crossings_cm_gap = n_tcg
+let pm_cm_deg = pm_cm_hold_deg
+if pm_cm_gap_deg < pm_cm_deg
+  let pm_cm_deg = pm_cm_gap_deg
+end
+echo "pm_cm_hold_deg = $&pm_cm_hold_deg"
+echo "pm_cm_gap_deg = $&pm_cm_gap_deg"
+echo "fc_cm_hold_mhz = $&fc_cm_hold_mhz"
+echo "fc_cm_gap_mhz = $&fc_cm_gap_mhz"
+echo "crossings_cm_hold = $&crossings_cm_hold"
+echo "crossings_cm_gap = $&crossings_cm_gap"
 echo "pm_cm_deg = $&pm_cm_deg"
-echo "fc_cm_mhz = $&fc_cm_mhz"
-alter itp acmag=0
-alter itn acmag=0
+alter itph acmag=0
+alter itnh acmag=0
+alter itpg acmag=0
+alter itng acmag=0
 
-* ---- dc1: swing of C ----
-dc vdif -1.3 1.3 0.005
+* ---- C alone from here on ----
+alterparam live=0
+reset
+
+* ---- swing of C: output per side where d(VOP - VON)/dVDIF is 1% below its value at VDIF = 0 ----
+* Sweep the positive side only, since C is symmetric.
+dc vdif 0 1.2 0.005
 let vo = (v(c_vop) - v(c_von))/2
 let g = deriv(v(c_vop) - v(c_von))
 meas dc g0 find g at=0
 let gn = g / g0
-meas dc vneg find vo when gn=0.99 rise=1
-meas dc vpos find vo when gn=0.99 fall=last
-let swing_v = vpos
-if -vneg < vpos
-  let swing_v = -vneg
-end
+meas dc swing_v find vo when gn=0.99 fall=last
 echo "swing_v = $&swing_v"
 
-* ---- open-loop gain of C at +-0.33 V and +-0.42 V per side ----
-* VDIF is first set from the ideal closed-loop gain Rf/Ri, then corrected once by the level it gave.
-let vd = 2 * 0.33 * 150/160
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vd = $vdset * 0.33 / ((v(c_vop) - v(c_von))/2)
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vlev = (v(c_vop) - v(c_von))/2
-set vl = "$&vlev"
+* ---- open-loop gain of C at +-0.25 V per side of output ----
+* VDIF comes from the ideal closed-loop gain Rf/Ri, and the level it gives is read off the sweep above.
+let vd = 2 * 0.25 * 150/160
+set vdpos = "$&vd"
+let vd = -2 * 0.25 * 150/160
+set vdneg = "$&vd"
+meas dc level_v find vo at=$vdpos
+echo "level reached per side: $&level_v V"
 alter vdif acmag=1
+alter vdif dc = $vdpos
 ac lin 1 1 1
-let ag = mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn)))
-let agdb = db(ag)
-set g0 = "$&agdb"
-echo "open-loop gain at $vl V per side = $g0 dB"
-alter vdif acmag=0
-let vd = 2 * -0.33 * 150/160
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vd = $vdset * -0.33 / ((v(c_vop) - v(c_von))/2)
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vlev = (v(c_vop) - v(c_von))/2
-set vl = "$&vlev"
-alter vdif acmag=1
+let apos = db(mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn))))
+set apos = "$&apos"
+alter vdif dc = $vdneg
 ac lin 1 1 1
-let ag = mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn)))
-let agdb = db(ag)
-set g1 = "$&agdb"
-echo "open-loop gain at $vl V per side = $g1 dB"
+let aneg = db(mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn))))
 alter vdif acmag=0
-let vd = 2 * 0.42 * 150/160
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vd = $vdset * 0.42 / ((v(c_vop) - v(c_von))/2)
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vlev = (v(c_vop) - v(c_von))/2
-set vl = "$&vlev"
-alter vdif acmag=1
-ac lin 1 1 1
-let ag = mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn)))
-let agdb = db(ag)
-set g2 = "$&agdb"
-echo "open-loop gain at $vl V per side = $g2 dB"
-alter vdif acmag=0
-let vd = 2 * -0.42 * 150/160
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vd = $vdset * -0.42 / ((v(c_vop) - v(c_von))/2)
-set vdset = "$&vd"
-alter vdif dc = $vdset
-op
-let vlev = (v(c_vop) - v(c_von))/2
-set vl = "$&vlev"
-alter vdif acmag=1
-ac lin 1 1 1
-let ag = mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn)))
-let agdb = db(ag)
-set g3 = "$&agdb"
-echo "open-loop gain at $vl V per side = $g3 dB"
-alter vdif acmag=0
-let a033 = $g0
-if $g1 < a033
-  let a033 = $g1
+echo "open-loop gain at +0.25 V per side: $apos dB, at -0.25 V: $&aneg dB"
+let a025_db = aneg
+if $apos < aneg
+  let a025_db = $apos
 end
-let a042 = $g2
-if $g3 < a042
-  let a042 = $g3
-end
-echo "a033_db = $&a033"
-echo "a042_db = $&a042"
+echo "a025_db = $&a025_db"
 
-* ---- input-referred noise of the op-amp at 1 MHz (C at VDIF = 0) ----
+* ---- input-referred noise at 1 MHz (C at VDIF = 0): VDIF's input noise times Rf/(Ri + Rf) ----
 alter vdif dc = 0
 noise v(c_vop, c_von) vdif lin 1 1e6 1e6
 let vn_nv = inoise_spectrum * 160/310 * 1e9
