@@ -10,19 +10,20 @@ BENCH ?=
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: help check demo sim crossings lock clean
+.PHONY: help check demo sim crossings layout lock clean
 
 help:
 	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
 	@echo "make demo                     the whole modulator on transistors at typical, with its figures"
 	@echo "make sim BENCH=name CORNER=c  one bench at one corner (benches: $(BENCHES); corners: $(CORNERS))"
 	@echo "make crossings                each block's shortest bench at the crossings outside the locked corners"
+	@echo "make layout                   qcore's GDS (build/layout), its LVS schematic and docs/qcore-layout.png"
 	@echo "make lock                     compare the locked files with ../shared/lock"
 
 # Every configuration of kind models or analog is run whole; a configuration that is only included (the locked
 # limits) is not one to run. The verdict is signoff's last line: only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # means that everything that failed stands in signoff/pending. FAIL or ERROR fails the target.
-check:
+check: layout
 	@mkdir -p build; status=0; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "=== signoff run $$config"; \
@@ -47,6 +48,15 @@ sim:
 # Outside CI: writes build/crossings/crossings.toml and records the figures in docs/crossings.md.
 crossings:
 	python3 benches/crossings.py --jobs $(JOBS)
+
+# The drawn qcore. Its LVS schematic is the cells without their estimated wire loads (cparasitic), which
+# the extraction replaces; signoff/qcore.toml reads these copies.
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qcore.py
+	for cell in qcore comparator; do \
+	  grep -v -E '^X[^ ]+ .* cparasitic ' cells/$$cell.sp > build/layout/$$cell.sp; \
+	done
 
 lock:
 	signoff lock

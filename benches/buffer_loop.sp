@@ -69,10 +69,12 @@ XBNF2 RBBN FLBb BIP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 XBNO1 RBTN FLBt BON VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBNO2 RBTN FLBb BON AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * buffer reset gates, held open
-XRSP1 BOP VSS BIN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSP2 BOP DVDD BIN AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSN1 BON VSS BIP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSN2 BON DVDD BIP AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSO1 BOP VSS BON VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XRSO2 BOP DVDD BON AVDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XRSP1 BIP VSS VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSP2 BIP DVDD VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSN1 BIN VSS VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSN2 BIN DVDD VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * qcore's wire loads on these nets
 XWAP RATP VSS cparasitic c=3f
 XWAN RATN VSS cparasitic c=3f

@@ -1,0 +1,117 @@
+Sawnec comparator bench on qcore alone
+
+* supplies and references
+VAVDD AVDD 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFP vrefp_s 0 1.0
+VREFN vrefn_s 0 0.2
+VVCM vcm_s 0 0.6
+RREFP vrefp_s VREFP 10
+RREFN vrefn_s VREFN 10
+RVCM vcm_s VCM 10
+
+* clock and mode
+.param tper=15.625n td0=1n vm={dvdd/2}
+VCLK clk_s 0 PULSE(0 {dvdd} {td0} 100p 100p {tper/2-100p} {tper})
+RCLK clk_s CLK 50
+
+* phases from bench sources
+* The order of the phase generator's outputs, at fixed times: sampling at CLK's rise, C_DAC1 to VCM, the
+* comparators in evaluation until CLK's fall, tracking again from 9.5 ns. C_res A stays in the array and
+* C_res B, the flips and the buffer reset stay open.
+VPS PS 0 PULSE({dvdd} 0 {td0+0.15n} 100p 100p 9.25n {tper})
+VPT PT 0 PULSE({dvdd} 0 {td0+0.5n} 100p 100p 8.9n {tper})
+VCK CK 0 PULSE(0 {dvdd} {td0+1n} 100p 100p {tper/2-1.1n} {tper})
+VTRA TRA 0 {dvdd}
+VTRB TRB 0 0
+VFLA FLA 0 0
+VFLB FLB 0 0
+VBRST BRST 0 0
+
+* quantizer
+XQ VIP VIN BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD 0 qcore
+* Last cycle's code, taken at CLK's rise as the DAC takes it.
+XFP DP DPN CLK QH DVDD DVDD 0 sg13g2_dfrbp_1
+XFN DN DNN CLK QL DVDD DVDD 0 sg13g2_dfrbp_1
+* The SC buffer is left out: its pins sit at VCM through 1 kOhm.
+RBIP BIP VCM 1k
+RBIN BIN VCM 1k
+RBOP BOP VCM 1k
+RBON BON VCM 1k
+
+* cycle plan
+* Cycle k starts at CLK's rise, td0 + k*tper. 0-1 settle at V_int = 0. 2-9 search CH's threshold (sh).
+* 10 guard at sh - 10 mV, 11 at sh + 10 mV, where QH rises (decision time). 13 at -(sl - 10 mV), then
+* 14-21 search CL's threshold (sl, V_int = -sl). 22 guard, 23 at -(sl + 10 mV), where QL rises. V_int for
+* cycle k is set 7 ns into cycle k - 1, after that cycle's decision.
+.param tset={td0+7n}
+VMH mh 0 PWL(0 0 {tset+1*tper} 0 {tset+1*tper+0.1n} 1 {tset+11*tper} 1 {tset+11*tper+0.1n} 0)
+VML ml 0 PWL(0 0 {tset+12*tper} 0 {tset+12*tper+0.1n} 1)
+VOD od 0 PWL(0 0 {tset+9*tper} 0 {tset+9*tper+0.1n} -0.01 {tset+10*tper} -0.01 {tset+10*tper+0.1n} 0.01
++ {tset+11*tper} 0.01 {tset+11*tper+0.1n} -0.01 {tset+13*tper} -0.01 {tset+13*tper+0.1n} 0
++ {tset+21*tper} 0 {tset+21*tper+0.1n} -0.01 {tset+22*tper} -0.01 {tset+22*tper+0.1n} 0.01)
+
+* V_int from the op-amp's output resistance
+* A cycle after a +1 or -1 code sees V_int less one step, which the search cannot use. As soon as the latch
+* holds such a code, V_int is parked one step in its direction (y near 0), so the next cycle decides 0 and
+* the one after is clean again. Without it, a search near 48 mV let the two comparators fire in turn, and a
+* park 15 mV beyond the threshold did the same at cold, where y swings 70 mV past its value at PT's fall.
+BPK park 0 V = max(v(QH) > {vm} ? 1 : 0, v(QL) > {vm} ? 1 : 0)
+BVD vd 0 V = (1 - v(park))*(v(mh)*(v(sh) + v(od)) - v(ml)*(v(sl) + v(od))) + v(park)*0.1*(v(QH) - v(QL))/{dvdd}
+BVP vip_s 0 V = 0.6 + v(vd)/2
+BVN vin_s 0 V = 0.6 - v(vd)/2
+RSP vip_s VIP 300
+RSN vin_s VIN 300
+
+* threshold search
+* A successive approximation in the bench. In a cycle whose previous code was 0 (DP and DN low), a window
+* 4.5 ns after CLK's rise moves the search voltage one step against the decision, and a second window halves
+* the step. First step 12 mV: a reach of +-24 mV, and 0.4 mV after six clean cycles.
+.param s0=0.012 tw=0.85n
+VGH gh 0 PWL(0 0 {td0+2*tper} 0 {td0+2*tper+0.1n} 1 {td0+10*tper} 1 {td0+10*tper+0.1n} 0)
+VGL gl 0 PWL(0 0 {td0+14*tper} 0 {td0+14*tper+0.1n} 1 {td0+22*tper} 1 {td0+22*tper+0.1n} 0)
+VW1 w1 0 PULSE(0 1 {td0+4.5n} 50p 50p 0.8n {tper})
+VW2 w2 0 PULSE(0 1 {td0+5.6n} 50p 50p 0.8n {tper})
+BVAL valid 0 V = (v(DP) < {vm} ? 1 : 0)*(v(DN) < {vm} ? 1 : 0)
+CSH sh 0 1p
+CSL sl 0 1p
+CTH sth 0 1p
+CTL stl 0 1p
+BSH 0 sh I = 1p*v(gh)*v(w1)*v(valid)*(v(QH) > {vm} ? -1 : 1)*v(sth)/{tw}
+BSL 0 sl I = 1p*v(gl)*v(w1)*v(valid)*(v(QL) > {vm} ? -1 : 1)*v(stl)/{tw}
+BTH 0 sth I = -1p*v(gh)*v(w2)*v(valid)*v(sth)*0.693147/{tw}
+BTL 0 stl I = -1p*v(gl)*v(w2)*v(valid)*v(stl)*0.693147/{tw}
+.ic v(sh)=0.06 v(sl)=0.06 v(sth)={s0} v(stl)={s0}
+
+* start state
+.nodeset v(QH)=0 v(QL)=0 v(DP)=0 v(DN)=0 v(xq.tp)=0.6 v(xq.tn)=0.6
+
+.option rshunt=1e11 klu
+* reltol 1e-3 halves the run. On an earlier cut, CH's search at cold read -6.392 mV here and -6.381 mV
+* at 1e-4.
+.options reltol=1e-3
+
+.tran 1n {td0+23*tper+4n}
+
+* decision time
+.meas tran tdh TRIG v(CK) VAL={vm} TD={td0+11*tper} RISE=1 TARG v(QH) VAL={vm} TD={td0+11*tper} RISE=1
+.meas tran tdl TRIG v(CK) VAL={vm} TD={td0+23*tper} RISE=1 TARG v(QL) VAL={vm} TD={td0+23*tper} RISE=1
+.meas tran decision_ns PARAM='1e9*max(tdh, tdl)'
+.meas tran tdone TRIG v(CK) VAL={vm} TD={td0+11*tper} RISE=1 TARG v(DONE) VAL={vm} TD={td0+11*tper} RISE=1
+.meas tran done_ns PARAM='1e9*tdone'
+
+.control
+save v(CK) v(QH) v(QL) v(DONE) v(sh) v(sl) v(sth) v(stl) v(DP) v(DN)
+run
+let last = length(v(sh)) - 1
+let offset_h_mv = 1000*(v(sh)[last] - 0.06)
+let offset_l_mv = 1000*(v(sl)[last] - 0.06)
+let step_h_mv = 1000*v(sth)[last]
+let step_l_mv = 1000*v(stl)[last]
+echo "offset_h_mv = $&offset_h_mv"
+echo "offset_l_mv = $&offset_l_mv"
+echo "step_h_mv = $&step_h_mv"
+echo "step_l_mv = $&step_l_mv"
+quit
+.endc
+.end

@@ -131,3 +131,95 @@ Each design failure met on the way, with its cause and its fix. Figures are from
     at mid-rail at cold, which puts a pole near 230 MHz in beta. Fix: 5 kOhm between the sink gates keeps
     part of the crossed signal, and NMOS cascodes at L = 1 um: 60 degrees. Wider flip gates (8 um) would give
     the buffer more margin for the same power.
+
+## Op-amp, revision 2 (figures from its opamp_loop runs on the real loads)
+
+34. **Too little gain over +-0.25 V per side on 1.08 V.** Cause: the first cut's class-A output stage left
+    its driver and sink near triode at the swing's ends. Fix: a 200/0.3 um driver at 243 uA and loads at
+    L = 2 um; a025_db 64.9 to 70.4 dB over the corners at 1.08 V.
+35. **Common-mode margin 43 degrees at fast.** Cause: the CMFB's sense resistors and the CMFB gate put a pole
+    near 20 MHz, on the common-mode crossover. Fix: 0.3 pF across each sense resistor (0.1 pF was too
+    little); 48.9 degrees at fast.
+36. **A second crossover after the first.** Cause: in hold the SC buffer's loop peaks near 130 to 160 MHz and
+    lifts the op-amp's loop gain above 1 again; a 700 Ohm Rz left 53 degrees at cold. Fix: Rz = 500 Ohm, and
+    the bench reads the margin at the worst of all crossings.
+37. **The loop bench took half an hour when the machine was busy.** Cause: every analysis solved three
+    quantizers, DACs and buffers again. Fix: a parameter turns the qcore, DAC and buffer supplies off for the
+    analyses of the op-amp alone.
+
+## Comparator, revision 2 (figures from its comparator runs inside qcore)
+
+38. **Offset above 6 mV rms.** Cause: 2/0.3 um inputs and a small latch. Fix: 6/0.9 um inputs and a 6/0.3 um
+    NMOS latch; the tail narrowed to 1 um so the inputs run at a low overdrive and the integration gain over
+    the latch's mismatch rises.
+39. **+16 mV of threshold on floating top plates.** Cause: when the tail turns on, the input channels draw
+    about 15 fC from each gate; the top plates float on about 400 fF while the taps sit on 0.94 pF and a
+    ladder, so the signal pair loses more overdrive than the reference pair. Fix: each reference gate sees a
+    replica of half a top plate (200 fF to its tap through a gate like C_DAC2's).
+40. **The threshold remembered the last decisions at cold (-8.6 mV).** Cause: the 0.5 um switch that resets
+    each replica plate to its tap did not recharge it in time. Fix: 2 um. The tail node is precharged too,
+    because a floating tail crept up after each decision and changed the gate charge between sampling and
+    capture.
+
+## Whole core, revision 2
+
+41. **V_int rang near 300 MHz after a kick, for several cycles** (track bench at tt, NC_OFF = 1: 13% off
+    11 ns after a 4-step jump; at cold the ringing never died). Cause: in reset the SC buffer ran at unity
+    feedback, each output tied to the input it feeds back to through a 2 um gate, whose resistance against
+    the buffer's input capacitance put a pole near 230 MHz in that loop; with C_nc tied to VCM instead of
+    the summing node the buffer oscillated on its own at 0.9 V differential. C_nc couples the buffer's
+    output to the summing node, so V_int rang with it. Tried first: 16 um reset gates (the ringing decayed
+    faster at tt, not at cold) and 300 Ohm between the buffer and C_nc (gone at tt, but the buffer's margin
+    at cold fell from 64.5 to 47.6 degrees on buffer_loop, because the buffer relies on C_nc as its load).
+    Fix: the reset shorts the two outputs together (16 um gates) and holds each input at VCM (2 um), so no
+    loop is closed around the buffer in reset: track_err_pct 1.19% at tt and 1.09% at cold, with V_int's own
+    settling after the bench's step now the larger part.
+
+## Quantizer core layout, first cut (figures from `signoff run signoff/qcore.toml` and the comparator bench on the extracted core)
+
+The layout is drawn by `layout/qcore.py` from the kit's PCells and stdcells. Devices stand in six rows
+(logic, ladder, comparator PMOS, comparator NMOS, switch NMOS, switch PMOS), each centred under the
+capacitor array. Every source and drain is taken up on Metal2 into the channel above its row, every gate
+down into the channel below, and each net has one Metal3 track per channel half and one Metal4 column
+that joins its tracks. The capacitors' pins come down on Metal4 into the top channel. The floating
+plates (TP, TN, C_res tops, the replica plates) and the StrongARM nodes get tracks of their own, with
+wider spacing, and each P/N or left/right pair is drawn to the same span.
+
+42. **pSD gaps between neighbouring PMOS** (72 pSD.b markers). Cause: each PMOS PCell draws its own pSD,
+    0.18 um past its active, so devices 0.45 um apart left 0.09 um slots. Fix: one pSD over each group of
+    PMOS between two taps.
+43. **Gate contacts and taps under the Metal1 area rule** (211 M1.d markers). Cause: a lone 0.29 um square
+    pad is 0.084 um2, under the 0.09 um2 minimum. Fix: 0.31 um pads where the pad stands alone.
+44. **Metal3 notches and short tracks** (M3.b, M3.d). Cause: 0.29 um via pads on 0.2 um tracks leave notches
+    when two vias sit less than a pad apart, and a one-pin track was shorter than the area rule allows.
+    Fix: signal tracks drawn at the pad's width, and at least 0.8 um long.
+45. **Stdcell pin vias too close** (RESN and PTB 0.465 um apart in o21ai_1). Fix: each via moved within
+    its pin so that neighbouring Metal2 stubs keep 0.5 um.
+46. **LVS refused the schematic's estimated wire loads** (the cparasitic elements of qcore.sp and
+    comparator.sp count as ideal elements that can't be drawn). Fix: `make layout` writes copies of both
+    cells without them to build/layout, and signoff/qcore.toml compares the layout against those copies.
+    The extraction replaces the estimates.
+47. **TopMetal1 sliver where a top-plate tab ran past its plate's side** (TM1.a). Butting the tab against
+    the plate's edge instead opened four plates in LVS and left TM1.b notches. Fix: each tab lies within
+    its own plate's width, which the script asserts.
+48. **Top plates carried 99 and 81 fF of wiring, 18 fF apart** (first floorplan: five-row array, rows
+    packed to the left, comparators two rows away from the switches). The largest parts were coupling to
+    C_DAC2's bottom plate (20 fF on TP), to DONEL and to the ladder taps. Fix: mirror-symmetric two-row
+    array, rows centred under it, the top-plate switches at the inner end of each side, and tracks of
+    their own with wider spacing for the floating nets: 51.4 and 51.8 fF.
+49. **Comparator thresholds 20 mV off, decision time doubled** (extracted layout at tt: offset_h_mv
+    -22.5, offset_l_mv +19.1, decision 2.02 ns, against -5.25, -5.25 and 1.02 ns on the schematic).
+    Cause: the StrongARM's integration nodes differed by up to 8 fF (DR of one comparator ran past the
+    ladder tap R57 for 7.4 fF), and every internal node carried 25 to 35 fF of wire. Fix: DL/DR and OL/OR
+    drawn as pairs of equal span with their own tracks, the StrongARM and its first inverters next to the
+    input quad, and these nets placed first and nearest their rows: offsets +4.9 and -4.1 mV, decision
+    1.91 ns at tt. The decision time is still open: at cold the extracted core gives 3.02 ns for CH
+    (tdh), and CL's decision (tdl) does not land within its measuring window, against 1.56 ns on the
+    schematic. Each StrongARM and SR-latch node still carries 13 to 48 fF of wire against the schematic's
+    1 fF estimates, because every net of the comparator crosses two channels of about 20 um. A compact
+    comparator with local wiring, or stronger output inverters and SR latch, is needed for the 2 ns row.
+50. **The comparator bench could not run on qcore alone** in the analog configuration, because it held
+    phasegen and the DAC, which are not drawn. Fix: benches/comparator_qcore.sp drives qcore's phase inputs
+    from bench sources in phasegen's order, and two bench flops take the last code as the DAC does. On the
+    extracted core it reads 1.74 ns and offsets of +12.0 and -3.4 mV at tt (no mismatch); at cold CH's
+    decision in the guard cycle does not come within the measured period, so the row is not measured there.
