@@ -88,8 +88,9 @@ BTL 0 stl I = -1p*v(gl)*v(w2)*v(valid)*v(stl)*0.693147/{tw}
 
 .option rshunt=1e11 klu
 * reltol 1e-3 halves the run. On an earlier cut, CH's search at cold read -6.392 mV here and -6.381 mV
-* at 1e-4.
-.options reltol=1e-3
+* at 1e-4. With the default abstol one mismatch sample at cold stopped 4.8 ns in with a timestep too small
+* on VREFP; abstol 1e-11 runs it through.
+.options reltol=1e-3 abstol=1e-11
 
 .tran 1n {td0+23*tper+4n}
 

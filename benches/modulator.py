@@ -12,10 +12,10 @@ schematic netlists. Prints `name = value`:
   nc_loop_c        the noise-coupling coefficient c fitted in the loop (benches/loopfit.py), with the residue
                    taken from V_int at each sampling instant and the codes, so errors made while the residue forms
                    and is captured count against c (second review of the plan, case 1) in the form of architecture
-                   section 6: dV_int[n] = k*(u - V[n-1]) + c*(r[n] - r[n-1])
-  nc_loop_total_c  the same with a lagged term, c = c0 + c1, for the part of each injection that the SC buffer
-                   delivers after the next sampling instant (the double zero at DC rests on this total)
-  nc_hold_c        c fitted against the volts held on C_res after it opens (architecture section 6's form)
+                   section 6, dV_int[n] = k*(u - V[n-1]) + c*(r[n] - r[n-1]), with a term for the DAC's excess delay
+  nc_hold_c        c0 + c1 fitted against the volts held on C_res after it opens (architecture section 6's form)
+  nc_hold_lag_pct  100*|c1|/(c0 + c1) from that fit: the part of each injection that lands a period late
+  dac_delay_pct    the part of each period that the code of two cycles back still drives (the DAC's excess delay)
   gamma_fit        the array's gamma, where the codes move enough to tell it; k_ts the integrator's k*Ts
   vint_peak_steps  largest |V_int| at a sampling instant, in steps (0.1 V differential)
 
@@ -152,11 +152,11 @@ def main():
     print(f"residue_peak_steps = {np.nanmax(np.abs(held[first:last])):.4f}")
     if np.isnan(held[window - 2]).any() or np.isnan(held[window]).any():
         fail("a C_res capture was not found in the window (TRA/TRB never fell in some cycle)")
-    found = loopfit.fit(vint, code, held, window, lag=False)
-    total = loopfit.fit(vint, code, held, window, lag=True)
+    found = loopfit.fit(vint, code, held, window)
     print(f"nc_loop_c = {found['c_loop']:.5f}")
-    print(f"nc_loop_total_c = {total['c_loop']:.5f}")
     print(f"nc_hold_c = {found['c_hold']:.5f}")
+    print(f"nc_hold_lag_pct = {100 * abs(found['c1_hold']) / found['c_hold']:.4f}")
+    print(f"dac_delay_pct = {100 * found['dac_delay']:.4f}")
     if found["gamma"] is not None:
         print(f"gamma_fit = {found['gamma']:.5f}")
     print(f"k_ts = {found['k']:.5f}")

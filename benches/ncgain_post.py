@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Measures the ncgain bench (benches/ncgain.sp) from the waveforms it wrote in $SIGNOFF_DIR. Prints:
 
-  gain_error_pct  100*(c - 1), c = c0 + c1 fitted with the residue from V_int and the codes (benches/loopfit.py)
-  lag_pct         100*|c1|/c: the share of each injection that lands a period late (or, negative c1, is taken back)
-  gain0_pct       100*c0: the part of the injection delivered before the next sampling instant
-  hold_error_pct  100*(c - 1) with the residue taken as the volts held on C_res (blind to capture errors)
+  gain_error_pct  100*(c - 1), c fitted with the residue from V_int and the codes (benches/loopfit.py)
+  lag_pct         100*|c1|/(c0 + c1) with the residue held on C_res: the share of each injection that lands a
+                  period late (or, negative c1, is taken back)
+  gain0_pct       100*c0 with the held residue: the part delivered before the next sampling instant
+  hold_error_pct  100*(c0 + c1 - 1) with the residue taken as the volts held on C_res (blind to capture errors)
+  dac_delay_pct   the part of each period that the code of two cycles back still drives (the DAC's excess delay)
   gamma_fit       the array's gamma from the same fit
   buffer_gain     slope of the buffer's output (end of its window) against the volts held on C_res
   offset_mv       that line's offset, in mV differential, apart from the gain
@@ -61,11 +63,12 @@ def main():
     if len(chosen) < 16:
         print(f"ncgain: only {len(chosen)} cycles with the residue inside +-{limit} steps")
         sys.exit(1)
-    found = loopfit.fit(vint, code, held, chosen, lag=True, u=u)
+    found = loopfit.fit(vint, code, held, chosen, u=u)
     print(f"gain_error_pct = {100 * (found['c_loop'] - 1):.4f}")
-    print(f"lag_pct = {100 * abs(found['c_loop'] - found['c0_loop']) / found['c_loop']:.4f}")
-    print(f"gain0_pct = {100 * found['c0_loop']:.4f}")
+    print(f"lag_pct = {100 * abs(found['c1_hold']) / found['c_hold']:.4f}")
+    print(f"gain0_pct = {100 * found['c0_hold']:.4f}")
     print(f"hold_error_pct = {100 * (found['c_hold'] - 1):.4f}")
+    print(f"dac_delay_pct = {100 * found['dac_delay']:.4f}")
     if found["gamma"] is not None:
         print(f"gamma_fit = {found['gamma']:.5f}")
     line = np.polyfit(held[chosen] * STEP_V, vb[chosen], 1)

@@ -96,8 +96,8 @@ XBNO2 RBTN FLBb BON AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 * BRST (NC_OFF) shorts the outputs together and holds the inputs at VCM: V_b = 0, with no loop around the
 * buffer. Tying each output to the input it feeds back to (the first version) ran the buffer at unity
 * feedback through the gates' resistance, where it rang near 300 MHz at tt and oscillated at cold.
-XRSO1 BOP BRSTt BON VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XRSO2 BOP BRSTb BON AVDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XRSO1 BOP BRSTt BON VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.08p ad=2.72p ps=25.36u pd=16.68u
+XRSO2 BOP BRSTb BON AVDD sg13_lv_pmos w=16u l=0.5u ng=2 as=4.08p ad=2.72p ps=25.36u pd=16.68u
 XRSP1 BIP BRSTt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSP2 BIP BRSTb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRSN1 BIN BRSTt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -75,14 +75,24 @@ comparator of revision 2 are not in this landing.
 
 ## Use
 
-Sawnec needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with NumPy, and **signoff**, the
-project's sign-off command, which runs the benches at every corner and holds each figure to the
-specification. Its last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`, which lists what is not met or not built yet.
+Sawnec needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Magic and Netgen, Python 3 with NumPy,
+and **signoff**, the project's sign-off command, which runs the benches at every corner and holds each
+figure to the specification. Its last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet.
 
-    make demo                        # the whole modulator on transistors at typical (about 1 hour)
-    make check                       # all of CI: signoff run on each configuration, then signoff/pending
-    make sim BENCH=ncgain CORNER=cold  # one bench at one corner (2 to 60 minutes)
-    make crossings                   # each block's shortest bench at the crossings, into docs/crossings.md
+    make demo                          # the whole modulator on transistors at typical
+    make check                         # all of CI: qcore's layout, signoff run on each configuration, signoff/pending
+    make sim BENCH=ncgain CORNER=cold  # one bench at one corner
+    make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (seconds)
+    make crossings                     # each block's shortest bench at the crossings, into docs/crossings.md
+    make mismatch                      # 30 fixed seeds of the short benches, into docs/mismatch.md
 
-`make check` is the test command; `.ci/run` installs what it uses and calls it.
+`make check` is the test command; `.ci/run` installs what it uses and calls it. Two configurations are
+run: `signoff/qcore.toml` (the drawn quantizer core: DRC, LVS, extraction and the comparator on the
+extracted core alone) and `signoff/sawnec.toml` (every bench of the core at the four corners).
+
+![qcore layout](docs/qcore-layout.png)
+
+The quantizer core's layout (made by `make layout` from layout/qcore.py): the capacitor array on top with
+its ring of dummies, P side on the left and N side mirrored on the right, and the switch, comparator and
+logic rows under it.

@@ -173,7 +173,8 @@ Each design failure met on the way, with its cause and its fix. Figures are from
     at cold fell from 64.5 to 47.6 degrees on buffer_loop, because the buffer relies on C_nc as its load).
     Fix: the reset shorts the two outputs together (16 um gates) and holds each input at VCM (2 um), so no
     loop is closed around the buffer in reset: track_err_pct 1.19% at tt and 1.09% at cold, with V_int's own
-    settling after the bench's step now the larger part.
+    settling after the bench's step now the larger part (the op-amp's slew recovery at tt; at cold V_b's
+    recovery through the short, which a 32 um short cut to 0.10% while tt rose to 1.61%).
 
 ## Quantizer core layout, first cut (figures from `signoff run signoff/qcore.toml` and the comparator bench on the extracted core)
 
@@ -223,3 +224,12 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     from bench sources in phasegen's order, and two bench flops take the last code as the DAC does. On the
     extracted core it reads 1.74 ns and offsets of +12.0 and -3.4 mV at tt (no mismatch); at cold CH's
     decision in the guard cycle does not come within the measured period, so the row is not measured there.
+51. **The fit read a third of each injection arriving a period late, and c 13% high in the loop** (ncgain at
+    tt: lag_pct 34.8, gain0_pct 129; modulator at tt: nc_loop_c 1.130), while the waveforms showed V_int
+    settled within 3 ns of each flip. Cause: the fit's loop equation left out the DAC's excess delay. The
+    DAC's pulse for V[n-1] starts about 3 ns after the sampling instant, so for a fifth of each period the
+    code of two cycles back still drives the integrator, and that charge landed on the residue terms. Fix:
+    benches/loopfit.py fits the delayed code as a term of its own (dac_delay_pct 19.9 at tt). On the same
+    waveforms the residual of the fit fell from 0.058 to 0.004 step, ncgain read gain_error_pct +1.6, and
+    the clean-clone run's modulator at tt gave nc_loop_c 0.983. The lag is now taken from the held residue,
+    where the fit stays well conditioned with both terms (6.6% at tt, a part taken back a period later).

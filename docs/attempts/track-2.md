@@ -12,6 +12,8 @@
 | reset without a loop (outputs shorted, inputs to VCM), 300 Ohm | 0.19 | 1.72 |
 | reset without a loop, no resistor (kept) | 1.19 | 1.09 |
 | the same with 8 um input gates | 1.19 | 1.08 |
+| 32 um output short (16 um kept) | 1.61 | 0.10 |
+| kept circuit, bench step over 2 ns instead of 100 ps (bench not kept) | 1.51 | 0.58 |
 
 - What the waveforms showed: with the first reset, V_int rang near 300 MHz for several cycles after the
   bench's step, because the buffer in reset ran at unity feedback through its reset gates (design note 41).
@@ -19,6 +21,10 @@
   0.35 step at tt and is still moving 0.07 step/ns at the sampling instant 11 ns later, and the top plates
   follow it about 0.3 ns late, which is the 1.2%. The 300 Ohm resistors removed the overshoot at tt but
   cost the SC buffer its margin at cold (buffer_pm_dm 47.6 degrees, row 55), so they are not kept.
-- Next: the op-amp's settling after a step into its summing node with C_nc held by the shorted buffer
+- At tt the op-amp slews for about 6 ns after the bench's step (V_int from -7 steps, where the step's
+  feedthrough leaves it, to +1.9) and overshoots by 0.5 step when the slewing ends, with the same shape when
+  C_nc is tied to VCM instead of the buffer; a stronger output short helps cold, where V_b's recovery through
+  the short is the slow part, and not tt. A slower bench edge did not help at tt either.
+- Next: the op-amp's slew recovery after a step into its summing node with C_nc held by the shorted buffer
   (the overshoot), or a bench step that enters as an injection does, through C_nc, rather than through
   a 1 pF capacitor with a 100 ps edge.
