@@ -9,6 +9,11 @@ VVCM vcm_s 0 0.6
 RREFP vrefp_s VREFP 10
 RREFN vrefn_s VREFN 10
 RVCM vcm_s VCM 10
+* Each reference has its decoupling. Without it a C_DAC1 edge drew its charge through 10 Ohm from a node of a
+* few femtofarads, and two mismatch samples stopped with a timestep too small on VREFP.
+CDREFP VREFP 0 10p
+CDREFN VREFN 0 10p
+CDVCM VCM 0 10p
 
 * clock and mode
 .param tper=15.625n td0=1n vm={dvdd/2}
@@ -88,9 +93,8 @@ BTL 0 stl I = -1p*v(gl)*v(w2)*v(valid)*v(stl)*0.693147/{tw}
 
 .option rshunt=1e11 klu
 * reltol 1e-3 halves the run. On an earlier cut, CH's search at cold read -6.392 mV here and -6.381 mV
-* at 1e-4. With the default abstol one mismatch sample at cold stopped 4.8 ns in with a timestep too small
-* on VREFP; abstol 1e-11 runs it through.
-.options reltol=1e-3 abstol=1e-11
+* at 1e-4.
+.options reltol=1e-3
 
 .tran 1n {td0+23*tper+4n}
 

@@ -19,8 +19,8 @@ schematic netlists. Prints `name = value`:
   gamma_fit        the array's gamma, where the codes move enough to tell it; k_ts the integrator's k*Ts
   vint_peak_steps  largest |V_int| at a sampling instant, in steps (0.1 V differential)
 
-Exits non-zero when ngspice fails or a waveform is missing. --cycles N shortens the run while designing (the
-configuration always runs the full 256 cycles).
+Exits non-zero when ngspice fails or a waveform is missing. --cycles N (at least 24) shortens the run while
+designing, with its window from an eighth of the way in (the configuration always runs the full 256 cycles).
 """
 
 import argparse
@@ -123,6 +123,9 @@ def main():
     mid = rise[:cycles] + PERIOD / 2
     dac_code = (at(time, w["dp"], mid) > dvdd / 2).astype(int) - (at(time, w["dn"], mid) > dvdd / 2).astype(int)
     first, last = WINDOW[0], min(WINDOW[1], cycles)
+    if cycles != 256:
+        # A shortened design run counts its codes from an eighth of the way in.
+        first = min(first, cycles // 8 + 3)
     mean_code = dac_code[first:last].mean()
     print(f"mean_code = {mean_code:.6f}")
     print(f"mean_error_pct = {100 * abs(mean_code - VIN_DIFF / FULL_SCALE_V):.4f}")

@@ -43,7 +43,9 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 
 * Run at reltol 1e-3 with KLU: the 256-cycle transient takes half as long as at 1e-4 with Sparse, with the same
 * codes. KLU breaks .noise, so it is set in each transient deck and not for the configuration.
-.options reltol=1e-3 klu
+* vntol 100 uV saves a few percent of the Newton iterations on the logic's settled nodes, with the same codes over
+* 96 cycles at tt and 24 at cold. A looser trtol, chgtol or reltol, or trap integration, moves V_int by more than 2 mV.
+.options reltol=1e-3 klu vntol=1e-4
 .tran 100p 4.001u
 
 .control

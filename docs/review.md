@@ -36,20 +36,21 @@ CI's run of the landing recomputes all of them.
 ## Review of the first whole circuit (revision 2)
 
 Figures named "dev" come from single-bench runs in the work tree on 2026-12-20 (`signoff sim signoff/sawnec.toml
-BENCH --corner C`, schematic netlists), made while the revision was built; the CI run of this landing prints every
-row anew in the README's table.
+BENCH --corner C`, schematic netlists), made while the revision was built; "CI" is the clean-clone run of
+`.ci/run` for this landing, whose table the README holds. Every figure is on the schematic netlists unless it
+says extracted.
 
 | # | finding | test or run that shows it fixed | figure | state |
 |---|---|---|---|---|
-| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (subcircuit qboot), wider mid-rail gates on the array side; new bench track (project row track) | clean-clone CI run: track_err_pct 7.5 tt, 30 slow, 36 cold, 2.0 fast (row 1%); g_mean 0.995 to 1.004, g_spread_pct 0.2 to 1.7 | sampling gain made signal-independent; the track row is missed, attempt 1 in docs/attempts/track-1.md (pending) |
-| F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch: g_mean 0.995 to 1.004 over +-2.5 steps) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart | clean-clone CI run: gain_error_pct -4.7 tt, -6.2 slow, -9.9 cold, -1.5 fast (row +-5%) | the row is judged on the schematic qcore until the layout (pending qcore_layout) |
-| F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer with cross-coupled sinks (cells/scbuffer.sp) | buffer_loop, dev: delivered_pct at 9 ns after the flip 101.2 tt, 99.0 slow, 101.4 cold, 100.7 fast (first cut on the same bench: 79 and 73) | the loop rows are missed: nc_loop_c 1.13 at tt, lag_pct 16 to 68 (docs/attempts/nc_loop-2.md, pending) |
-| F4 | margins and decision time judged on stand-ins | buffer_loop drives C_nc into the real integrator with the real op-amp, DAC and bias (pm_dm 60.6 to 78.0 deg, pm_cm 83.3 to 89.3 in the clean-clone CI run) | opamp_loop and comparator still hold stand-ins | pending bench_loads; buffer_loop's C_res network is a copy of qcore's gates |
-| F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | peak V_int 2.5 to 3.3 steps in the 256-cycle runs at half scale (clean-clone CI run) | the op-amp of revision 2 is not in this landing: opamp_swing not measured (pending) |
-| F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase | phases bench order (NC_OFF toggled while converting is a sweep not yet written) | sweep pending |
-| F7 | phases measured at phasegen's pins | phases bench reads the switches' gates inside qcore (bootstrapped gate, C_res bottom and top gates, flip gates) | dev phases: min_gap_ns 0.48 cold, 0.223 fast (row 0.2) | shown |
-| F8 | .ci/run on Debian's own Python | .ci/run makes build/venv with whichever python3 comes first and installs numpy>=2 there | a venv from /usr/bin/python3 (3.13) installed NumPy 2.5.5 | shown |
-| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the two whole-core transients, a 3 us start-up run, phase generator with three fewer flops | clean-clone run of .ci/run: 62 minutes on 8 cores | over 60 minutes: pending ci_time |
-| F10 | comparator offset against the halved step | dead zone 1.2 steps (ladder taps at VCM +- 30 mV) | decision 0.78 ns at cold on the stand-in bench (clean-clone CI run) | the comparator with 10 seeds inside qcore is not in this landing (pending comparator_offset) |
+| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (qboot), wider mid-rail gates on the array side; bench track (project row track); the SC buffer's reset no longer closes a loop that rang into V_int | dev track_err_pct 1.19 tt, 1.09 cold (13.2 at tt before the reset was changed); g_mean 0.990 to 1.001 | the switch tracks (the top plates follow V_int within about 0.3 ns); the row is missed by V_int's own recovery after the bench's step, attempt 2 in docs/attempts/track-2.md (pending) |
+| F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart; the loop fit now holds the DAC's excess delay (design notes, item 51) | dev ncgain gain_error_pct +1.6 tt, +2.1 cold; hold_error_pct -5.9, -6.5 | met at the corners run; judged on the schematic qcore (pending qcore_layout) |
+| F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer (cells/scbuffer.sp); the lag read from the held residue with the DAC's delay in the fit | buffer_loop: 99 to 101% delivered 9 ns after the flip; dev lag_pct 6.6 tt, 7.9 cold (34.8 at tt with the old fit) | the lag that remains is negative (an overshoot taken back): nc_lag missed, docs/attempts/nc_lag-2.md (pending) |
+| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly (real SC buffer in hold and in the gap, qcore in track, real DAC); buffer_loop drives C_nc into the real integrator; comparator holds qcore with phasegen's drivers | dev opamp_loop at tt: pm_dm 74.5 deg, pm_cm 54.5 deg, a025_db 67.5 | shown; buffer_loop's C_res network is still a copy of qcore's gates (pending bench_loads) |
+| F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); op-amp of revision 2 (200/0.3 um driver, loads at L = 2 um); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | dev a025_db 67.5 at tt; crossings 62.7 to 70.2 dB | shown at every corner run (the README's table) |
+| F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase; in reset the buffer's outputs are shorted and its inputs held at VCM | phases bench order (NC_OFF toggled while converting is a sweep not yet written) | sweep pending |
+| F7 | phases measured at phasegen's pins | phases bench reads the switches' gates inside qcore; the planted fault comparators_in_evaluation (CK's NOR without START) must fail the phases row | dev fault run at tt: min_gap_ns -1.76 (caught) | shown |
+| F8 | .ci/run on Debian's own Python | .ci/run makes build/venv with whichever python3 comes first and installs numpy>=2 there | a venv from /usr/bin/python3 (3.13) installed NumPy 2 | shown |
+| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the two whole-core transients, a 3 us start-up run | see the README for this landing's CI time | over 60 minutes: pending ci_time |
+| F10 | comparator offset against the halved step | dead zone 1.2 steps; comparator of revision 2 (6/0.9 um inputs, replica half top plates on the reference gates, precharged tail); two project rows comparator_offset_h and _l (sigma over 10 seeds, every corner) | dev nominal threshold shift -5.2 mV tt, -11 mV cold; decision 1.02 ns tt, 1.56 ns cold | rows judged in CI (the README's table); the extracted comparator is too slow at cold (pending qcore:spec:comparator_time) |
 | F11 | ladder taps for a half-scale C_DAC1 | C_DAC1 drawn as two half units, one switched between VCM and VREFP or VREFN, one held at VCM | ncgain and modulator on the new array | shown on the schematic |
-| F12 | CI time and tolerance | reltol 1e-3 only in modulator and startup; ncgain and track keep 1e-4 | the 1e-3 check at the new scale: see docs/design-notes.md, note 24 | |
+| F12 | CI time and tolerance | reltol 1e-3 only in modulator, startup and the comparator bench; ncgain and track keep 1e-4 | the 1e-3 check at the new scale: design notes, item 24 | shown |

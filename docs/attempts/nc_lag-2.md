@@ -15,3 +15,17 @@
 - Next: a stimulus whose residue changes are not correlated from cycle to cycle (a pseudo-random input
   sequence), so that the lagged term can be told from the first; then the hold error, which is the
   larger of the two errors that the fit sees.
+
+## The fit corrected (design notes, item 51)
+
+The fit's loop equation had no term for the DAC's excess delay: the code of two cycles back still drives
+the integrator for about a fifth of each period (dac_delay_pct 19.9 at tt, 28.5 at cold). With that term,
+and the lag taken from the held residue, where the fit stays well conditioned:
+
+| Run (schematic) | gain_error_pct | lag_pct | hold_error_pct |
+|---|---|---|---|
+| ncgain at tt, the waveforms above read again | +1.6 | 6.6 | -5.9 |
+| `signoff sim signoff/sawnec.toml ncgain --corner cold` | +2.1 | 7.9 | -6.5 |
+
+nc_gain is met at both corners. The lagged coefficient is negative: about 7% of each injection is taken back
+a period later, which fits V_int's overshoot after a step that the track bench shows. nc_lag stays missed.
