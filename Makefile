@@ -9,14 +9,17 @@ CORNERS := tt slow cold fast
 BENCH ?=
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+# The runs outside CI share the machine, so they take two cores unless JOBS is given.
+SHARED_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: help check demo sim crossings layout lock clean
+.PHONY: help check demo sim crossings mismatch layout lock clean
 
 help:
 	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
 	@echo "make demo                     the whole modulator on transistors at typical, with its figures"
 	@echo "make sim BENCH=name CORNER=c  one bench at one corner (benches: $(BENCHES); corners: $(CORNERS))"
 	@echo "make crossings                each block's shortest bench at the crossings outside the locked corners"
+	@echo "make mismatch                 the comparator and psrr benches over 30 fixed seeds at tt and cold"
 	@echo "make layout                   qcore's GDS (build/layout), its LVS schematic and docs/qcore-layout.png"
 	@echo "make lock                     compare the locked files with ../shared/lock"
 
@@ -47,7 +50,11 @@ sim:
 
 # Outside CI: writes build/crossings/crossings.toml and records the figures in docs/crossings.md.
 crossings:
-	python3 benches/crossings.py --jobs $(JOBS)
+	python3 benches/crossings.py --jobs $(SHARED_JOBS)
+
+# Outside CI: 30 fixed-seed mismatch samples at tt and cold, recorded in docs/mismatch.md.
+mismatch:
+	python3 benches/mismatch.py --jobs $(SHARED_JOBS)
 
 # The drawn qcore. Its LVS schematic is the cells without their estimated wire loads (cparasitic), which
 # the extraction replaces; signoff/qcore.toml reads these copies.

@@ -104,8 +104,18 @@ let offset_h_mv = 1000*(v(sh)[last] - 0.06)
 let offset_l_mv = 1000*(v(sl)[last] - 0.06)
 let step_h_mv = 1000*v(sth)[last]
 let step_l_mv = 1000*v(stl)[last]
-echo "offset_h_mv = $&offset_h_mv"
-echo "offset_l_mv = $&offset_l_mv"
+* The search reaches 22.5 mV either side of the nominal threshold when every decision fires one way. A
+* threshold there or beyond is not read, so that the run gives no figure rather than a clipped one.
+if abs(offset_h_mv) < 22.4
+  echo "offset_h_mv = $&offset_h_mv"
+else
+  echo "comparator: CH's threshold is at or beyond the search's reach of 22.5 mV; offset_h_mv is not read"
+end
+if abs(offset_l_mv) < 22.4
+  echo "offset_l_mv = $&offset_l_mv"
+else
+  echo "comparator: CL's threshold is at or beyond the search's reach of 22.5 mV; offset_l_mv is not read"
+end
 echo "step_h_mv = $&step_h_mv"
 echo "step_l_mv = $&step_l_mv"
 quit

@@ -233,3 +233,22 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     waveforms the residual of the fit fell from 0.058 to 0.004 step, ncgain read gain_error_pct +1.6, and
     the clean-clone run's modulator at tt gave nc_loop_c 0.983. The lag is now taken from the held residue,
     where the fit stays well conditioned with both terms (6.6% at tt, a part taken back a period later).
+52. **CI over an hour, with the whole-core transients the long pole.** Looked for simulator options that
+    keep the figures (24 cycles of the modulator deck at tt and cold, and 96 at tt, each against the
+    unchanged deck; codes equal and V_int within 2 mV at every sampling instant): ngspice spends 93% of its
+    time in the transistor models, which it cannot bypass. vntol 100 uV saves 3 to 5% of the iterations and
+    keeps the codes (kept in modulator.sp). A 250 ps step cap saves about 6% more but moved the codes from
+    cycle 56 of 96 at tt (a tighter 90 ps cap moved them from cycle 43, so the sequence there is sensitive to
+    any step change); trtol 20, reltol 2e-3, chgtol 1e-13 and trap integration save 20 to 33% and move V_int
+    by 5 to 150 mV. ncgain's fit needs its full ramp (gain_error_pct settles only from 27 cycles). Halving
+    the run needs a cheaper whole-core run, not options.
+53. **Comparator runs stopped with a timestep too small on VREFP** (mismatch seed 5 at cold 4.8 ns in, seed
+    4 at slow, seed 22 at cold in the 30-seed run), which voids every sample of the offset rows at that corner.
+    Cause: the bench's references reached the array through 10 Ohm from a node of a few femtofarads, so a
+    C_DAC1 edge drew its charge with a time constant of femtoseconds. abstol 1e-11 carried seed 5 through but
+    not seed 4. Fix: 10 pF of decoupling on VREFP, VREFN and VCM in both comparator benches, as a real
+    reference has; every sample at the four corners then ran.
+54. **Offsets read at the search's reach.** The comparator bench's search loses the cycle after each firing
+    decision, so a threshold far off gets steps of 12, 6, 3 and 1.5 mV and reads exactly 22.5 mV from nominal
+    (seed 7 at cold for CH: -22.51 mV). Such a figure is a bound, not a reading. Fix for now: the bench
+    prints no figure there, so the row is not judged at that corner (pending); next, a wider first step.
