@@ -4,8 +4,9 @@
 
 The comparator bench and the psrr bench are run over 30 fixed-seed mismatch samples (seeds 1 to 30,
 with the kit's mismatch models) at the locked corners tt and cold, on the schematic netlists of the
-cells with estimated wire loads. CI draws 10 seeds, which are the first 10 here: it judges the offset rows
-at tt alone and psrr at every locked corner, and the decision time at cold on one run without mismatch.
+cells with estimated wire loads. CI draws 10 seeds, which are the first 10 here, for the offset rows and
+psrr at every locked corner, and judges the decision time at cold on one run without mismatch. A change
+to the netlist changes the draws, so these seeds match CI's only on the commit they ran on.
 
 ## Statistics against the rows
 
@@ -23,8 +24,8 @@ row's limit (for an offset, the largest magnitude).
 | psrr.psrr_db | tt | 30 | 74.3 | 7.04 | 63.68 | 89.91 | 63.68 | psrr | >= 40 dB (every sample) | least sample 63.68 | met |
 | psrr.psrr_db | cold | 30 | 70.1 | 5.1 | 59.7 | 79.97 | 59.7 | psrr | >= 40 dB (every sample) | least sample 59.7 | met |
 
-Seed 27 of comparator.offset_h_mv at cold sits 22.5 mV off, as far as the bench's search reaches when every decision fires, so their offsets may be larger and the mean and sigma shown for it are bounds from inside.
-Seeds 7, 10, 13 of comparator.offset_l_mv at cold sit 22.5 mV off, as far as the bench's search reaches when every decision fires, so their offsets may be larger and the mean and sigma shown for it are bounds from inside.
+Seed 27 of comparator.offset_h_mv at cold sits 22.5 mV off, as far as the bench's search reaches when every decision fires, so the offsets there may be larger and the mean and sigma shown for it are bounds from inside.
+Seeds 7, 10, 13 of comparator.offset_l_mv at cold sit 22.5 mV off, as far as the bench's search reaches when every decision fires, so the offsets there may be larger and the mean and sigma shown for it are bounds from inside.
 The row comparator_time is locked at cold only, so at the other corner its figure is set against the same limit for reference.
 signoff could not judge comparator at cold whole and reports its rows as not measured. The figures here are those of the 29 samples that ran to the end, read from their own logs: seed 22 failed (TRAN:  Timestep too small; time = 3.01714e-07, timestep = 1.25e-21: trouble with node "vrefp").
 signoff could not judge comparator at tt whole and reports its rows as not measured. The figures here are those of the 14 samples that ran to the end, read from their own logs: seed 11 failed (TRAN:  Timestep too small; time = 9.7711e-08, timestep = 1.25e-21: trouble with node "vcm"); seeds 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30 did not finish before the run was stopped.
