@@ -31,29 +31,31 @@ each design failure with its cause and fix.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run signoff/sawnec.toml -j 8`, 8 cores,
-62 minutes, ending SIGNOFF OPEN), every block on its **schematic** netlist with estimated wire loads; nothing is
-extracted yet. "Worst" is the worst corner (or mismatch sample). The rows not met, and every part not built,
-stand in `signoff/pending` with their reasons; the model and test-mode rows wait for those parts. CI's run of
-each landing prints the table anew.
+Figures from the clean-clone run of `.ci/run` on 2026-12-20 (`make check`: `signoff run` on
+`signoff/qcore.toml` and on `signoff/sawnec.toml`, `-j 8`, 8 cores, 75 minutes, each ending SIGNOFF OPEN).
+In `signoff/sawnec.toml` every block is on its **schematic** netlist with estimated wire loads, including the
+rows that ask for the extracted quantizer (qcore is drawn, but its extracted comparator is too slow at cold, so
+the configuration does not take its layout yet). "Worst" is the worst corner (or mismatch sample). The rows not
+met, and every part not built, stand in `signoff/pending` with their reasons; the model and test-mode rows wait
+for those parts. CI's run of each landing prints the table anew.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole modulator on transistors at typical: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 0.4464 | %FS | tt | 0.4464 | 0.4464 | met on the schematic |
-| Whole modulator on transistors: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 1.3393 | %FS | slow | 0.4464 | 1.3393 | met on the schematic |
-| Power from AVDD and DVDD, transistors, typical | at most 3.2 | 2.5425 | mW | tt | 2.5425 | 2.5425 | met on the schematic |
+| Whole modulator on transistors: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 0.8929 | %FS | slow | 0.4464 | 0.8929 | met on the schematic |
+| Power from AVDD and DVDD, transistors, typical | at most 3.2 | 2.5174 | mW | tt | 2.5174 | 2.5174 | met on the schematic |
 | SNDR in 1 MHz, -3 dBFS at 100 kHz (model, with that corner's block figures) | at least 60 |  | dB |  |  |  | not measured |
 | SNDR in 1 MHz, -3 dBFS at 100 kHz (model), stretch | at least 65 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors: \|difference of the 256-cycle half-scale means\| | at most 1 |  | %FS |  |  |  | not measured |
-| Noise-coupling gain, residue to injected charge, against nominal (extracted quantizer, transistor buffer) | at least -5, at most 5 | -9.8923 | % | cold | -9.8923 | -1.5159 | missed on the schematic |
-| Comparator decision time at 10 mV overdrive (extracted) | at most 2 | 0.78261 | ns | cold | 0.78261 | 0.78261 | met on the schematic |
-| Op-amp differential phase margin with its real loads | at least 55 | 93.653 | deg | fast | 93.653 | 103.39 | met on the schematic |
-| Op-amp common-mode (CMFB) phase margin with its real loads | at least 45 | 61.794 | deg | fast | 61.794 | 68.208 | met on the schematic |
-| SC buffer differential phase margin in its closed loop, with its real loads | at least 55 | 60.553 | deg | cold | 60.553 | 77.987 | met on the schematic |
-| SC buffer common-mode phase margin, with its real loads | at least 45 | 83.297 | deg | fast | 83.297 | 89.328 | met on the schematic |
-| Bias and CMFB start-up from a 1 us supply ramp: time after the ramp until bias and output common modes stay settled | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| AVDD-to-input rejection at 1 MHz, worst of 10 fixed-seed mismatch samples (extracted quantizer) | at least 40 | 55.609 | dB | slow sample 8 | 55.609 | 93.272 | met on the schematic |
-| Input-referred noise in 1 MHz, an estimate from .noise (stretch) | at most 30 | 69.652 | uVrms | slow | 51.466 | 69.652 | missed on the schematic (stretch) |
+| Noise-coupling gain, residue to injected charge, against nominal (extracted quantizer, transistor buffer) | at least -5, at most 5 | 2.7198 | % | fast | 0.7118 | 2.7198 | met on the schematic |
+| Comparator decision time at 10 mV overdrive (extracted) | at most 2 | 1.5625 | ns | cold | 1.5625 | 1.5625 | met on the schematic |
+| Op-amp differential phase margin with its real loads | at least 55 | 64.48 | deg | cold | 64.48 | 77.961 | met on the schematic |
+| Op-amp common-mode (CMFB) phase margin with its real loads | at least 45 | 48.84 | deg | fast | 48.84 | 58.754 | met on the schematic |
+| SC buffer differential phase margin in its closed loop, with its real loads | at least 55 | 64.527 | deg | cold | 64.527 | 82.032 | met on the schematic |
+| SC buffer common-mode phase margin, with its real loads | at least 45 | 82.615 | deg | fast | 82.615 | 88.867 | met on the schematic |
+| Bias and CMFB start-up from a 1 us supply ramp: time after the ramp until bias and output common modes stay settled | at most 2 | 0.0792 | us | cold | 0 | 0.0792 | met on the schematic |
+| AVDD-to-input rejection at 1 MHz, worst of 10 fixed-seed mismatch samples (extracted quantizer) | at least 40 | 58.159 | dB | cold sample 7 | 58.159 | 95.687 | met on the schematic |
+| Input-referred noise in 1 MHz, an estimate from .noise (stretch) | at most 30 | 66.486 | uVrms | slow | 49.458 | 66.486 | missed on the schematic (stretch) |
 | Test-mode counter: self-checking bench around the model, failures | at most 0 |  | count |  |  |  | not measured |
 | Test-mode counter: outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
 | Test-mode counter through the stock sg13g2_stdcell flow: routing violations | at most 0 |  | count |  |  |  | not measured |
@@ -61,17 +63,26 @@ each landing prints the table anew.
 | Test-mode counter: hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Test-mode counter: setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Test-mode counter: hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Noise-coupling coefficient fitted in the transistor loop (about 0.98 right, 0 off, -1 inverted) | at least 0.9, at most 1.1 | 1.1298 |  | tt | 1.1298 | 1.1298 | missed on the schematic |
-| Share of each noise-coupling injection that lands a period late (design review F3) | at most 2 | 67.566 | % | cold | 16.308 | 67.566 | missed on the schematic |
-| Top plates tracking a 4-step jump of V_int: error at the sampling instant (design review F1) | at most 1 | 36.438 | % | cold | 1.9845 | 36.438 | missed on the schematic |
-| Op-amp gain at +-0.25 V per side of output (5 steps), AVDD = 1.08 V (design review F5) | at least 50 |  | dB |  |  |  | not measured |
-| Phase generator: least gap between ordered events at the switches' gates (design review R11, F7) | at least 0.2 | 0.2229 | ns | fast | 0.2229 | 0.5612 | met on the schematic |
-| Mean code over the last 64 cycles of the 3 us start-up run, against the input (design review R12) | at most 5 | 1.5625 | %FS | tt | 0 | 1.5625 | met on the schematic |
+| Noise-coupling coefficient fitted in the transistor loop (about 0.98 right, 0 off, -1 inverted) | at least 0.9, at most 1.1 | 1.0329 |  | tt | 1.0329 | 1.0329 | met on the schematic |
+| Share of each noise-coupling injection that lands a period late (design review F3) | at most 2 | 7.9866 | % | slow | 1.4231 | 7.9866 | missed on the schematic |
+| Top plates tracking a 4-step jump of V_int: error at the sampling instant (design review F1) | at most 1 | 1.4026 | % | cold | 0.0738 | 1.4026 | missed on the schematic |
+| Offset of the comparator at +0.06 V (CH), rms differential over 10 seeds, held in qcore (design review F10) | at most 6 |  | mV |  |  |  | not measured |
+| Offset of the comparator at -0.06 V (CL), rms differential over 10 seeds, held in qcore (design review F10) | at most 6 | 3.6798 | mV | cold, sigma of 10 samples | 1.3406 | 3.6798 | met on the schematic |
+| Op-amp gain at +-0.25 V per side of output (5 steps), AVDD = 1.08 V (design review F5) | at least 50 | 64.863 | dB | slow vdd=1.08 | 64.863 | 70.382 | met on the schematic |
+| Phase generator: least gap between ordered events at the switches' gates (design review R11, F7) | at least 0.2 | 0.223 | ns | fast | 0.223 | 0.5607 | met on the schematic |
+| Mean code over the last 64 cycles of the 3 us start-up run, against the input (design review R12) | at most 5 | 3.125 | %FS | cold | 1.5625 | 3.125 | met on the schematic |
 
-Read three of the rows shown met with care: the op-amp's two phase-margin rows and the comparator's decision
-time are judged on benches that still hold stand-ins for their neighbours (bench_loads in `signoff/pending`),
-and the rows that ask for the extracted quantizer are judged on its schematic (qcore_layout). The op-amp and the
-comparator of revision 2 are not in this landing.
+The drawn quantizer core alone (`signoff/qcore.toml`, **extracted** layout; DRC zero errors and LVS matched in
+the same run):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Comparator decision time at 10 mV overdrive, qcore drawn and extracted | at most 2 |  | ns |  |  |  | not measured |
+
+The noise-coupling figures come from a loop fit that holds the DAC's excess delay (design notes, item 51); the
+comparator offset rows read 10 fixed seeds at each corner, and at cold one seed of CH lies at the bench's search
+reach, so that row is not judged there (pending). The crossings (`docs/crossings.md`) and the 30-seed runs
+(`docs/mismatch.md`) were recorded on the commit before this landing's change to the SC buffer's reset.
 
 ## Use
 
@@ -80,12 +91,15 @@ and **signoff**, the project's sign-off command, which runs the benches at every
 figure to the specification. Its last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet.
 
-    make demo                          # the whole modulator on transistors at typical
-    make check                         # all of CI: qcore's layout, signoff run on each configuration, signoff/pending
-    make sim BENCH=ncgain CORNER=cold  # one bench at one corner
-    make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (seconds)
+    make demo                          # the whole modulator on transistors at typical (about 40 minutes)
+    make check                         # all of CI: qcore's layout, signoff run on each configuration,
+                                       # signoff/pending (75 minutes on 8 cores)
+    make sim BENCH=ncgain CORNER=cold  # one bench at one corner (1 to 40 minutes)
+    make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (5 seconds)
     make crossings                     # each block's shortest bench at the crossings, into docs/crossings.md
-    make mismatch                      # 30 fixed seeds of the short benches, into docs/mismatch.md
+                                       # (46 minutes with two jobs)
+    make mismatch                      # 30 fixed seeds of the comparator and psrr benches at tt and cold,
+                                       # into docs/mismatch.md (about 2 hours with two jobs)
 
 `make check` is the test command; `.ci/run` installs what it uses and calls it. Two configurations are
 run: `signoff/qcore.toml` (the drawn quantizer core: DRC, LVS, extraction and the comparator on the

@@ -13,12 +13,12 @@ CI's run of the landing recomputes all of them.
 
 | # | finding | test or run that shows it fixed | figure | state |
 |---|---|---|---|---|
-| R1 | NC polarity inverted in the plan | modulator prints nc_loop_c in the real loop (row nc_loop, tt); ncgain prints a signed gain; the wiring rule is in cells/integrator.sp (NCP from BOP, the P-side residue, into the summing node fed by INP) | pre-CI, tt: nc_loop_c 0.829 (lagged total 1.08, positive: polarity right); ncgain +1.6% at tt. NC_OFF = 1 (64 cycles at tt, signoff sim with NC_OFF tied high): -0.026 on C_res volts (nc_hold_c), -0.21 from V_int and codes, whose fit is ill-conditioned when the codes repeat | polarity shown; the row nc_loop is missed (0.83 < 0.9) by the buffer's late charge: pending |
+| R1 | NC polarity inverted in the plan | modulator prints nc_loop_c in the real loop (row nc_loop, tt); ncgain prints a signed gain; the wiring rule is in cells/integrator.sp (NCP from BOP, the P-side residue, into the summing node fed by INP) | CI of this landing: nc_loop_c 1.033 at tt (1.014 slow, 1.063 cold, 1.022 fast, not judged there), with the loop fit holding the DAC's excess delay (design notes, item 51) | shown: polarity right and the row met at tt |
 | R2 | overload is routine; SNDR budget from 66 dB | the model's sndr_ideal_db, overload_pct, peak V_int and residue; opamp_loop's swing_v; ncgain's residue range | pre-CI swing_v (+-V per side at 1% closed-loop gain drop): 0.513 tt, 0.367 slow, 0.414 cold, 0.560 fast; peak V_int in the modulator 2.0 steps (tt), residue 0.87 | model part pending (model not built) |
 | R3 | C_p misbooked; c never corrected for C_p | ncgain defines c per volt of residue; C_nc/C_int = 1.02 is set for the summing-node leak only; the model's gamma from the extracted qcore | ncgain gamma_fit 0.78 (tt) | shown on the schematic; the extracted gamma waits for the qcore layout (pending) |
 | R4 | comparators latched at capture | phases bench: CK falls before the capturing C_res opens (gap_ck_tr); ncgain runs phasegen's real sequence | pre-CI gap_ck_tr at least 0.39 ns (fast); min_gap_ns 0.327 tt, 0.501 slow, 0.474 cold, 0.226 fast | shown (schematic) |
-| R5 | summing-node leak invisible to the planned bench | ncgain measures the step of V_int with Rin + 1 kOhm and Rdac terminated, not the charge through C_nc | ncgain gain_error_pct +1.6 tt, -3.9 slow, +0.1 cold, +4.4 fast (row +-5%) | shown (schematic); the extracted quantizer waits for the layout |
-| R6 | ncgain definition would pass a bad loop | ncgain fits c over the cycles whose residue lies within +-1.5 steps (+-2 at fast), with the offset printed apart (offset_mv) and a lagged term for late charge | offset_mv -3.7 tt; buffer_gain 0.91 | shown; the fit uses 17 to 41 cycles per corner, so its figure moves by about 2% with the cycles chosen |
+| R5 | summing-node leak invisible to the planned bench | ncgain measures the step of V_int with Rin + 1 kOhm and Rdac terminated, not the charge through C_nc | CI of this landing: gain_error_pct +1.6 tt, +0.7 slow, +2.1 cold, +2.7 fast (row +-5%) | shown (schematic); the extracted quantizer is not yet in sawnec.toml (pending qcore_layout) |
+| R6 | ncgain definition would pass a bad loop | ncgain fits c over the cycles whose residue lies within +-2 steps, with the offset printed apart (offset_mv), the DAC's excess delay as a term of its own and the lag from the held residue | CI of this landing: fit residual about 0.004 step at tt; lag_pct 6.6 tt, 8.0 slow, 7.9 cold, 1.4 fast | shown; nc_lag missed at three corners (pending) |
 | R7 | SNDR record could read 8 dB low | the model's windowed record (Blackman-Harris, 65,536 points) | - | pending (model not built) |
 | R8 | op-amp and buffer allocations | power row; modulator prints each supply's current | pre-CI power 2.080 mW at tt (AVDD 1.608 mA, DVDD 0.125 mA), references 29.4 uA apart; buffer 5% settling 4.6 ns into the stand-in load but about 10 ns into the real integrator | power met; buffer settling missed with the real load (pending scbuffer_settling) |
 | R9 | the 30 uV noise stretch | noise bench (.noise estimate) at every corner; the model adds C_res kT/C | pre-CI vn_in_uvrms 42.5 tt, 49.6 slow, 40.1 cold, 37.2 fast | stretch, printed unmet as expected |
@@ -31,7 +31,7 @@ CI's run of the landing recomputes all of them.
 | case | what was run | figure | state |
 |---|---|---|---|
 | 1. ncgain and nc_loop_c can't see errors made while the residue is extracted | Both benches now take the residue from V_int at the sampling instant and the codes, r = V_int - gamma*(V[n-1] + V[n]), with gamma fitted (benches/loopfit.py); the C_res-volts figure is printed apart (nc_hold_c, hold_error_pct). The case held: the top-plate switch's charge scales the sampled V_int by about 1.13, which the C_res form cannot see | pre-CI tt: ncgain +1.6% from V_int and codes against -6.0% from the C_res volts | fixed in both benches |
-| 2. a low-RC chip on 1.08 V clips the integrator | project row opamp_swing_low_rc: opamp_loop's gain at +-0.42 V per side, fast corner at AVDD 1.08 V | 42.3 dB (row 50 dB) | still open: pending with attempt 1; the model's SNDR there comes with the model |
+| 2. a low-RC chip on 1.08 V clips the integrator | project row opamp_swing (F5), which replaced opamp_swing_low_rc: opamp_loop's gain at +-0.25 V per side at every corner on AVDD 1.08 V, with the loop scaled to 0.1 V a step | CI of this landing: a025_db 69.5 tt, 64.9 slow, 70.4 cold, 71.4 fast (row 50 dB) | met; the model's SNDR at both RC extremes comes with the model |
 
 ## Review of the first whole circuit (revision 2)
 
@@ -42,15 +42,15 @@ says extracted.
 
 | # | finding | test or run that shows it fixed | figure | state |
 |---|---|---|---|---|
-| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (qboot), wider mid-rail gates on the array side; bench track (project row track); the SC buffer's reset no longer closes a loop that rang into V_int | dev track_err_pct 1.19 tt, 1.09 cold (13.2 at tt before the reset was changed); g_mean 0.990 to 1.001 | the switch tracks (the top plates follow V_int within about 0.3 ns); the row is missed by V_int's own recovery after the bench's step, attempt 2 in docs/attempts/track-2.md (pending) |
-| F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart; the loop fit now holds the DAC's excess delay (design notes, item 51) | dev ncgain gain_error_pct +1.6 tt, +2.1 cold; hold_error_pct -5.9, -6.5 | met at the corners run; judged on the schematic qcore (pending qcore_layout) |
-| F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer (cells/scbuffer.sp); the lag read from the held residue with the DAC's delay in the fit | buffer_loop: 99 to 101% delivered 9 ns after the flip; dev lag_pct 6.6 tt, 7.9 cold (34.8 at tt with the old fit) | the lag that remains is negative (an overshoot taken back): nc_lag missed, docs/attempts/nc_lag-2.md (pending) |
-| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly (real SC buffer in hold and in the gap, qcore in track, real DAC); buffer_loop drives C_nc into the real integrator; comparator holds qcore with phasegen's drivers | dev opamp_loop at tt: pm_dm 74.5 deg, pm_cm 54.5 deg, a025_db 67.5 | shown; buffer_loop's C_res network is still a copy of qcore's gates (pending bench_loads) |
-| F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); op-amp of revision 2 (200/0.3 um driver, loads at L = 2 um); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | dev a025_db 67.5 at tt; crossings 62.7 to 70.2 dB | shown at every corner run (the README's table) |
+| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (qboot), wider mid-rail gates on the array side; bench track (project row track); the SC buffer's reset no longer closes a loop that rang into V_int | CI of this landing: track_err_pct 1.11 tt, 1.39 slow, 1.40 cold, 0.07 fast (7.5 tt and 36 cold in the previous landing's CI); g_mean 0.990 to 1.001 | the top plates follow V_int within about 0.3 ns; the row is missed by V_int's own recovery after the bench's step, attempt 2 in docs/attempts/track-2.md (pending) |
+| F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart; the loop fit holds the DAC's excess delay (design notes, item 51) | CI of this landing: gain_error_pct +1.6 tt, +0.7 slow, +2.1 cold, +2.7 fast (row +-5%) | met at every corner; judged on the schematic qcore (pending qcore_layout) |
+| F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer (cells/scbuffer.sp); the lag read from the held residue with the DAC's delay in the fit | buffer_loop: 99 to 101% delivered 9 ns after the flip; CI of this landing: lag_pct 6.6 tt, 8.0 slow, 7.9 cold, 1.4 fast; nc_loop_c 1.033 at tt | nc_loop met; the lag that remains is negative (an overshoot taken back): nc_lag missed, docs/attempts/nc_lag-2.md (pending) |
+| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly (real SC buffer in hold and in the gap, qcore in track, real DAC); buffer_loop drives C_nc into the real integrator; comparator holds qcore with phasegen's drivers | CI of this landing: opamp pm_dm 64.5 deg worst (cold), pm_cm 48.8 (fast); buffer pm_dm 64.5 (cold), pm_cm 82.6 (fast); decision 1.56 ns at cold | shown; buffer_loop's C_res network is still a copy of qcore's gates (pending bench_loads) |
+| F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); op-amp of revision 2 (200/0.3 um driver, loads at L = 2 um); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | CI of this landing: a025_db 69.5 tt, 64.9 slow, 70.4 cold, 71.4 fast; crossings 62.7 to 70.2 dB | met at every corner |
 | F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase; in reset the buffer's outputs are shorted and its inputs held at VCM | phases bench order (NC_OFF toggled while converting is a sweep not yet written) | sweep pending |
 | F7 | phases measured at phasegen's pins | phases bench reads the switches' gates inside qcore; the planted fault comparators_in_evaluation (CK's NOR without START) must fail the phases row | dev fault run at tt: min_gap_ns -1.76 (caught) | shown |
 | F8 | .ci/run on Debian's own Python | .ci/run makes build/venv with whichever python3 comes first and installs numpy>=2 there | a venv from /usr/bin/python3 (3.13) installed NumPy 2 | shown |
-| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the two whole-core transients, a 3 us start-up run | see the README for this landing's CI time | over 60 minutes: pending ci_time |
-| F10 | comparator offset against the halved step | dead zone 1.2 steps; comparator of revision 2 (6/0.9 um inputs, replica half top plates on the reference gates, precharged tail); two project rows comparator_offset_h and _l (sigma over 10 seeds, every corner) | dev nominal threshold shift -5.2 mV tt, -11 mV cold; decision 1.02 ns tt, 1.56 ns cold | rows judged in CI (the README's table); the extracted comparator is too slow at cold (pending qcore:spec:comparator_time) |
+| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the whole-core transients and the comparator bench, a 3 us start-up run, vntol 100 uV in the modulator deck | clean-clone run of .ci/run for this landing: 75 minutes on 8 cores (it now holds 40 comparator runs and the drawn qcore) | over 60 minutes: pending ci_time |
+| F10 | comparator offset against the halved step | dead zone 1.2 steps; comparator of revision 2 (6/0.9 um inputs, replica half top plates on the reference gates, precharged tail); project rows comparator_offset_h and _l (sigma over 10 seeds at every corner) | CI of this landing: CL 3.68 mV worst (cold); CH 4.71 slow, 4.22 tt, 3.89 fast, and at cold one seed at the search's reach (4.89 mV over the other nine); decision 1.56 ns at cold | CL met; CH not judged at cold (pending); the thresholds' mean shift (-11 mV at cold) is held by no row (pending comparator_threshold_shift); the extracted comparator is too slow at cold (pending qcore:spec:comparator_time) |
 | F11 | ladder taps for a half-scale C_DAC1 | C_DAC1 drawn as two half units, one switched between VCM and VREFP or VREFN, one held at VCM | ncgain and modulator on the new array | shown on the schematic |
 | F12 | CI time and tolerance | reltol 1e-3 only in modulator, startup and the comparator bench; ncgain and track keep 1e-4 | the 1e-3 check at the new scale: design notes, item 24 | shown |

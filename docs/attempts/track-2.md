@@ -28,3 +28,5 @@
 - Next: the op-amp's slew recovery after a step into its summing node with C_nc held by the shorted buffer
   (the overshoot), or a bench step that enters as an injection does, through C_nc, rather than through
   a 1 pF capacitor with a 100 ps edge.
+- The clean-clone CI run of this landing (reset short fingered as 2 x 8 um): 1.11 tt, 1.39 slow, 1.40 cold,
+  0.07 fast.
