@@ -11,6 +11,9 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import outside  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 CONFIG = OUT / "crossings.toml"
@@ -40,22 +43,8 @@ def write_config():
         if passives != "typ":
             lines += [f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
         lines += [f"params = {{ dvdd = {vdd} }}", ""]
-    library = main["library"]
-    lines += ["[library]", "cells = " + json.dumps(library["cells"]), "schematic = " + json.dumps(library["schematic"]), ""]
-    for cell in main.get("cell", []):
-        lines += ["[[cell]]", f'name = "{cell["name"]}"', "schematic = " + json.dumps(cell["schematic"]), ""]
-    lines += ["[spice]", "options = " + json.dumps(main["spice"]["options"]), ""]
-    for bench in main["bench"]:
-        if bench["name"] in BENCHES:
-            lines += ["[[bench]]"] + [f"{key} = {json.dumps(value)}" for key, value in bench.items()] + [""]
-    OUT.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(lines))
-
-    # check the configuration before any run
-    done = subprocess.run(["signoff", "validate", str(CONFIG.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        sys.exit(f"crossings: {CONFIG.relative_to(ROOT)} is not valid: {(done.stdout + done.stderr).strip()}")
-
+    lines += outside.library_lines(main, BENCHES)
+    outside.write_checked(CONFIG, lines, "crossings")
 
 def parse(bench, crossing, text, folder):
     """(figures, trouble): figures by name, or None with the reason when the run failed."""
@@ -121,21 +110,6 @@ def run(bench, crossing, vdd=None):
             "minutes": round(minutes, 2), "log": f"build/crossings/{folder}.log", "returncode": done.returncode}
 
 
-def rows():
-    """The rows of the sign-off configuration by figure, the locked ones first."""
-    found = {}
-    for path in ("signoff/sawnec.limits.toml", "signoff/sawnec.toml"):
-        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
-            if not row.get("stretch"):
-                found.setdefault(row["figure"], []).append(row)
-    return found
-
-
-def limit(row):
-    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
-    return " and ".join(filter(None, parts)) + f" {row.get('unit', '')}".rstrip()
-
-
 def verdict(row, value):
     if value is None:
         return "missed (no value)"
@@ -154,7 +128,7 @@ def supply(result):
 
 
 def report(results):
-    by_figure = rows()
+    by_figure = outside.rows()
     locked = {corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "sawnec.limits.toml").read_text())["corner"]}
     order = [c[0] for c in CROSSINGS]
     results = sorted(results, key=lambda r: (BENCHES.index(r["bench"]), order.index(r["crossing"]), r["vdd"] or 0))
@@ -199,7 +173,7 @@ def report(results):
                               "crossing is judged against the same limit.")
                 counts["met" if state.startswith("met") else "missed"] += 1
                 where = result["crossing"] + (f" at {result['vdd']} V" if result["vdd"] else "")
-                lines.append(f"| {result['bench']} | {where} | {row['name']} | {name} | {limit(row)} | {shown(value)} | {state} |")
+                lines.append(f"| {result['bench']} | {where} | {row['name']} | {name} | {outside.limit(row)} | {shown(value)} | {state} |")
     lines += [""] + [f"{note}" for note in sorted(notes)] + [""] * bool(notes)
     lines += [f"Of {counts['met'] + counts['missed']} figures set against rows, {counts['met']} met and {counts['missed']} missed."]
 
