@@ -79,10 +79,16 @@ the same run):
 |---|---|---|---|---|---|---|---|
 | Comparator decision time at 10 mV overdrive, qcore drawn and extracted | at most 2 |  | ns |  |  |  | not measured |
 
+Read four of the rows shown met with care: comparator_time and the comparator offset rows come from a bench that
+drives V_int from a source through 300 Ohm and leaves the SC buffer out, and the SC buffer's two margin rows from
+a bench that holds a copy of qcore's switches rather than qcore (bench_loads in `signoff/pending`). The rows that
+ask for the extracted quantizer are judged on its schematic (qcore_layout).
+
 The noise-coupling figures come from a loop fit that holds the DAC's excess delay (design notes, item 51); the
 comparator offset rows read 10 fixed seeds at each corner, and at cold one seed of CH lies at the bench's search
 reach, so that row is not judged there (pending). The crossings (`docs/crossings.md`) and the 30-seed runs
-(`docs/mismatch.md`) were recorded on the commit before this landing's change to the SC buffer's reset.
+(`docs/mismatch.md`) were recorded on the schematic netlists of commit bdf1fa0, before this landing's change to
+the SC buffer's reset.
 
 ## Use
 

@@ -45,7 +45,7 @@ says extracted.
 | F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (qboot), wider mid-rail gates on the array side; bench track (project row track); the SC buffer's reset no longer closes a loop that rang into V_int | CI of this landing: track_err_pct 1.11 tt, 1.39 slow, 1.40 cold, 0.07 fast (7.5 tt and 36 cold in the previous landing's CI); g_mean 0.990 to 1.001 | the top plates follow V_int within about 0.3 ns; the row is missed by V_int's own recovery after the bench's step, attempt 2 in docs/attempts/track-2.md (pending) |
 | F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart; the loop fit holds the DAC's excess delay (design notes, item 51) | CI of this landing: gain_error_pct +1.6 tt, +0.7 slow, +2.1 cold, +2.7 fast (row +-5%) | met at every corner; judged on the schematic qcore (pending qcore_layout) |
 | F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer (cells/scbuffer.sp); the lag read from the held residue with the DAC's delay in the fit | buffer_loop: 99 to 101% delivered 9 ns after the flip; CI of this landing: lag_pct 6.6 tt, 8.0 slow, 7.9 cold, 1.4 fast; nc_loop_c 1.033 at tt | nc_loop met; the lag that remains is negative (an overshoot taken back): nc_lag missed, docs/attempts/nc_lag-2.md (pending) |
-| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly (real SC buffer in hold and in the gap, qcore in track, real DAC); buffer_loop drives C_nc into the real integrator; comparator holds qcore with phasegen's drivers | CI of this landing: opamp pm_dm 64.5 deg worst (cold), pm_cm 48.8 (fast); buffer pm_dm 64.5 (cold), pm_cm 82.6 (fast); decision 1.56 ns at cold | shown; buffer_loop's C_res network is still a copy of qcore's gates (pending bench_loads) |
+| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly (real SC buffer in hold and in the gap, qcore in track, real DAC); buffer_loop drives C_nc into the real integrator; comparator holds qcore with phasegen's drivers | CI of this landing: opamp pm_dm 64.5 deg worst (cold), pm_cm 48.8 (fast); buffer pm_dm 64.5 (cold), pm_cm 82.6 (fast); decision 1.56 ns at cold | opamp_loop shown; the comparator bench still drives V_int from a source through 300 Ohm and leaves the SC buffer out, and buffer_loop's C_res network is a copy of qcore's gates (pending bench_loads) |
 | F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); op-amp of revision 2 (200/0.3 um driver, loads at L = 2 um); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | CI of this landing: a025_db 69.5 tt, 64.9 slow, 70.4 cold, 71.4 fast; crossings 62.7 to 70.2 dB | met at every corner |
 | F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase; in reset the buffer's outputs are shorted and its inputs held at VCM | phases bench order (NC_OFF toggled while converting is a sweep not yet written) | sweep pending |
 | F7 | phases measured at phasegen's pins | phases bench reads the switches' gates inside qcore; the planted fault comparators_in_evaluation (CK's NOR without START) must fail the phases row | dev fault run at tt: min_gap_ns -1.76 (caught) | shown |
