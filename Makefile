@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 # The runs outside CI share the machine, so they take two cores unless JOBS is given.
 SHARED_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: help check demo sim crossings mismatch layout lock clean
+.PHONY: help check demo sim crossings mismatch ron layout lock clean
 
 help:
 	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
@@ -20,6 +20,7 @@ help:
 	@echo "make sim BENCH=name CORNER=c  one bench at one corner (benches: $(BENCHES); corners: $(CORNERS))"
 	@echo "make crossings                each block's shortest bench at the crossings outside the locked corners"
 	@echo "make mismatch                 the comparator and psrr benches over 30 fixed seeds at tt and cold"
+	@echo "make ron                      the mid-rail switches' on-resistance at cold, recorded in docs/ron-cold.md"
 	@echo "make layout                   qcore's GDS (build/layout), its LVS schematic and docs/qcore-layout.png"
 	@echo "make lock                     compare the locked files with ../shared/lock"
 
@@ -55,6 +56,10 @@ crossings:
 # Outside CI: 30 fixed-seed mismatch samples at tt and cold, recorded in docs/mismatch.md.
 mismatch:
 	python3 benches/mismatch.py --jobs $(SHARED_JOBS)
+
+# Outside CI: each mid-rail switch of qcore and the DAC over 0.2 to 1.0 V at cold, recorded in docs/ron-cold.md.
+ron:
+	python3 benches/ron.py
 
 # The drawn qcore. Its LVS schematic is the cells without their estimated wire loads (cparasitic), which
 # the extraction replaces; signoff/qcore.toml reads these copies.

@@ -3,9 +3,9 @@
 * Circuit A (.ac) breaks scbuffer_core at its outputs, between the amplifier (OPA, ONA) and all it drives: its own
 * CMFB sense inputs, qcore's C_res network and C_nc, so one break opens the differential and the common-mode loop.
 * Circuit B (.tran) is the cell scbuffer as the IP uses it, on its own supply. Each copy has the real bias cell on
-* 10 uA, cells/integrator.sp with cells/opamp.sp, its inputs at VCM through the 1 kOhm source, and Rdac into the
-* real DAC held at code 0. The C_res network copies qcore's: both capacitors of a side with their gates (tracking
-* 2/0.5 um, flip 4/0.5 um), the buffer's reset gates held open, and qcore's wire loads.
+* 10 uA, cells/integrator.sp with cells/opamp.sp, its inputs at VCM through the 1 kOhm source, Rdac into the real
+* DAC held at code 0, and the real qcore: in A with C_res A flipped around the buffer and its top plates on V_int,
+* in B flipped by bench sources at its phase inputs, its top plates on a bench V_int that sets the residue.
 *
 * The flipped inputs see only capacitors. In A, 1 MH with 1 MOhm in series from each output to the input it feeds
 * back sets their DC level, and is 63 GOhm at 10 kHz, where the gain is read. With bare inductors gmin stepping
@@ -16,81 +16,19 @@
 * Loop gain is found by Tian's double injection, +1/-1 for the differential loop and +1/+1 for the common-mode
 * one. With v(b) - v(a) = Vt and It into a: Tv = -v(a)/v(b), Ti = i_a/i_b, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 *
-* The transient flips C_res three times, 40 ns apart, in qcore's order: the tracking C_res opens, the flipped one
-* leaves, and 0.3 ns later the new one is flipped in. The residue goes from 0 to +2 steps, then to -2 and back to
-* +2 steps (0.4 V differential). The charge delivered into C_nc is read as d = (BOP - SP) - (BON - SN) from just
-* before the old C_res leaves, and its share is taken against d 38 ns after the flip, whose instant is the new
-* C_res's NMOS gate at DVDD/2. delivered_pct is that share 9 ns after the flip (the window at slow and cold) and
-* delivered10_pct 10 ns after (tt), each for the flip that lies farther from 100%. t98_ns is the last time that
-* the share leaves 98 to 102%, and settle1_ns the same for the output within 1% of its step.
+* The residue goes from 0 to +2 steps, then to -2 and back to +2 steps (0.4 V differential). The charge delivered
+* into C_nc is read as d = (BOP - SP) - (BON - SN) from just before the old C_res leaves, and its share is taken
+* against d 38 ns after the flip, whose instant is the new C_res's NMOS gate at DVDD/2. delivered_pct is that
+* share 9 ns after the flip (the window at slow and cold) and delivered10_pct 10 ns after (tt), each for the flip
+* that lies farther from 100%. t98_ns is the last time that the share leaves 98 to 102%, and settle1_ns the same
+* for the output within 1% of its step.
 
 .include cells/integrator.sp
 
-* ---------------- C_res network of qcore, per side two capacitors and their gates ----------------
-.subckt flipload BOP BON BIP BIN TP TN VCM TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb AVDD DVDD VSS
-XCAP RATP RABP cap_cmim w=8.2u l=8.2u
-XCBP RBTP RBBP cap_cmim w=8.2u l=8.2u
-XCAN RATN RABN cap_cmim w=8.2u l=8.2u
-XCBN RBTN RBBN cap_cmim w=8.2u l=8.2u
-* C_res A, P side: tracking on TRA (top to TP, bottom to VCM), flipped on FLA (bottom to BIN, top to BOP)
-XAPT1 RATP TRAt TP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAPT2 RATP TRAb TP AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAPB1 RABP TRAt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAPB2 RABP TRAb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XAPF1 RABP FLAt BIN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAPF2 RABP FLAb BIN AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAPO1 RATP FLAt BOP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XAPO2 RATP FLAb BOP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* C_res A, N side
-XANT1 RATN TRAt TN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XANT2 RATN TRAb TN AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XANB1 RABN TRAt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XANB2 RABN TRAb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XANF1 RABN FLAt BIP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XANF2 RABN FLAb BIP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XANO1 RATN FLAt BON VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XANO2 RATN FLAb BON AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* C_res B, P side
-XBPT1 RBTP TRBt TP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBPT2 RBTP TRBb TP AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBPB1 RBBP TRBt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBPB2 RBBP TRBb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBPF1 RBBP FLBt BIN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBPF2 RBBP FLBb BIN AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBPO1 RBTP FLBt BOP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBPO2 RBTP FLBb BOP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* C_res B, N side
-XBNT1 RBTN TRBt TN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBNT2 RBTN TRBb TN AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBNB1 RBBN TRBt VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBNB2 RBBN TRBb VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBNF1 RBBN FLBt BIP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBNF2 RBBN FLBb BIP AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBNO1 RBTN FLBt BON VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBNO2 RBTN FLBb BON AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* buffer reset gates, held open
-XRSO1 BOP VSS BON VSS sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XRSO2 BOP DVDD BON AVDD sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XRSP1 BIP VSS VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSP2 BIP DVDD VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSN1 BIN VSS VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRSN2 BIN DVDD VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* qcore's wire loads on these nets
-XWAP RATP VSS cparasitic c=3f
-XWAN RATN VSS cparasitic c=3f
-XWBP RBTP VSS cparasitic c=3f
-XWBN RBTN VSS cparasitic c=3f
-XWBIP BIP VSS cparasitic c=8f
-XWBIN BIN VSS cparasitic c=8f
-XWBOP BOP VSS cparasitic c=8f
-XWBON BON VSS cparasitic c=8f
-.ends flipload
-
-* ---------------- the buffer's surroundings: C_res network, integrator, DAC at code 0, bias ----------------
-.subckt rig BOP BON BIP BIN IBBUF TP TN TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb CKD VCM VREFP VREFN AVDD DVDD VSS
+* ---------------- the buffer's surroundings: integrator, DAC at code 0, bias ----------------
+.subckt rig BOP BON IBBUF VOP VON CKD VCM VREFP VREFN AVDD DVDD VSS
 IBIAS AVDD IBIAS 10u
 XBIAS IBIAS IBOPA IBBUF AVDD VSS bias
-XL BOP BON BIP BIN TP TN VCM TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb AVDD DVDD VSS flipload
 XI INP INN DACP DACN BOP BON VOP VON VCM IBOPA AVDD VSS integrator
 XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD VSS dac
 VQH QH VSS 0
@@ -114,20 +52,22 @@ VVCM vcm_s 0 0.6
 RREFP vrefp_s VREFP 10
 RREFN vrefn_s VREFN 10
 RVCM vcm_s VCM 10
-* Switch gates, true and complement, driven by the bench with 100 ps edges: flips at 5, 45 and 85 ns. The gaps of
-* 0.2 ns between edges hold at the gates themselves (qcore's inv_1 drivers added 0.3 to 0.5 ns of skew between
-* the two gates of one switch, and let the new C_res join before the old one had left).
-VTRA TRAt 0 pwl(0 0 6n 0 6.1n {dvdd} 45n {dvdd} 45.1n 0)
-VTRB TRBt 0 pwl(0 {dvdd} 5n {dvdd} 5.1n 0 46n 0 46.1n {dvdd} 85n {dvdd} 85.1n 0)
-VFLA FLAt 0 pwl(0 {dvdd} 5.3n {dvdd} 5.4n 0 45.6n 0 45.7n {dvdd} 85.3n {dvdd} 85.4n 0)
-VFLB FLBt 0 pwl(0 0 5.6n 0 5.7n {dvdd} 45.3n {dvdd} 45.4n 0 85.6n 0 85.7n {dvdd})
-ETRA TRAb 0 DVDD TRAt 1
-ETRB TRBb 0 DVDD TRBt 1
-EFLA FLAb 0 DVDD FLAt 1
-EFLB FLBb 0 DVDD FLBt 1
-* top plates: +2 steps for C_res B, then -2 steps for A, then +2 for B again
-VTP TP 0 pwl(0 0.7 5.8n 0.7 5.9n 0.5 45.8n 0.5 45.9n 0.7)
-VTN TN 0 pwl(0 0.5 5.8n 0.5 5.9n 0.7 45.8n 0.7 45.9n 0.5)
+* qcore's phase inputs. Circuit A holds C_res A flipped around the buffer and B tracking, with the top plates
+* on V_int. Circuit B flips at 5, 45 and 85 ns in phasegen's order (the tracking C_res opens, the flipped one
+* leaves, the new one is flipped in, the freed one tracks), 1.5, 0.5 and 0.5 ns apart at qcore's pins, so the
+* delayed top gate of the opening C_res is off before the flip at the slow corners too.
+VHI phi 0 {dvdd}
+VLO plo 0 0
+* B's sampling switch is off from 1 to 3 ns, which charges its bootstrap capacitor; held on from the operating
+* point, its gate stays near AVDD and the N side's top plate cannot reach 0.7 V.
+VPSB psb 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 3n 0 3.1n {dvdd})
+VTRA TRA 0 pwl(0 0 7.5n 0 7.6n {dvdd} 45n {dvdd} 45.1n 0 87.5n 0 87.6n {dvdd})
+VTRB TRB 0 pwl(0 {dvdd} 5n {dvdd} 5.1n 0 47.5n 0 47.6n {dvdd} 85n {dvdd} 85.1n 0)
+VFLA FLA 0 pwl(0 {dvdd} 6.5n {dvdd} 6.6n 0 47n 0 47.1n {dvdd} 86.5n {dvdd} 86.6n 0)
+VFLB FLB 0 pwl(0 0 7n 0 7.1n {dvdd} 46.5n {dvdd} 46.6n 0 87n 0 87.1n {dvdd})
+* V_int seen by circuit B's array: +2 steps held by C_res B, then -2 steps by A, then +2 by B again
+VTP TP 0 pwl(0 0.7 9n 0.7 9.1n 0.5 49n 0.5 49.1n 0.7)
+VTN TN 0 pwl(0 0.5 9n 0.5 9.1n 0.7 49n 0.7 49.1n 0.5)
 * DAC clock: two edges with QH = QL = 0 leave the flops at code 0
 VCKD CKD 0 pulse(0 {dvdd} 1n 100p 100p 0.5n 1.5n 2)
 
@@ -142,22 +82,25 @@ LDCP BOPA LXP 1e6
 RDCPA LXP BINA 1meg
 LDCN BONA LXN 1e6
 RDCNA LXN BIPA 1meg
-XA BOPA BONA BIPA BINA IBBUFA TP TN TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb CKD VCM VREFP VREFN AVDD DVDD 0 rig
+XA BOPA BONA IBBUFA VOPA VONA CKD VCM VREFP VREFN AVDD DVDD 0 rig
+XQA VOPA VONA BIPA BINA BOPA BONA VREFP VREFN VCM phi plo plo plo phi phi plo plo QHA QLA DONEA AVDD DVDD 0 qcore
 
 * ---------------- circuit B (.tran): the cell as the IP uses it, on its own supply ----------------
 VDDB AVDDB 0 {vdd}
 XUB BIP BIN BOP BON VCM IBBUF AVDDB 0 scbuffer
-XB BOP BON BIP BIN IBBUF TP TN TRAt TRAb TRBt TRBb FLAt FLAb FLBt FLBb CKD VCM VREFP VREFN AVDD DVDD 0 rig
+XB BOP BON IBBUF VOPB VONB CKD VCM VREFP VREFN AVDD DVDD 0 rig
+XQB TP TN BIP BIN BOP BON VREFP VREFN VCM psb plo plo TRA TRB FLA FLB plo QHB QLB DONEB AVDD DVDD 0 qcore
 * DC paths for the inputs
 * R*C_res is 0.1 ms against the 125 ns run. An inductor here would carry charge comparable to C_res's own within
 * the run, or stall the first time step.
 RDCP BOP BIN 1G
 RDCN BON BIP 1G
-.ic v(BIP)=0.6 v(BIN)=0.6 v(xb.vop)=0.6 v(xb.von)=0.6
+.ic v(BIP)=0.6 v(BIN)=0.6 v(VOPB)=0.6 v(VONB)=0.6
 
-.nodeset v(xa.dp)=0 v(xa.dn)=0 v(BIPA)=0.6 v(BINA)=0.6 v(BOPA)=0.6 v(BONA)=0.6 v(xa.vop)=0.6 v(xa.von)=0.6
+.nodeset v(QHA)=0 v(QLA)=0 v(QHB)=0 v(QLB)=0
+.nodeset v(xa.dp)=0 v(xa.dn)=0 v(BIPA)=0.6 v(BINA)=0.6 v(BOPA)=0.6 v(BONA)=0.6 v(VOPA)=0.6 v(VONA)=0.6
 .nodeset v(xa.xi.sp)=0.6 v(xa.xi.sn)=0.6 v(xa.dacp)=0.6 v(xa.dacn)=0.6
-.nodeset v(xb.dp)=0 v(xb.dn)=0 v(BIP)=0.6 v(BIN)=0.6 v(BOP)=0.6 v(BON)=0.6 v(xb.vop)=0.6 v(xb.von)=0.6
+.nodeset v(xb.dp)=0 v(xb.dn)=0 v(BIP)=0.6 v(BIN)=0.6 v(BOP)=0.6 v(BON)=0.6 v(VOPB)=0.6 v(VONB)=0.6
 .nodeset v(xb.xi.sp)=0.6 v(xb.xi.sn)=0.6 v(xb.dacp)=0.6 v(xb.dacn)=0.6
 * first guesses inside the two buffers
 .nodeset v(xua.tail)=0.13 v(xua.g1)=0.7 v(xua.g2)=0.7 v(xua.fp)=1.0 v(xua.fn)=1.0
@@ -251,16 +194,17 @@ alter VBKN dc = 0
 * run the residue flips
 alter LDCP = 1e-3
 alter LDCN = 1e-3
-save v(bop) v(bon) v(xb.xi.sp) v(xb.xi.sn) v(vcm) v(flat) v(flbt) i(vddb) v(avddb)
-tran 20p 125n
+save v(bop) v(bon) v(xb.xi.sp) v(xb.xi.sn) v(vcm) v(xqb.flat) v(xqb.flbt) i(vddb) v(avddb) v(phi)
+tran 20p 126n
+let vhalf = v(phi)[0]/2
 let d = v(bop) - v(xb.xi.sp) - (v(bon) - v(xb.xi.sn))
 let vod = v(bop) - v(bon)
 let vocm = (v(bop) + v(bon))/2 - v(vcm)
 
 * measure flip 2, +2 to -2 steps (C_res A flipped in)
-meas tran tf2 when v(flat)=0.6 rise=1 from=40n
-meas tran d02 find d at=45.2n
-meas tran v02 find vod at=45.2n
+meas tran tf2 when v(xqb.flat)=$&vhalf rise=1 from=40n
+meas tran d02 find d at=46.4n
+meas tran v02 find vod at=46.4n
 let tend2 = tf2 + 38n
 meas tran dend2 find d at=tend2
 meas tran vend2 find vod at=tend2
@@ -270,14 +214,14 @@ let tw2b = tf2 + 10n
 meas tran sh2 find share2 at=tw2
 meas tran sh2b find share2 at=tw2b
 let err2 = abs(share2 - 1)
-meas tran t98_2 when err2=0.02 cross=last from=45.2n to=tend2
+meas tran t98_2 when err2=0.02 cross=last from=46.4n to=tend2
 let verr2 = abs(vod - vend2)/abs(vend2 - v02)
-meas tran ts2 when verr2=0.01 cross=last from=45.2n to=tend2
+meas tran ts2 when verr2=0.01 cross=last from=46.4n to=tend2
 
 * measure flip 3, -2 to +2 steps (C_res B flipped in)
-meas tran tf3 when v(flbt)=0.6 rise=1 from=80n
-meas tran d03 find d at=85.2n
-meas tran v03 find vod at=85.2n
+meas tran tf3 when v(xqb.flbt)=$&vhalf rise=1 from=80n
+meas tran d03 find d at=86.4n
+meas tran v03 find vod at=86.4n
 let tend3 = tf3 + 38n
 meas tran dend3 find d at=tend3
 meas tran vend3 find vod at=tend3
@@ -287,9 +231,9 @@ let tw3b = tf3 + 10n
 meas tran sh3 find share3 at=tw3
 meas tran sh3b find share3 at=tw3b
 let err3 = abs(share3 - 1)
-meas tran t98_3 when err3=0.02 cross=last from=85.2n to=tend3
+meas tran t98_3 when err3=0.02 cross=last from=86.4n to=tend3
 let verr3 = abs(vod - vend3)/abs(vend3 - v03)
-meas tran ts3 when verr3=0.01 cross=last from=85.2n to=tend3
+meas tran ts3 when verr3=0.01 cross=last from=86.4n to=tend3
 
 * keep the flip farther from 100%
 let delivered_pct = 100*sh3
@@ -316,7 +260,7 @@ let ocm_mv = 1000*ocm
 let ocm_pk_mv = 500*(abs(ocmhi) + abs(ocmlo) + abs(abs(ocmhi) - abs(ocmlo)))
 meas tran vsup avg v(avddb) from=3n to=4.9n
 meas tran ib avg i(vddb) from=3n to=4.9n
-meas tran ibrun avg i(vddb) from=45.2n to=60.825n
+meas tran ibrun avg i(vddb) from=46.4n to=62.025n
 let power_mw = -1000*ib*vsup
 let power_run_mw = -1000*ibrun*vsup
 print ocm_mv ocm_pk_mv power_mw power_run_mw

@@ -175,7 +175,7 @@ XWBON BON VSS cparasitic c=8f
 * 1 MH inductor.
 .subckt qboot IN OUT ON ONB AVDD VSS
 * switch
-XMS IN G OUT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS IN G OUT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * bootstrap capacitor, 100 fF: about ten times the gate net
 XCB CBT CBB cap_cmim w=8.2u l=8.2u
 * precharge
