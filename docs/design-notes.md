@@ -252,3 +252,17 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     decision, so a threshold far off gets steps of 12, 6, 3 and 1.5 mV and reads exactly 22.5 mV from nominal
     (seed 7 at cold for CH: -22.51 mV). Such a figure is a bound, not a reading. Fix for now: the bench
     prints no figure there, so the row is not judged at that corner (pending); next, a wider first step.
+55. **The top plates lagged V_int by about 0.3 ns at the sampling instant** (track at tt and cold: 1.11% and
+    1.40% of a 4-step jump, row 1%). Cause: the bootstrapped sampling switch, 2/0.13 um, has 770 Ohm at
+    mid-rail at cold (`make ron`), and V_int is still moving when the switch opens. Fix: 4/0.13 um, 386 Ohm:
+    track 0.80% at tt and 0.88% at cold. 6 um gave 0.68% and 0.70%, but a sampling gain 2% low at cold,
+    because the channel charge that the wider switch leaves on the top plates follows V_int through the body
+    effect, so 4 um is kept.
+56. **buffer_loop held a copy of qcore's C_res network** with 2 um bottom gates where qcore has 8 um. Fix: the
+    bench holds qcore itself, with C_res A flipped around the buffer and the top plates on V_int for the loop
+    gain, and flipped by bench sources at qcore's phase inputs for the transient. The first try read the held
+    residue at half its value, because a sampling switch held on from the operating point never charges its
+    bootstrap capacitor, so its gate stayed near AVDD and the N side's top plate could not reach 0.7 V. The
+    bench now turns the switch off from 1 to 3 ns. On the real qcore: pm_dm 82.1, 64.4 and 81.7 degrees at
+    tt, cold and fast (82.0, 64.5 and 80.4 on the copy), and 3.4% more than the injected charge on C_nc 9 ns
+    after the flip at cold.
