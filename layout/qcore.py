@@ -56,15 +56,34 @@ W_DONE_P, W_DONE_N = 0.8, 0.6
 W_DONE2_P, W_DONE2_N = 0.6, 0.4
 W_DONE3_P, W_DONE3_N = 1.2, 0.8
 L_LOGIC = 0.13
+# fingers of the StrongARM's large devices, so that its rows stay low
+NG_INPUT, NG_LATCH_N, NG_LATCH_P = 2, 2, 2
+# space between the two comparator blocks, and between a block and its replica devices
+BLOCK_GAP = 2.0
+REPLICA_GAP = 1.5
+# space between a row of the block and its channels' tracks
+BLOCK_CLEAR = 0.35
 
 PORTS = "VIP VIN BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD VSS".split()
 SUPPLIES = ("AVDD", "DVDD", "VSS")
 # floating plates and StrongARM nodes: their columns and tracks keep a wider space from every other net
 SENSITIVE = ("TP", "TN", "RATP", "RATN", "RBTP", "RBTN", "XCH.GP", "XCH.GN", "XCL.GP", "XCL.GN",
-             "XCH.DL", "XCH.DR", "XCH.OL", "XCH.OR", "XCH.TL", "XCL.DL", "XCL.DR", "XCL.OL", "XCL.OR", "XCL.TL")
+             "QH", "QHB", "QL", "QLB")
 # pairs whose tracks are drawn to the same span in each channel, so that both carry the same wire
-PAIRS = [("TP", "TN"), ("RATP", "RATN"), ("RBTP", "RBTN"), ("XCH.GP", "XCH.GN"), ("XCL.GP", "XCL.GN"),
-         ("XCH.DL", "XCH.DR"), ("XCH.OL", "XCH.OR"), ("XCL.DL", "XCL.DR"), ("XCL.OL", "XCL.OR")]
+PAIRS = [("TP", "TN"), ("RATP", "RATN"), ("RBTP", "RBTN"), ("XCH.GP", "XCH.GN"), ("XCL.GP", "XCL.GN")]
+# comparator nets and their mirror images within the comparator block
+MIRROR = dict(DL="DR", OL="OR", SL="SR", SLB="SRB", NS1="NS2", Q="QB", PD1="PD2", INP="INN", GN="GP")
+MIRROR.update({b: a for a, b in list(MIRROR.items())})
+# within the block: the tail node's column stands on the axis, the clock and supplies have a mirrored pair
+BLOCK_AXIS = ("TL", "DONE")
+BLOCK_SPLIT = ("CLK", "VSS", "DVDD")
+# the nodes on the way to a decision, whose columns keep a wider space from every other column; the
+# outputs' columns stand at the block's outer edges
+BLOCK_QUIET = ("TL", "DL", "DR", "OL", "OR", "SL", "SR", "SLB", "SRB")
+BLOCK_EDGE = ("Q", "QB")
+# a stage's input and output, whose columns keep the wider space from each other too
+BLOCK_APART = [{"OL", "SL"}, {"SL", "SLB"}, {"SLB", "Q"}, {"OR", "SR"}, {"SR", "SRB"}, {"SRB", "QB"}]
+QUIET_SPACE = 0.8
 SENSITIVE_SPACE = 0.6
 SENSITIVE_LANE = 0.35
 
@@ -83,6 +102,7 @@ SUPPLY_WIDTH = 0.6
 SIGNAL_WIDTH = 0.29
 WELL_MARGIN = 0.4
 WELL_SPACE = 2.0
+CLEAR = 0.6
 TAP_EVERY = 12.0
 CAP_GAP_X = 2.0
 CAP_GAP_Y = 3.6
@@ -100,6 +120,10 @@ def fmt(value):
     return "%gu" % value
 
 
+def width_of(net):
+    return SUPPLY_WIDTH if net in SUPPLIES else SIGNAL_WIDTH
+
+
 # layout and layers
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -115,8 +139,12 @@ LAYERS = {
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
+# drawing target: the top cell, or the comparator cell while that is drawn
+canvas = top
+
+
 def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(pya.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
+    canvas.shapes(layer[name]).insert(pya.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
 
 
 def square(name, x, y, side):
@@ -142,7 +170,7 @@ def pcell(kind, **params):
 
 def place(cell, x, y, rotation=0, mirror=False):
     trans = pya.Trans(rotation, mirror, dbu(x), dbu(y))
-    top.insert(pya.CellInstArray(cell.cell_index(), trans))
+    canvas.insert(pya.CellInstArray(cell.cell_index(), trans))
 
 
 # device lists
@@ -211,89 +239,100 @@ def side(p):
     ]
     boot = qboot("XSW" + s, "VIP" if p else "VIN", plate, "PSt", "PSb")
 
-    # order from the outer end to the middle: the devices on the top plate last
+    # order from the outer end to the middle: the C_DAC1 switches next to the devices on the top plate,
+    # which come last, so that the bottom-plate logic's nets stay short
     def inner_last(devices):
         on_plate = [d for d in devices if plate in (d["d"], d["s"])]
-        return [d for d in devices if d not in on_plate] + on_plate
+        dac = [d for d in devices if d["name"].startswith("XB1") and d not in on_plate]
+        return [d for d in devices if d not in on_plate + dac] + dac + on_plate
 
     return inner_last(boot[0] + nmos), inner_last(boot[1] + pmos), boot[2], boot[3]
 
 
-def comparator(prefix, inp, inn, q, qb, done):
-    ports = {"INP": inp, "INN": inn, "REFP": "R63", "REFN": "R57", "CLK": "CK", "Q": q, "QB": qb,
-             "DONE": done, "DVDD": "DVDD", "VSS": "VSS"}
+def replica(prefix):
+    """Replica plates' ties and reset switches, and the clock inverter that drives them."""
+    ports = {"REFP": "R63", "REFN": "R57", "CLK": "CK", "DVDD": "DVDD", "VSS": "VSS"}
     net = lambda n: ports.get(n, prefix + "." + n)
     n = lambda name, w, l, d, g, s: mos(prefix + "." + name, "n", w, l, net(d), net(g), net(s), "VSS")
     p = lambda name, w, l, d, g, s: mos(prefix + "." + name, "p", w, l, net(d), net(g), net(s), "DVDD")
-    inputs = {
-        "M1": n("XM1", W_INPUT, L_INPUT, "DL", "INP", "TL"),
-        "M1R": n("XM1R", W_INPUT, L_INPUT, "DL", "GN", "TL"),
-        "M2": n("XM2", W_INPUT, L_INPUT, "DR", "INN", "TL"),
-        "M2R": n("XM2R", W_INPUT, L_INPUT, "DR", "GP", "TL"),
-    }
     nmos = [
-        n("XM3", W_LATCH_N, L_LATCH, "OL", "OR", "DL"),
-        n("XMT", W_TAIL, L_TAIL, "TL", "CLK", "VSS"),
-        n("XM4", W_LATCH_N, L_LATCH, "OR", "OL", "DR"),
         n("XMBPN", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "REFP"),
-        n("XMBNN", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "REFN"),
         n("XMGPN", W_REPLICA_RST, L_LOGIC, "GP", "CLKB", "REFP"),
-        n("XMGNN", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "REFN"),
         n("XMIN", W_CLKINV_N, L_LOGIC, "CLKB", "CLK", "VSS"),
-        n("XMB2", W_OUTINV1_N, L_LOGIC, "SL", "OL", "VSS"),
-        n("XMB4", W_OUTINV1_N, L_LOGIC, "SR", "OR", "VSS"),
-        n("XMB6", W_OUTINV2_N, L_LOGIC, "SLB", "SL", "VSS"),
-        n("XMB8", W_OUTINV2_N, L_LOGIC, "SRB", "SR", "VSS"),
-        n("XMS3", W_SR, L_LOGIC, "NS1", "SLB", "VSS"),
-        n("XMS4", W_SR, L_LOGIC, "Q", "QB", "NS1"),
-        n("XMS7", W_SR, L_LOGIC, "NS2", "SRB", "VSS"),
-        n("XMS8", W_SR, L_LOGIC, "QB", "Q", "NS2"),
-        n("XMD5", W_DONE_N, L_LOGIC, "DN1", "SLB", "ND1"),
-        n("XMD6", W_DONE_N, L_LOGIC, "DN1", "QB", "ND1"),
-        n("XMD7", W_DONE_N, L_LOGIC, "ND1", "SRB", "VSS"),
-        n("XMD8", W_DONE_N, L_LOGIC, "ND1", "Q", "VSS"),
-        n("XMD10", W_DONE2_N, L_LOGIC, "DN2", "DN1", "VSS"),
-        n("XMD12", W_DONE3_N, L_LOGIC, "DONE", "DN2", "VSS"),
+        n("XMGNN", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "REFN"),
+        n("XMBNN", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "REFN"),
     ]
     pmos = [
-        p("XM5", W_LATCH_P, L_LATCH, "OL", "OR", "DVDD"),
-        p("XM7", W_RESET_OUT, L_RESET, "OL", "CLK", "DVDD"),
-        p("XM9", W_RESET_INT, L_RESET, "DL", "CLK", "DVDD"),
-        p("XM11", W_RESET_INT, L_RESET, "TL", "CLK", "DVDD"),
-        p("XM10", W_RESET_INT, L_RESET, "DR", "CLK", "DVDD"),
-        p("XM8", W_RESET_OUT, L_RESET, "OR", "CLK", "DVDD"),
-        p("XM6", W_LATCH_P, L_LATCH, "OR", "OL", "DVDD"),
         p("XMBPP", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "REFP"),
-        p("XMBNP", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "REFN"),
         p("XMGPP", W_REPLICA_RST, L_LOGIC, "GP", "CLK", "REFP"),
-        p("XMGNP", W_REPLICA_RST, L_LOGIC, "GN", "CLK", "REFN"),
         p("XMIP", W_CLKINV_P, L_LOGIC, "CLKB", "CLK", "DVDD"),
-        p("XMB1", W_OUTINV1_P, L_LOGIC, "SL", "OL", "DVDD"),
-        p("XMB3", W_OUTINV1_P, L_LOGIC, "SR", "OR", "DVDD"),
-        p("XMB5", W_OUTINV2_P, L_LOGIC, "SLB", "SL", "DVDD"),
-        p("XMB7", W_OUTINV2_P, L_LOGIC, "SRB", "SR", "DVDD"),
-        p("XMS1", W_SR, L_LOGIC, "Q", "SLB", "DVDD"),
-        p("XMS2", W_SR, L_LOGIC, "Q", "QB", "DVDD"),
-        p("XMS5", W_SR, L_LOGIC, "QB", "SRB", "DVDD"),
-        p("XMS6", W_SR, L_LOGIC, "QB", "Q", "DVDD"),
-        p("XMD1", W_DONE_P, L_LOGIC, "DN1", "SLB", "PD1"),
-        p("XMD2", W_DONE_P, L_LOGIC, "PD1", "QB", "DVDD"),
-        p("XMD3", W_DONE_P, L_LOGIC, "DN1", "SRB", "PD2"),
-        p("XMD4", W_DONE_P, L_LOGIC, "PD2", "Q", "DVDD"),
-        p("XMD9", W_DONE2_P, L_LOGIC, "DN2", "DN1", "DVDD"),
-        p("XMD11", W_DONE3_P, L_LOGIC, "DONE", "DN2", "DVDD"),
+        p("XMGNP", W_REPLICA_RST, L_LOGIC, "GN", "CLK", "REFN"),
+        p("XMBNP", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "REFN"),
     ]
     caps = [(net("GP"), net("BP")), (net("GN"), net("BN"))]
+    return nmos, pmos, caps
 
-    # order from the outer end to the middle: the StrongARM next to the input quad, then its output
-    # inverters, so that its drains and outputs stay short
-    def inner_last(devices, names):
-        core = [d for name in names for d in devices if d["name"] == prefix + "." + name]
-        return [d for d in devices if d not in core] + core
 
-    nmos = inner_last(nmos, ["XMB8", "XMB6", "XMB4", "XMB2", "XM4", "XMT", "XM3"])
-    pmos = inner_last(pmos, ["XMB7", "XMB5", "XMB3", "XMB1", "XM6", "XM8", "XM10", "XM11", "XM9", "XM7", "XM5"])
-    return inputs, nmos, pmos, caps
+def block_devices():
+    """The comparator block's rows from the bottom, in its own net names.
+
+    Each row is (name, upside down, pairs from the outer end inwards, middle group, tap net). The second
+    device of a pair is drawn as the mirror image of the first. The logic rows stand in columns whose
+    NMOS and PMOS share their gate net, so both gates meet on one track."""
+    def n(name, w, l, d, g, s, ng=None):
+        return dict(mos(name, "n", w, l, d, g, s, "VSS"), ng=ng)
+
+    def p(name, w, l, d, g, s, ng=None):
+        return dict(mos(name, "p", w, l, d, g, s, "DVDD"), ng=ng)
+
+    logic_nmos = [
+        (n("XMS4", W_SR, L_LOGIC, "Q", "QB", "NS1"), n("XMS8", W_SR, L_LOGIC, "QB", "Q", "NS2")),
+        (n("XMS3", W_SR, L_LOGIC, "NS1", "SLB", "VSS"), n("XMS7", W_SR, L_LOGIC, "NS2", "SRB", "VSS")),
+        (n("XMB6", W_OUTINV2_N, L_LOGIC, "SLB", "SL", "VSS"), n("XMB8", W_OUTINV2_N, L_LOGIC, "SRB", "SR", "VSS")),
+        (n("XMB2", W_OUTINV1_N, L_LOGIC, "SL", "OL", "VSS"), n("XMB4", W_OUTINV1_N, L_LOGIC, "SR", "OR", "VSS")),
+    ]
+    done_nmos = [
+        n("XMD5", W_DONE_N, L_LOGIC, "DN1", "SLB", "ND1"),
+        n("XMD6", W_DONE_N, L_LOGIC, "DN1", "QB", "ND1"),
+        n("XMD10", W_DONE2_N, L_LOGIC, "DN2", "DN1", "VSS"),
+        n("XMD12", W_DONE3_N, L_LOGIC, "DONE", "DN2", "VSS"),
+        n("XMD8", W_DONE_N, L_LOGIC, "ND1", "Q", "VSS"),
+        n("XMD7", W_DONE_N, L_LOGIC, "ND1", "SRB", "VSS"),
+    ]
+    logic_pmos = [
+        (p("XMS2", W_SR, L_LOGIC, "Q", "QB", "DVDD"), p("XMS6", W_SR, L_LOGIC, "QB", "Q", "DVDD")),
+        (p("XMS1", W_SR, L_LOGIC, "Q", "SLB", "DVDD"), p("XMS5", W_SR, L_LOGIC, "QB", "SRB", "DVDD")),
+        (p("XMB5", W_OUTINV2_P, L_LOGIC, "SLB", "SL", "DVDD"), p("XMB7", W_OUTINV2_P, L_LOGIC, "SRB", "SR", "DVDD")),
+        (p("XMB1", W_OUTINV1_P, L_LOGIC, "SL", "OL", "DVDD"), p("XMB3", W_OUTINV1_P, L_LOGIC, "SR", "OR", "DVDD")),
+    ]
+    done_pmos = [
+        p("XMD1", W_DONE_P, L_LOGIC, "DN1", "SLB", "PD1"),
+        p("XMD2", W_DONE_P, L_LOGIC, "PD1", "QB", "DVDD"),
+        p("XMD9", W_DONE2_P, L_LOGIC, "DN2", "DN1", "DVDD"),
+        p("XMD11", W_DONE3_P, L_LOGIC, "DONE", "DN2", "DVDD"),
+        p("XMD4", W_DONE_P, L_LOGIC, "PD2", "Q", "DVDD"),
+        p("XMD3", W_DONE_P, L_LOGIC, "DN1", "SRB", "PD2"),
+    ]
+    strongarm_pmos = [
+        (p("XM9", W_RESET_INT, L_RESET, "DL", "CLK", "DVDD"), p("XM10", W_RESET_INT, L_RESET, "DR", "CLK", "DVDD")),
+        (p("XM7", W_RESET_OUT, L_RESET, "OL", "CLK", "DVDD"), p("XM8", W_RESET_OUT, L_RESET, "OR", "CLK", "DVDD")),
+        (p("XM5", W_LATCH_P, L_LATCH, "OL", "OR", "DVDD", NG_LATCH_P),
+         p("XM6", W_LATCH_P, L_LATCH, "OR", "OL", "DVDD", NG_LATCH_P)),
+    ]
+    latch_nmos = [
+        (n("XM3", W_LATCH_N, L_LATCH, "OL", "OR", "DL", NG_LATCH_N), n("XM4", W_LATCH_N, L_LATCH, "OR", "OL", "DR", NG_LATCH_N)),
+    ]
+    quad = [
+        (n("XM1", W_INPUT, L_INPUT, "DL", "INP", "TL", NG_INPUT), n("XM2", W_INPUT, L_INPUT, "DR", "INN", "TL", NG_INPUT)),
+        (n("XM1R", W_INPUT, L_INPUT, "DL", "GN", "TL", NG_INPUT), n("XM2R", W_INPUT, L_INPUT, "DR", "GP", "TL", NG_INPUT)),
+    ]
+    return [
+        ("logic nmos", True, logic_nmos, done_nmos, "VSS"),
+        ("logic pmos", False, logic_pmos, done_pmos, "DVDD"),
+        ("strongarm pmos", False, strongarm_pmos, [p("XM11", W_RESET_INT, L_RESET, "TL", "CLK", "DVDD", 2)], "DVDD"),
+        ("latch nmos", False, latch_nmos, [], "VSS"),
+        ("input quad", True, quad, [n("XMT", W_TAIL, L_TAIL, "TL", "CLK", "VSS", 2)], "VSS"),
+    ]
 
 
 # stdcells: (instance, cell, {pin: net}) in the order placed
@@ -342,12 +381,16 @@ STDCELL = {
     "sg13g2_dlygate4sd3_1": (4.32, {"A": (0.6, 1.745), "X": (3.84, 2.6)}),
 }
 STDCELL_HEIGHT = 3.78
+# the logic row stands above the comparators and takes their outputs from below
+FROM_COMPARATORS = ("QH", "QHB", "QL", "QLB", "DONEH", "DONEL")
 
 
 # rows: items are drawn once the row's base is known; pins are (net, x, y above base, "up"/"down")
+# A row drawn upside down has its gate straps above the active and takes its sources and drains down.
 class Row:
-    def __init__(self, name):
+    def __init__(self, name, flipped=False):
         self.name = name
+        self.flipped = flipped
         self.items = []
         self.pins = []
         self.wells = []
@@ -359,59 +402,86 @@ class Row:
 
 
 def fingers(device):
-    return max(1, math.ceil(device["w"] / FINGER_MAX - 1e-9))
+    return device.get("ng") or max(1, math.ceil(device["w"] / FINGER_MAX - 1e-9))
 
 
 def mos_width(device):
     return fingers(device) * (device["l"] + 0.38) + 0.3
 
 
-def add_mos(row, device, x, flip=False):
-    """One PCell device; its gates are strapped in poly below the active and contacted at the first."""
+def add_mos(row, device, x, flip=False, lift=0.0, mirror=False, both=False):
+    """One PCell device; its gates are strapped in poly beyond the active and contacted at one end.
+
+    flip exchanges source and drain; mirror draws the mirror image of the unmirrored device; both
+    contacts the strap at both ends, for a device on an axis of symmetry."""
     w, l, ng = device["w"], device["l"], fingers(device)
+    h = w / ng
     pitch = l + 0.38
     gates = [x + 0.34 + l / 2 + k * pitch for k in range(ng)]
     stripes = [x + 0.15 + k * pitch for k in range(ng + 1)]
+    if mirror:
+        flip = ng % 2 == 1
     left, right = (device["s"], device["d"]) if flip else (device["d"], device["s"])
+    contacts = [gates[0], gates[-1]] if both else [gates[-1] if mirror else gates[0]]
     cell = pcell("nmos" if device["kind"] == "n" else "pmos", w=fmt(w), l=fmt(l), ng=str(ng))
     pad_w = max(0.3, l)
+    sign = -1 if row.flipped else 1
+    # strap, contact and stripe vias measured from the active's edge that faces each
+    strap_edge = h if row.flipped else 0.0
+    via_y = PAD / 2 if row.flipped else h - PAD / 2
 
     def draw(base, cell=cell):
-        place(cell, x, base)
+        y0 = base + lift
+        if row.flipped:
+            place(cell, x, y0 + h, mirror=True)
+        else:
+            place(cell, x, y0)
+        edge = y0 + strap_edge
         for gate_x in gates:
-            rect("GatPoly", gate_x - l / 2, base - 0.3, gate_x + l / 2, base - 0.1)
-        rect("GatPoly", gates[0] - pad_w / 2, base - 0.55, gates[-1] + pad_w / 2, base - 0.25)
-        square("Cont", gates[0], base - 0.4, 0.16)
-        via("Via1", "Metal1", "Metal2", gates[0], base - 0.4, "isolated")
+            rect("GatPoly", gate_x - l / 2, edge - sign * 0.3, gate_x + l / 2, edge - sign * 0.1)
+        rect("GatPoly", gates[0] - pad_w / 2, edge - sign * 0.55, gates[-1] + pad_w / 2, edge - sign * 0.25)
+        for contact in contacts:
+            square("Cont", contact, edge - sign * 0.4, 0.16)
+            via("Via1", "Metal1", "Metal2", contact, edge - sign * 0.4, "isolated")
+        if both:
+            for name in ("Metal1", "Metal2"):
+                rect(name, contacts[0], edge - sign * 0.4 - 0.145, contacts[-1], edge - sign * 0.4 + 0.145)
         for stripe_x in stripes:
-            via("Via1", "Metal1", "Metal2", stripe_x, base + w / ng - PAD / 2)
+            via("Via1", "Metal1", "Metal2", stripe_x, y0 + via_y)
 
     row.items.append(draw)
+    out, into = ("down", "up") if row.flipped else ("up", "down")
     for k, stripe_x in enumerate(stripes):
-        row.pin(left if k % 2 == 0 else right, stripe_x, w / ng - PAD / 2, "up")
-    row.pin(device["g"], gates[0], -0.4, "down")
-    row.height = max(row.height, w / ng)
-    row.bottom = min(row.bottom, -0.55)
+        row.pin(left if k % 2 == 0 else right, stripe_x, lift + via_y, out)
+    for contact in contacts:
+        row.pin(device["g"], contact, lift + strap_edge - sign * 0.4, into)
+    if row.flipped:
+        row.height = max(row.height, lift + h + 0.55)
+        row.bottom = min(row.bottom, lift)
+    else:
+        row.height = max(row.height, lift + h)
+        row.bottom = min(row.bottom, lift - 0.55)
 
 
-def add_tap(row, x, net, p_type):
+def add_tap(row, x, net, p_type, lift=0.0):
     def draw(base):
-        rect("Activ", x, base, x + TAP, base + TAP)
+        y0 = base + lift
+        rect("Activ", x, y0, x + TAP, y0 + TAP)
         if p_type:
-            rect("pSD", x - 0.1, base - 0.1, x + TAP + 0.1, base + TAP + 0.1)
-        square("Cont", x + TAP / 2, base + TAP / 2, 0.16)
-        via("Via1", "Metal1", "Metal2", x + TAP / 2, base + TAP / 2, "isolated")
+            rect("pSD", x - 0.1, y0 - 0.1, x + TAP + 0.1, y0 + TAP + 0.1)
+        square("Cont", x + TAP / 2, y0 + TAP / 2, 0.16)
+        via("Via1", "Metal1", "Metal2", x + TAP / 2, y0 + TAP / 2, "isolated")
 
     row.items.append(draw)
-    row.pin(net, x + TAP / 2, TAP / 2, "up")
-    row.height = max(row.height, TAP)
+    row.pin(net, x + TAP / 2, lift + TAP / 2, "down" if row.flipped else "up")
+    row.height = max(row.height, lift + TAP)
 
 
 def add_well(row, x0, x1):
     row.wells.append((x0 - WELL_MARGIN, x1 + WELL_MARGIN))
 
 
-def mos_run(row, devices, x, flip=False, tap=None, p_type=False):
+def mos_run(row, devices, x, flip=False, tap=None, p_type=False, lift=0.0):
     """Places devices left to right from x with taps of net tap between them; returns the end x."""
     since_tap = TAP_EVERY
     group = []
@@ -420,24 +490,24 @@ def mos_run(row, devices, x, flip=False, tap=None, p_type=False):
     def flush():
         if group:
             x0, x1, h = group[0][0], group[-1][1], max(g[2] for g in group)
-            row.items.append(lambda base: rect("pSD", x0 - 0.18, base - 0.3, x1 + 0.18, base + h + 0.3))
+            row.items.append(lambda base: rect("pSD", x0 - 0.18, base + lift - 0.3, x1 + 0.18, base + lift + h + 0.3))
             group.clear()
 
     for device in devices:
         if tap and since_tap >= TAP_EVERY:
             flush()
-            add_tap(row, x, tap, p_type)
+            add_tap(row, x, tap, p_type, lift)
             x += TAP + DEVICE_GAP + 0.15
             since_tap = 0.0
-        add_mos(row, device, x, flip)
+        add_mos(row, device, x, flip, lift)
         if device["kind"] == "p":
-            group.append((x, x + mos_width(device), device["w"]))
+            group.append((x, x + mos_width(device), device["w"] / fingers(device)))
         step = mos_width(device) + DEVICE_GAP
         x += step
         since_tap += step
     flush()
     if tap:
-        add_tap(row, x, tap, p_type)
+        add_tap(row, x, tap, p_type, lift)
         x += TAP + DEVICE_GAP
     return x
 
@@ -452,11 +522,274 @@ def mirrored(row, left, right, center_gap, start, **kwargs):
     return end_left, x_mid
 
 
+# comparator block: each comparator is drawn once as its own cell with local channels, and only its ports
+# leave it; CL's block is the mirror image of CH's
+def block_row(name, flipped, pairs, middle, tap):
+    """Devices about x = 0: the middle group centred, each pair mirrored, a tap at each end."""
+    row = Row(name, flipped)
+    p_type = tap == "VSS"
+    if middle:
+        x = -(sum(mos_width(d) for d in middle) + DEVICE_GAP * (len(middle) - 1)) / 2
+        edge = x - DEVICE_GAP
+        for device in middle:
+            add_mos(row, device, x, both=len(middle) == 1)
+            x += mos_width(device) + DEVICE_GAP
+    else:
+        edge = -DEVICE_GAP / 2
+    for left, right in reversed(pairs):
+        x = edge - mos_width(left)
+        add_mos(row, left, x)
+        add_mos(row, right, -x - mos_width(right), mirror=True)
+        edge = x - DEVICE_GAP
+    x_tap = edge - 0.15 - TAP
+    add_tap(row, x_tap, tap, p_type)
+    add_tap(row, -x_tap - TAP, tap, p_type)
+    if not p_type:
+        devices = [d for pair in pairs for d in pair] + middle
+        h = max(d["w"] / fingers(d) for d in devices)
+        x0 = x_tap + TAP + 0.15 + DEVICE_GAP
+        row.items.append(lambda base: rect("pSD", x0 - 0.18, base - 0.3, -x0 + 0.18, base + h + 0.3))
+    row.half_width = -x_tap + WELL_MARGIN
+    return row
+
+
+def block_routing(rows, merged, exits):
+    """Local channels of the block: channel c lies below row c, its lower half takes row c-1's "up" pins and
+    its upper half row c's "down" pins (one set of tracks where c is in merged). Nets in several halves
+    get a Metal4 column; a port in exits leaves by its column at the block's top or bottom edge. The top
+    row's "up" pins are ports and are returned as they are."""
+    count = len(rows)
+    halves = [{} for _ in range(2 * count)]
+    direct = []
+    for k, row in enumerate(rows):
+        for net, x, y, direction in row.pins:
+            if direction == "up" and k + 1 == count:
+                direct.append((net, x, y))
+                continue
+            c = k + 1 if direction == "up" else k
+            index = 2 * c + 1 if (direction == "down" or c in merged) else 2 * c
+            halves[index].setdefault(net, []).append(x)
+
+    # stubs within one half keep their pitch; in a shared channel, stubs that meet come from one net
+    for index, half in enumerate(halves):
+        points = sorted((x, net) for net, xs in half.items() for x in xs)
+        for (xa, na), (xb, nb) in zip(points, points[1:]):
+            assert xb - xa >= STUB_PITCH - 1e-6 or (na == nb and xb - xa < 1e-6), ("block stubs", index, na, xa, nb, xb)
+
+    # columns: mirror pairs take mirrored columns, the tail node and DONE the axis, and the clock and the
+    # supplies a mirrored pair of their own, so that both halves of the StrongARM see the same columns
+    spans = {}
+    for index, half in enumerate(halves):
+        for net in half:
+            spans.setdefault(net, set()).add(index)
+    for net, side_name in exits.items():
+        if net in spans:
+            spans[net].add(2 * count if side_name == "up" else -1)
+    columns = {}
+    used = []  # (x, lo, hi, half width, net)
+
+    def clear(x, lo, hi, half_w, net):
+        quiet = net in BLOCK_QUIET
+        return all(abs(x - ox) >= half_w + ow + TRUNK_SPACE
+                   + (QUIET_SPACE if quiet != (on in BLOCK_QUIET) or {net, on} in BLOCK_APART else 0.0)
+                   or hi < olo or lo > ohi for ox, olo, ohi, ow, on in used)
+
+    def pin_clear(net, x):
+        # a column that leaves at the top keeps the stub pitch from the top row's ports
+        return exits.get(net) != "up" or all(abs(x - px) >= STUB_PITCH or (n == net and abs(x - px) < 1e-6)
+                                             for n, px, _ in direct)
+
+    edge = max(row.half_width for row in rows) + TRUNK_SPACE
+    order = sorted((n for n in spans if len(spans[n]) > 1),
+                   key=lambda n: (n not in BLOCK_AXIS, n not in BLOCK_QUIET, n not in BLOCK_SPLIT, n in SUPPLIES, n))
+    for net in order:
+        if net in columns:
+            continue
+        lo, hi = min(spans[net]), max(spans[net])
+        xs = [x for index in spans[net] if 0 <= index < len(halves) for x in halves[index].get(net, [])]
+        half_w = max(width_of(net), PAD) / 2
+        partner = MIRROR.get(net) if MIRROR.get(net) in spans and len(spans[MIRROR.get(net)]) > 1 else None
+        mirrored = partner or net in BLOCK_SPLIT
+        center = snap(sum(xs) / len(xs))
+        if net in BLOCK_AXIS:
+            center = 0.0
+        elif net in SUPPLIES:
+            center = max(abs(x) for x in xs)
+        elif net in BLOCK_EDGE:
+            center = -edge if (partner and net < partner) or not partner else edge
+        elif mirrored:
+            center = -abs(center) if (partner and net < partner) or not partner else abs(center)
+        for step in range(4000):
+            x = snap(center + (step // 2 + 1) * GRID * 2 * (1 if step % 2 else -1)) if step else center
+            if mirrored and (abs(x) < half_w + TRUNK_SPACE / 2 or not clear(-x, lo, hi, half_w, net)
+                             or not pin_clear(partner or net, -x)):
+                continue
+            if pin_clear(net, x) and clear(x, lo, hi, half_w, net):
+                break
+        else:
+            raise RuntimeError("no block column for " + net)
+        columns[net] = [x]
+        used.append((x, lo, hi, half_w, net))
+        if partner:
+            columns[partner] = [-x]
+        elif mirrored:
+            columns[net].append(-x)
+        if mirrored:
+            used.append((-x, lo, hi, half_w, partner or net))
+
+    # tracks: each half's lanes, a mirror pair in one lane where both fit
+    lanes_of = []
+    crossings = {}
+    for index, half in enumerate(halves):
+        half_spans = {}
+        for net, xs in half.items():
+            xs = xs + columns.get(net, [])
+            x0, x1 = min(xs) - PAD / 2, max(xs) + PAD / 2
+            if x1 - x0 < TRACK_MIN:
+                x0, x1 = (x0 + x1) / 2 - TRACK_MIN / 2, (x0 + x1) / 2 + TRACK_MIN / 2
+            half_spans[net] = (x0, x1)
+        lanes = []  # each: [width, [(net, x0, x1)], 0 lowest, 1 between, 2 highest]
+
+        def fits(lane, x0, x1):
+            return all(x1 + TRACK_SPACE + 0.1 <= a or b + TRACK_SPACE + 0.1 <= x0 for _, a, b in lane[1])
+
+        for net in sorted(half_spans, key=lambda n: half_spans[n][0] - half_spans[n][1]):
+            if any(net == n for lane in lanes for n, _, _ in lane[1]):
+                continue
+            group = [net] + ([MIRROR[net]] if MIRROR.get(net) in half_spans else [])
+            # A pair that cannot share a lane takes the half's lowest and highest lanes, so that both see
+            # the same lanes between them, and the lane nearer the row in turns, half by half.
+            if len(group) == 2 and not fits([0, [(group[0], *half_spans[group[0]])]], *half_spans[group[1]]):
+                crossings[min(group)] = crossings.get(min(group), 0) + 1
+                if crossings[min(group)] % 2:
+                    group.reverse()
+                lanes.append([width_of(group[0]), [(group[0], *half_spans[group[0]])], 0])
+                lanes.append([width_of(group[1]), [(group[1], *half_spans[group[1]])], 2])
+                continue
+            for lane in lanes:
+                trial = [lane[0], list(lane[1])]
+                ok = lane[2] == 1
+                for g in group:
+                    if fits(trial, *half_spans[g]):
+                        trial[1].append((g, *half_spans[g]))
+                    else:
+                        ok = False
+                if ok:
+                    lane[1] = trial[1]
+                    lane[0] = max([lane[0]] + [width_of(g) for g in group])
+                    break
+            else:
+                lane = [max(width_of(g) for g in group), [], 1]
+                for g in group:
+                    if fits(lane, *half_spans[g]):
+                        lane[1].append((g, *half_spans[g]))
+                    else:
+                        lanes.append([width_of(g), [(g, *half_spans[g])], 1])
+                lanes.append(lane)
+        lanes_of.append(sorted(lanes, key=lambda lane: lane[2]))
+
+    # heights: an exit lane at each edge, then each channel below its row
+    exit_y = {"down": 0.35}
+    track = {}
+    bases = []
+    y = 0.85
+    for k, row in enumerate(rows):
+        for index in (2 * k, 2 * k + 1):
+            for width, members, _ in lanes_of[index]:
+                h = max(width, PAD)
+                for net, x0, x1 in members:
+                    track[(index, net)] = (y + h / 2, x0, x1, width)
+                y += h + TRACK_SPACE
+        base = y - TRACK_SPACE + BLOCK_CLEAR - row.bottom
+        bases.append(base)
+        y = base + row.height + BLOCK_CLEAR
+    exit_y["up"] = bases[-1] + rows[-1].height + 0.45
+    height = exit_y["up"] + 0.35
+
+    def draw():
+        for k, row in enumerate(rows):
+            for item in row.items:
+                item(bases[k])
+        for (index, net), (ty, x0, x1, width) in track.items():
+            rect("Metal3", x0, ty - width / 2, x1, ty + width / 2)
+        for k, row in enumerate(rows):
+            for net, x, y, direction in row.pins:
+                if direction == "up" and k + 1 == count:
+                    continue
+                c = k + 1 if direction == "up" else k
+                index = 2 * c + 1 if (direction == "down" or c in merged) else 2 * c
+                ty = track[(index, net)][0]
+                py = bases[k] + y
+                rect("Metal2", x - 0.1, min(py, ty), x + 0.1, max(py, ty))
+                via("Via2", "Metal2", "Metal3", x, ty)
+        for net, xs in columns.items():
+            ys = [track[(index, net)][0] for index in spans[net] if (index, net) in track]
+            ys += [exit_y[d] for n, d in exits.items() if n == net]
+            w = max(width_of(net), PAD)
+            for x in xs:
+                rect("Metal4", x - w / 2, min(ys) - PAD / 2, x + w / 2, max(ys) + PAD / 2)
+                for index in spans[net]:
+                    if (index, net) in track:
+                        via("Via3", "Metal3", "Metal4", x, track[(index, net)][0])
+                if net in exits:
+                    ey = exit_y[exits[net]]
+                    via("Via3", "Metal3", "Metal4", x, ey)
+                    square("Metal3", x, ey, 0.4)
+                    via("Via2", "Metal2", "Metal3", x, ey)
+
+    if os.environ.get("QCORE_BLOCK"):
+        for net in sorted(spans):
+            m3 = sum(x1 - x0 for (index, n), (ty, x0, x1, w) in track.items() if n == net)
+            ys = [track[(index, net)][0] for index in spans[net] if (index, net) in track]
+            ys += [exit_y[d] for n, d in exits.items() if n == net]
+            m4 = (max(ys) - min(ys)) * len(columns.get(net, []))
+            m2 = 0.0
+            for k, row in enumerate(rows):
+                for n, x, y, direction in row.pins:
+                    if n == net and not (direction == "up" and k + 1 == count):
+                        c = k + 1 if direction == "up" else k
+                        index = 2 * c + 1 if (direction == "down" or c in merged) else 2 * c
+                        m2 += abs(bases[k] + y - track[(index, net)][0])
+            print("block %-5s halves %-18s M3 %5.1f  M4 %5.1f  M2 %5.1f um" % (net, sorted(spans[net]), m3, m4, m2))
+        print("block rows at", ["%.2f" % b for b in bases], "height %.2f" % height)
+        print("block columns", " ".join("%s%s" % (n, ["%.2f" % x for x in xs]) for n, xs in sorted(columns.items(), key=lambda c: c[1][0])))
+
+    # an exit straight above a port of its own net is reached by that port's stub
+    ports = [(net, x, bases[-1] + y, "up") for net, x, y in direct]
+    ports += [(net, x, exit_y[d], d) for net, d in exits.items() for x in columns.get(net, [])
+              if d == "down" or (net, x) not in [(n, px) for n, px, _ in direct]]
+    return draw, bases, height, ports, columns
+
+
+def comparator_block():
+    rows_spec = block_devices()
+    block_rows = [block_row(*spec) for spec in rows_spec]
+    # the logic columns' gates share channel 1
+    draw, bases, height, ports, columns = block_routing(
+        block_rows, merged={1}, exits=dict(Q="up", QB="up", DONE="down", DVDD="down", VSS="down", CLK="up"))
+    cell = layout.create_cell("comparator")
+    global canvas
+    canvas = cell
+    draw()
+    # one DVDD well over the logic PMOS and the StrongARM PMOS, and the channel between them
+    half_width = max(block_rows[1].half_width, block_rows[2].half_width)
+    active = max(d["w"] / fingers(d) for pair in rows_spec[2][2] for d in pair)
+    rect("NWell", -half_width, bases[1] - WELL_MARGIN, half_width, bases[2] + active + WELL_MARGIN)
+    canvas = top
+    width = 2 * max([row.half_width for row in block_rows] + [abs(x) + PAD for xs in columns.values() for x in xs])
+    return cell, width, height, ports
+
+
+BLOCK, BLOCK_WIDTH, BLOCK_HEIGHT, BLOCK_PORTS = comparator_block()
+
+
 # array switches and boot switches: P side left, N side right
 nmos_p, pmos_p, boot_pmos_p, boot_cap_p = side(True)
 nmos_n, pmos_n, boot_pmos_n, boot_cap_n = side(False)
-inputs_h, nmos_h, pmos_h, caps_h = comparator("XCH", "TP", "TN", "QH", "QHB", "DONEH")
-inputs_l, nmos_l, pmos_l, caps_l = comparator("XCL", "TN", "TP", "QL", "QLB", "DONEL")
+replica_nmos_h, replica_pmos_h, caps_h = replica("XCH")
+replica_nmos_l, replica_pmos_l, caps_l = replica("XCL")
+NETS_H = dict(INP="TP", INN="TN", CLK="CK", Q="QH", QB="QHB", DONE="DONEH", DVDD="DVDD", VSS="VSS")
+NETS_L = dict(INP="TN", INN="TP", CLK="CK", Q="QL", QB="QLB", DONE="DONEL", DVDD="DVDD", VSS="VSS")
 
 X0 = 4.0
 SIDE_WIDTH = CAP_BOOT + CAP_GAP_X + 2 * CAP_REPLICA + CAP_GAP_X
@@ -472,7 +805,7 @@ def logic_row(x0):
         cell = layout.cell(cell_name)
         row.items.append(lambda base, cell=cell, x=x: place(cell, x, base))
         for pin_name, (px, py) in vias.items():
-            row.pin(nets[pin_name], x + px, py, "up")
+            row.pin(nets[pin_name], x + px, py, "down" if nets[pin_name] in FROM_COMPARATORS else "up")
             row.items.append(lambda base, px=x + px, py=py: via("Via1", "Metal1", "Metal2", px, base + py, False))
         x += width
 
@@ -517,25 +850,31 @@ def ladder_row(x0):
     return row, x0 + (1.0 + half_l + 5.0 + LADDER_INNER_L) / 2
 
 
-def comparator_pmos_row(x0):
-    """One DVDD well, CH on the left and CL mirrored on the right."""
-    row = Row("comparator pmos")
-    end = mos_run(row, pmos_h, x0, tap="DVDD")
-    middle = end + 0.5
-    end = mos_run(row, list(reversed(pmos_l)), end + 1.0, flip=True, tap="DVDD")
-    add_well(row, x0, end - DEVICE_GAP)
+def comparator_row(x0):
+    """Replica devices outside, CH's block and CL's mirrored block in the middle; the replica devices stand
+    at the top of the row, next to the quad's gates and the channel to their plates."""
+    row = Row("comparators")
+    lift = BLOCK_HEIGHT - 0.3 - max(d["w"] for d in replica_pmos_h + replica_nmos_h)
+    x = mos_run(row, replica_pmos_h, x0, tap="DVDD", lift=lift)
+    add_well(row, x0, x - DEVICE_GAP)
+    x = mos_run(row, replica_nmos_h, x + WELL_SPACE + 2 * WELL_MARGIN, tap="VSS", p_type=True, lift=lift)
+    x_high = x - DEVICE_GAP + REPLICA_GAP + BLOCK_WIDTH / 2
+    middle = x_high + (BLOCK_WIDTH + BLOCK_GAP) / 2
+    x_low = 2 * middle - x_high
+    row.items.append(lambda base: place(BLOCK, x_high, base))
+    row.items.append(lambda base: place(BLOCK, x_low, base, rotation=2, mirror=True))
+    for (prefix, names, sign, x_block) in (("XCH", NETS_H, 1, x_high), ("XCL", NETS_L, -1, x_low)):
+        for net, x_pin, y_pin, direction in BLOCK_PORTS:
+            row.pin(names.get(net, prefix + "." + net), x_block + sign * x_pin, y_pin, direction)
+    x = x_low + BLOCK_WIDTH / 2 + REPLICA_GAP
+    x = mos_run(row, list(reversed(replica_nmos_l)), x, flip=True, tap="VSS", p_type=True, lift=lift)
+    start = x - DEVICE_GAP + WELL_SPACE + 2 * WELL_MARGIN
+    x = mos_run(row, list(reversed(replica_pmos_l)), start, flip=True, tap="DVDD", lift=lift)
+    add_well(row, start, x - DEVICE_GAP)
+    row.height = max(row.height, BLOCK_HEIGHT)
+    row.bottom = 0.0
+    row.blocks = (x_high, x_low)
     return row, middle
-
-
-def comparator_nmos_row(x0):
-    """Input quads interleaved in the middle; the top plates leave from this row's gate channel."""
-    quad = [inputs_h["M1"], inputs_l["M1"], inputs_h["M1R"], inputs_l["M1R"],
-            inputs_l["M2R"], inputs_h["M2R"], inputs_l["M2"], inputs_h["M2"]]
-    row = Row("comparator nmos")
-    end_left = mos_run(row, nmos_h, x0, tap="VSS", p_type=True)
-    end_quad = mos_run(row, quad, end_left + 0.5, tap="VSS", p_type=True)
-    mos_run(row, list(reversed(nmos_l)), end_quad + 0.5, flip=True, tap="VSS", p_type=True)
-    return row, (end_left + 0.5 + end_quad) / 2
 
 
 def switch_nmos_row(x0):
@@ -561,7 +900,7 @@ def switch_pmos_row(x0):
 
 # rows from the bottom, each centred under the array
 rows = []
-for build in (logic_row, ladder_row, comparator_pmos_row, comparator_nmos_row, switch_nmos_row, switch_pmos_row):
+for build in (ladder_row, comparator_row, logic_row, switch_nmos_row, switch_pmos_row):
     _, middle = build(0.0)
     rows.append(build(snap(CENTER - middle))[0])
 
@@ -679,10 +1018,6 @@ for a, b in zip(columns, columns[1:]):
 
 # channels: between row k and row k+1, the lower half takes row k's "up" pins and the upper half row
 # k+1's "down" pins; the top channel's upper half takes the cap pins on Metal4
-def width_of(net):
-    return SUPPLY_WIDTH if net in SUPPLIES else SIGNAL_WIDTH
-
-
 halves = []  # each: dict net -> list of (x, layer) with layer 2 (Metal2 stub) or 4 (Metal4 stub)
 for k in range(len(rows)):
     lower, upper = {}, {}
@@ -714,6 +1049,10 @@ obstacles = []  # (x, half from, half to, half width)
 top_half = len(halves) - 1
 for net, x, _ in cap_pins:
     obstacles.append((x, top_half, top_half + 1, PAD / 2))
+# the comparator blocks use Metal4 inside: columns that cross their row pass beside them
+for k, row in enumerate(rows):
+    for x_block in getattr(row, "blocks", ()):
+        obstacles.append((x_block, 2 * k - 0.5, 2 * k - 0.5, BLOCK_WIDTH / 2))
 trunks = {}
 # the floating plates and the StrongARM nodes take their columns first, nearest their pins
 for net in sorted(net_halves, key=lambda n: (n not in SENSITIVE, -len(net_halves[n]), n)):
@@ -792,7 +1131,6 @@ for index, half in enumerate(halves):
     half_heights.append(y)
 
 # row bases
-CLEAR = 0.6
 bases = []
 y = 0.0
 for k, row in enumerate(rows):
