@@ -330,8 +330,8 @@ def block_devices():
         ("logic nmos", True, logic_nmos, done_nmos, "VSS"),
         ("logic pmos", False, logic_pmos, done_pmos, "DVDD"),
         ("strongarm pmos", False, strongarm_pmos, [p("XM11", W_RESET_INT, L_RESET, "TL", "CLK", "DVDD", 2)], "DVDD"),
-        ("latch nmos", False, latch_nmos, [], "VSS"),
-        ("input quad", True, quad, [n("XMT", W_TAIL, L_TAIL, "TL", "CLK", "VSS", 2)], "VSS"),
+        ("latch nmos", False, latch_nmos, [n("XMT", W_TAIL, L_TAIL, "TL", "CLK", "VSS", 2)], "VSS"),
+        ("input quad", True, quad, [], "VSS"),
     ]
 
 
@@ -766,7 +766,7 @@ def comparator_block():
     block_rows = [block_row(*spec) for spec in rows_spec]
     # the logic columns' gates share channel 1
     draw, bases, height, ports, columns = block_routing(
-        block_rows, merged={1}, exits=dict(Q="up", QB="up", DONE="down", DVDD="down", VSS="down", CLK="up"))
+        block_rows, merged={1}, exits=dict(Q="up", QB="up", DONE="down", DVDD="down", VSS="down", CLK="down"))
     cell = layout.create_cell("comparator")
     global canvas
     canvas = cell
