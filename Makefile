@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 # The runs outside CI share the machine, so they take two cores unless JOBS is given.
 SHARED_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: help check demo sim crossings mismatch ron layout lock clean
+.PHONY: help check demo sim crossings mismatch ron sweeps layout lock clean
 
 help:
 	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
@@ -21,7 +21,8 @@ help:
 	@echo "make crossings                each block's shortest bench at the crossings outside the locked corners"
 	@echo "make mismatch                 the comparator and psrr benches over 30 fixed seeds at tt and cold"
 	@echo "make ron                      the mid-rail switches' on-resistance at cold, recorded in docs/ron-cold.md"
-	@echo "make layout                   qcore's GDS (build/layout), its LVS schematic and docs/qcore-layout.png"
+	@echo "make sweeps                   the whole core's long cases (overload, start states, NC_OFF toggled) at tt"
+	@echo "make layout                   qcore's GDS (build/layout) and docs/qcore-layout.png"
 	@echo "make lock                     compare the locked files with ../shared/lock"
 
 # Every configuration of kind models or analog is run whole; a configuration that is only included (the locked
@@ -61,14 +62,15 @@ mismatch:
 ron:
 	python3 benches/ron.py
 
-# The drawn qcore. Its LVS schematic is the cells without their estimated wire loads (cparasitic), which
-# the extraction replaces; signoff/qcore.toml reads these copies.
+# Outside CI: overload recovery from +-1.2 FS, start from the rails and from the bubble state, NC_OFF toggled
+# while converting; recorded in docs/sweeps.md. CORNER picks another locked corner.
+sweeps:
+	python3 benches/sweeps.py --corner $(CORNER) --jobs $(SHARED_JOBS)
+
+# The drawn qcore; both configurations simulate its extraction.
 layout:
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qcore.py
-	for cell in qcore comparator; do \
-	  grep -v -E '^X[^ ]+ .* cparasitic ' cells/$$cell.sp > build/layout/$$cell.sp; \
-	done
 
 lock:
 	signoff lock

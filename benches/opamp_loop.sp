@@ -76,13 +76,13 @@ VDDL AVDDL 0 {vdd*live}
 VDVDD DVDD 0 {dvdd*live}
 VCMB VCMB 0 0.6
 
-* Hold qcore's bootstrapped gates (xq.xswp.g, xq.xswn.g) at VCM + AVDD through 1 MH, as qcore.sp asks. The
+* Hold qcore's bootstrapped gates (xq.xswp_g, xq.xswn_g) at VCM + AVDD through 1 MH, as qcore.sp asks. The
 * operating point alone leaves them near AVDD, where the switches conduct far less than while tracking.
 VBOOT GBOOT 0 {(0.6 + vdd)*live}
-LBH1 GBOOT xrh.xq.xswp.g 1meg
-LBH2 GBOOT xrh.xq.xswn.g 1meg
-LBG1 GBOOT xrg.xq.xswp.g 1meg
-LBG2 GBOOT xrg.xq.xswn.g 1meg
+LBH1 GBOOT xrh.xq.xswp_g 1meg
+LBH2 GBOOT xrh.xq.xswn_g 1meg
+LBG1 GBOOT xrg.xq.xswp_g 1meg
+LBG2 GBOOT xrg.xq.xswn_g 1meg
 
 * ---- A and K: the integrator cell and its copy, for the copy check only ----
 * Both get the same plain terminations (DAC legs and C_nc to VCM). The loop margins are judged on H and G.

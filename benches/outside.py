@@ -9,12 +9,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def library_lines(main, benches):
-    """The cells, SPICE options and the named benches of the sign-off configuration, as TOML lines."""
+def library_lines(main, benches, drawn=True):
+    """The cells, SPICE options and the named benches of the sign-off configuration, as TOML lines. A drawn cell
+    keeps its layout and extraction unless drawn is false."""
     library = main["library"]
-    lines = ["[library]", "cells = " + json.dumps(library["cells"]), "schematic = " + json.dumps(library["schematic"]), ""]
+    lines = ["[library]", "cells = " + json.dumps(library["cells"]), "schematic = " + json.dumps(library["schematic"])]
+    lines += ['layout = ""', ""] if "layout" in library else [""]
     for cell in main.get("cell", []):
-        lines += ["[[cell]]", f'name = "{cell["name"]}"', "schematic = " + json.dumps(cell["schematic"]), ""]
+        lines += ["[[cell]]", f'name = "{cell["name"]}"', "schematic = " + json.dumps(cell["schematic"])]
+        if drawn:
+            lines += [f"{key} = {json.dumps(cell[key])}" for key in ("layout", "parasitics") if key in cell]
+        lines.append("")
     lines += ["[spice]", "options = " + json.dumps(main["spice"]["options"]), ""]
     for bench in main["bench"]:
         if bench["name"] in benches:

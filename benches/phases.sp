@@ -34,11 +34,11 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 .option rshunt=1e11 klu
 .tran 20p 95n
 .control
-save v(CLK) v(xdut.xq.xswp.g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
+save v(CLK) v(xdut.xq.xswp_g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
 + v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop)
 echo "phases: six cycles of the whole core"
 run
-wrdata phases.txt v(CLK) v(xdut.xq.xswp.g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
+wrdata phases.txt v(CLK) v(xdut.xq.xswp_g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
 + v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop)
 .endc
 .end

@@ -56,7 +56,7 @@ XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD 0 dac
 
 .control
 op
-print v(DP) v(DN) v(QH) v(QL) v(xq.xswp.g) v(xq.xswn.g) v(VOP) v(xq.tp)
+print v(DP) v(DN) v(QH) v(QL) v(xq.xswp_g) v(xq.xswn_g) v(VOP) v(xq.tp)
 let vint_op_mv = 1000*(v(VOP) - v(VON))
 print vint_op_mv
 ac lin 1 1meg 1meg

@@ -93,7 +93,7 @@ def write_config():
              "[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') if not isinstance(value, dict)
                               else f"{key} = {{ " + ", ".join(f"{k} = {v}" for k, v in value.items()) + " }"
                               for key, value in cold.items()] + [""]
-    lines += outside.library_lines(main, [])
+    lines += outside.library_lines(main, [], drawn=False)
     lines += ["[[bench]]", 'name = "ron"', f'deck = "{DECK.relative_to(ROOT)}"', 'cell = ["qcore"]', ""]
     outside.write_checked(CONFIG, lines, "ron")
 

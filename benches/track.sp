@@ -50,8 +50,8 @@ RLN LEGN VCM 32k
 
 .control
 echo "track: 16 cycles of quantizer and integrator"
-save v(VOP) v(VON) v(xq.tp) v(xq.tn) v(PT) v(xq.xswp.g)
+save v(VOP) v(VON) v(xq.tp) v(xq.tn) v(PT) v(xq.xswp_g)
 run
-wrdata track.txt v(VOP) v(VON) v(xq.tp) v(xq.tn) v(PT) v(xq.xswp.g)
+wrdata track.txt v(VOP) v(VON) v(xq.tp) v(xq.tn) v(PT) v(xq.xswp_g)
 .endc
 .end

@@ -97,12 +97,4 @@ XMD10 DN2 DN1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=
 XMD11 DONE DN2 DVDD DVDD sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XMD12 DONE DN2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 
-* estimated wire loads
-XWOL OL VSS cparasitic c=1f
-XWOR OR VSS cparasitic c=1f
-XWDL DL VSS cparasitic c=1f
-XWDR DR VSS cparasitic c=1f
-XWTL TL VSS cparasitic c=1f
-XWGP GP VSS cparasitic c=1f
-XWGN GN VSS cparasitic c=1f
 .ends comparator

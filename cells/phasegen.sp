@@ -28,7 +28,10 @@ XSQB STARTB startset START DVDD VSS sg13g2_nor2_1
 XD0 d0 START DVDD VSS sg13g2_buf_1
 XD1 d1 d0 DVDD VSS sg13g2_dlygate4sd3_1
 XD2 d2 d1 DVDD VSS sg13g2_dlygate4sd3_1
-XD3 d3 d2 DVDD VSS sg13g2_dlygate4sd3_1
+* A buffer lengthens the gap from d2 (the flipped C_res leaves) to d3 (the new one is flipped in), which the
+* flip gates' wire in the drawn qcore had cut to 0.196 ns at the fast corner; d3 to d5 keeps its two stages.
+XD2B d2b d2 DVDD VSS sg13g2_buf_1
+XD3 d3 d2b DVDD VSS sg13g2_dlygate4sd3_1
 XD4 d4 d3 DVDD VSS sg13g2_dlygate4sd3_1
 XD5 d5 d4 DVDD VSS sg13g2_dlygate4sd3_1
 

@@ -155,24 +155,13 @@ XDFB2 FLBt FLBb DVDD VSS sg13g2_inv_1
 XDBR1 BRSTb BRST DVDD VSS sg13g2_inv_1
 XDBR2 BRSTt BRSTb DVDD VSS sg13g2_inv_1
 
-* estimated wire loads: top plates (about 40 um to both comparators), C_res plates, buffer nodes
-XWTP TP VSS cparasitic c=6f
-XWTN TN VSS cparasitic c=6f
-XWAP RATP VSS cparasitic c=3f
-XWAN RATN VSS cparasitic c=3f
-XWBP RBTP VSS cparasitic c=3f
-XWBN RBTN VSS cparasitic c=3f
-XWBIP BIP VSS cparasitic c=8f
-XWBIN BIN VSS cparasitic c=8f
-XWBOP BOP VSS cparasitic c=8f
-XWBON BON VSS cparasitic c=8f
 .ends qcore
 
 * Bootstrapped sampling switch
 * While ON is high, the capacitor charged to AVDD in the off phase sits between IN and the gate G. In a DC
 * operating point the capacitor holds no charge and G settles near AVDD; an .ac deck that wants the
-* tracking switch at its transient on-resistance holds G (xq.xswp.g, xq.xswn.g) near VCM + AVDD through a
-* 1 MH inductor.
+* tracking switch at its transient on-resistance holds G near VCM + AVDD through a 1 MH inductor (in the
+* extracted core G is xq.xswp_g and xq.xswn_g).
 .subckt qboot IN OUT ON ONB AVDD VSS
 * switch
 XMS IN G OUT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -182,8 +171,8 @@ XCB CBT CBB cap_cmim w=8.2u l=8.2u
 XM1 CBB ONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3 CBT G AVDD CBT sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate discharge, through a cascode held at AVDD so no device sees more than AVDD across it
-XM4 G AVDD GD VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5 GD ONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 G AVDD GD VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 GD ONB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * boost
 XM6 P ON AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM7 P ON CBB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -38,7 +38,7 @@ W_BRST_SHORT = 8.0
 
 # bootstrapped switch (qboot), all at 0.13 um
 L_BOOT = 0.13
-W_BOOT_SW, W_BOOT_M1, W_BOOT_M3, W_BOOT_M4, W_BOOT_M5 = 4.0, 1.0, 1.0, 1.0, 1.0
+W_BOOT_SW, W_BOOT_M1, W_BOOT_M3, W_BOOT_M4, W_BOOT_M5 = 4.0, 1.0, 1.0, 2.0, 2.0
 W_BOOT_M6, W_BOOT_M7, W_BOOT_M8, W_BOOT_M9 = 0.5, 1.0, 2.0, 2.0
 
 # comparator

@@ -266,3 +266,9 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     bench now turns the switch off from 1 to 3 ns. On the real qcore: pm_dm 82.1, 64.4 and 81.7 degrees at
     tt, cold and fast (82.0, 64.5 and 80.4 on the copy), and 3.4% more than the injected charge on C_nc 9 ns
     after the flip at cold.
+57. **Phase gaps under 0.2 ns at fast once qcore was extracted** (phases: gap_sample_pt 0.194 ns and
+    gap_unflip_flip 0.196 ns, against 0.249 and 0.223 on the schematic). Cause: the 4 um sampling switch's gate
+    and the drawn wire on the flip gates slowed the edges that end each gap. Fix: the bootstrap's discharge
+    devices (M4, M5) 2 um instead of 1 um, and a buffer between d2 and d3 in phasegen, which lengthens the
+    unflip-to-flip gap without shortening the flip-to-track gap (d3 to d5 keeps its two stages): 0.218 and
+    0.225 ns.
