@@ -272,3 +272,26 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     devices (M4, M5) 2 um instead of 1 um, and a buffer between d2 and d3 in phasegen, which lengthens the
     unflip-to-flip gap without shortening the flip-to-track gap (d3 to d5 keeps its two stages): 0.218 and
     0.225 ns.
+
+## Quantizer core layout, compact comparators (figures from `signoff run signoff/qcore.toml`, extracted)
+
+58. **pSD over the n-taps** (8 pSD.e markers) in the comparator block's PMOS row. Cause: the row's pSD started
+    at the tap. Fix: it starts at the first device.
+59. **The cold search stuck with QH high.** After a +1 code the C_DAC1 bottom plates came back to VCM 1.2 to
+    1.4 ns after CK, because EPN, EZ and EZB carried 40 to 48 fF (logic row two rows below the switches, the
+    C_DAC1 switches at the outer ends), so the comparator decided again on a stale +1 step. Fix: the logic row
+    sits between the comparators and the switches, with the C_DAC1 switches inward: EPN 24 fF, EZ 13 fF.
+60. **Thresholds pulled to -16.6 mV inside the compact block.** Cause: single-column nets (DONE, the clock)
+    and one-finger centre devices sat nearer OR than OL; the clock track coupled 1.22 fF into OR and 0.87 fF
+    into OL. Fix: tail and TL reset in two fingers contacted at both ends, TL and DONE on the axis, the
+    clock and supplies in mirrored column pairs, and the crossing OL/OR tracks alternating between the lowest
+    and highest lanes of each channel.
+61. **Decision slowed to 1.92 ns by couplings between stages.** The output column ran beside SL and SLB (1.5
+    and 1.2 fF) and DONE beside OL (2.7 fF). Fix: output columns at the block's edges and 0.8 um more space
+    between each stage's input and output columns.
+62. **CH and CL thresholds 16 mV apart at cold.** Cause: the clock track above the comparators coupled 3.3 fF
+    into TP against 0.9 fF into TN. Fix: the clock leaves each block at its bottom and the tail moves into
+    the latch row; CK now couples under 0.1 fF into either plate. Result: decision 1.75 ns at cold (row 2 ns),
+    DL/DR 6.3 fF, OL/OR 12.3 fF, SR-latch nodes 4 to 6 fF, CH and CL with the same wire; the thresholds at
+    cold sit about 11 mV above the schematic's in both comparators, which follows the wire on the top and
+    replica plates (the replica sizes were set on the schematic's estimates).
