@@ -165,8 +165,8 @@ XDBR2 BRSTt BRSTb DVDD VSS sg13g2_inv_1
 .subckt qboot IN OUT ON ONB AVDD VSS
 * switch
 XMS IN G OUT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bootstrap capacitor, 100 fF: about ten times the gate net
-XCB CBT CBB cap_cmim w=8.2u l=8.2u
+* bootstrap capacitor, 200 fF: the drawn gate and plate nets carry about 55 fF of wire
+XCB CBT CBB cap_cmim w=11.55u l=11.55u
 * precharge
 XM1 CBB ONB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3 CBT G AVDD CBT sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -13,7 +13,7 @@ CAP_UNIT = 8.2
 CAP_HALF = 5.8
 CAP_LADDER = 25.0
 CAP_REPLICA = 11.55
-CAP_BOOT = 8.2
+CAP_BOOT = 11.55
 
 # threshold ladder (rppd, um)
 LADDER_W = 1.0
