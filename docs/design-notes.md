@@ -295,3 +295,18 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     DL/DR 6.3 fF, OL/OR 12.3 fF, SR-latch nodes 4 to 6 fF, CH and CL with the same wire; the thresholds at
     cold sit about 11 mV above the schematic's in both comparators, which follows the wire on the top and
     replica plates (the replica sizes were set on the schematic's estimates).
+
+## Whole core on the extracted quantizer (figures from single-bench runs on 2026-12-20, extracted qcore)
+
+63. **Track error 8.5% at cold once qcore was extracted** (1.23% at tt). Cause: the bootstrap's gate and
+    capacitor-plate nets carry 22 to 30 fF of drawn wire each, so the 100 fF bootstrap capacitor lifted the
+    gate to about 65% of AVDD above V_int, and at cold the switch was slow and its resistance followed the
+    signal (g_spread 8.2%). Fix: 200 fF: 1.90% at cold (g_spread 2.2%). The rest is open (pending).
+64. **The noise-coupling gain reads -45% at tt on the extracted qcore** (ncgain: gain_error_pct -44.9,
+    buffer_gain 0.43, gamma_fit 2.44), against +0.18% on the same cells' schematic. The flip itself works on
+    the extracted core (buffer_loop, its phases from bench sources: 101% delivered 9 ns after the flip), and the
+    phase order holds at the gates (phases: 0.29 ns least gap at tt). In the loop, the SC buffer's output
+    follows the flipped C_res by about 0.06 V/ns with 30 mV across its inputs for several ns, and the
+    C_res's charge is shared away before the buffer has taken it. The drawn BIN-BON coupling (10 fF, a
+    positive feedback path around the flip) was found; spacing the buffer's nets (the layout script's
+    sensitive-net rule) removed it but left -40%, so it is not the cause alone. Open: pending nc_*.
