@@ -1,4 +1,5 @@
 Sawnec comparator bench
+.include cells/integrator.sp
 
 * supplies and references
 VAVDD AVDD 0 {vdd}
@@ -14,110 +15,191 @@ RVCM vcm_s VCM 10
 CDREFP VREFP 0 10p
 CDREFN VREFN 0 10p
 CDVCM VCM 0 10p
+IBIAS AVDD IBIAS 10u
 
-* clock and mode
+* clock, mode and inputs
 .param tper=15.625n td0=1n vm={dvdd/2}
 VCLK clk_s 0 PULSE(0 {dvdd} {td0} 100p 100p {tper/2-100p} {tper})
 RCLK clk_s CLK 50
 VNCOFF ncoff_s 0 0
 RNCOFF ncoff_s NC_OFF 1k
+RSP VCM INP 1k
+RSN VCM INN 1k
 
-* quantizer, phases and DAC
-XQ VIP VIN BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD 0 qcore
-XPG CLK NC_OFF DONE CKD PS PT CK TRA TRB FLA FLB BRST DVDD 0 phasegen
+* core, wired as in sawnec_core
+XBIAS IBIAS IBOPA IBBUF AVDD 0 bias
+XINT INP INN DACP DACN BOP BON VOP VON VCM IBOPA AVDD 0 integrator
+XQ VOP VON BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD 0 qcore
+XBUF BIP BIN BOP BON VCM IBBUF AVDD 0 scbuffer
 XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD 0 dac
-* The DAC legs end in Rdac at the integrator's virtual ground. The SC buffer is left out: its pins sit at
-* VCM through 1 kOhm, so a flipped C_res comes back to the array empty.
-RDP DACP VCM 32k
-RDN DACN VCM 32k
-RBIP BIP VCM 1k
-RBIN BIN VCM 1k
-RBOP BOP VCM 1k
-RBON BON VCM 1k
+XPG CLK NC_OFF DONE CKD PS PT CK TRA TRB FLA FLB BRST DVDD 0 phasegen
 
 * cycle plan
-* Cycle k starts at CLK's rise, td0 + k*tper. 0-1 settle at V_int = 0. 2-9 search CH's threshold (sh).
-* 10 guard at sh - 10 mV, 11 at sh + 10 mV, where QH rises (decision time). 13 at -(sl - 10 mV), then
-* 14-21 search CL's threshold (sl, V_int = -sl). 22 guard, 23 at -(sl + 10 mV), where QL rises. V_int for
-* cycle k is set 7 ns into cycle k - 1, after that cycle's decision.
-.param tset={td0+7n}
-VMH mh 0 PWL(0 0 {tset+1*tper} 0 {tset+1*tper+0.1n} 1 {tset+11*tper} 1 {tset+11*tper+0.1n} 0)
-VML ml 0 PWL(0 0 {tset+12*tper} 0 {tset+12*tper+0.1n} 1)
-VOD od 0 PWL(0 0 {tset+9*tper} 0 {tset+9*tper+0.1n} -0.01 {tset+10*tper} -0.01 {tset+10*tper+0.1n} 0.01
-+ {tset+11*tper} 0.01 {tset+11*tper+0.1n} -0.01 {tset+13*tper} -0.01 {tset+13*tper+0.1n} 0
-+ {tset+21*tper} 0 {tset+21*tper+0.1n} -0.01 {tset+22*tper} -0.01 {tset+22*tper+0.1n} 0.01)
-
-* V_int from the op-amp's output resistance
-* A cycle after a +1 or -1 code sees V_int less one step, which the search cannot use. As soon as the latch
-* holds such a code, V_int is parked one step in its direction (y near 0), so the next cycle decides 0 and
-* the one after is clean again. Without it, a search near 48 mV let the two comparators fire in turn, and a
-* park 15 mV beyond the threshold did the same at cold, where y swings 70 mV past its value at PT's fall.
-BPK park 0 V = max(v(QH) > {vm} ? 1 : 0, v(QL) > {vm} ? 1 : 0)
-BVD vd 0 V = (1 - v(park))*(v(mh)*(v(sh) + v(od)) - v(ml)*(v(sl) + v(od))) + v(park)*0.1*(v(QH) - v(QL))/{dvdd}
-BVP vip_s 0 V = 0.6 + v(vd)/2
-BVN vin_s 0 V = 0.6 - v(vd)/2
-RSP vip_s VIP 300
-RSN vin_s VIN 300
+* Cycle k starts at CLK's rise, td0 + k*tper. 0 at V_int = 0. 1-10 search CH's threshold. 11 guard at its
+* estimate - 10 mV, 12 at the estimate + 10 mV, where QH rises (decision time). 13 is parked. 14-23 search
+* CL's threshold, 24 guard, 25 at -(estimate + 10 mV), where QL rises. The level for cycle k is chosen 1 ns
+* after cycle k - 1 samples, or after its search update.
+VPH ph 0 PWL(0 0 {td0+1n} 0 {td0+1.01n} 1 {td0+10*tper+5.6n} 1 {td0+10*tper+5.61n} 2
++ {td0+11*tper+1n} 2 {td0+11*tper+1.01n} 3 {td0+12*tper+1n} 3 {td0+12*tper+1.01n} 4
++ {td0+23*tper+5.6n} 4 {td0+23*tper+5.61n} 5 {td0+24*tper+1n} 5 {td0+24*tper+1.01n} 6)
 
 * threshold search
-* A successive approximation in the bench. In a cycle whose previous code was 0 (DP and DN low), a window
-* 4.5 ns after CLK's rise moves the search voltage one step against the decision, and a second window halves
-* the step. First step 12 mV: a reach of +-24 mV, and 0.4 mV after six clean cycles.
-.param s0=0.012 tw=0.85n
-VGH gh 0 PWL(0 0 {td0+2*tper} 0 {td0+2*tper+0.1n} 1 {td0+10*tper} 1 {td0+10*tper+0.1n} 0)
-VGL gl 0 PWL(0 0 {td0+14*tper} 0 {td0+14*tper+0.1n} 1 {td0+22*tper} 1 {td0+22*tper+0.1n} 0)
+* Each threshold is bracketed by lo (a sampled V_int where its comparator stayed low) and hi (where it
+* fired), from 45 mV either side of nominal. A cycle whose previous code was 0 (DP and DN low) tests a level
+* 0.382 of the way up the bracket, and a window 4.5 ns after CLK's rise moves lo or hi to the V_int that the
+* array sampled. A firing costs the next cycle, so the test sits nearer the firing end: ten cycles leave a
+* bracket of at most 0.64 mV. The last three tests of a search split at 2/5, 1/3 and 1/2.
+.param tr=60p
+VFR fr 0 PWL(0 0.382 {td0+7*tper+1n} 0.382 {td0+7*tper+1.01n} 0.4 {td0+8*tper+1n} 0.4
++ {td0+8*tper+1.01n} 0.3333 {td0+9*tper+1n} 0.3333 {td0+9*tper+1.01n} 0.5 {td0+13*tper+1n} 0.5
++ {td0+13*tper+1.01n} 0.382 {td0+20*tper+1n} 0.382 {td0+20*tper+1.01n} 0.4 {td0+21*tper+1n} 0.4
++ {td0+21*tper+1.01n} 0.3333 {td0+22*tper+1n} 0.3333 {td0+22*tper+1.01n} 0.5)
+VGH gh 0 PWL(0 0 {td0+tper+2n} 0 {td0+tper+2.1n} 1 {td0+10*tper+7n} 1 {td0+10*tper+7.1n} 0)
+VGL gl 0 PWL(0 0 {td0+14*tper+2n} 0 {td0+14*tper+2.1n} 1 {td0+23*tper+7n} 1 {td0+23*tper+7.1n} 0)
 VW1 w1 0 PULSE(0 1 {td0+4.5n} 50p 50p 0.8n {tper})
-VW2 w2 0 PULSE(0 1 {td0+5.6n} 50p 50p 0.8n {tper})
 BVAL valid 0 V = (v(DP) < {vm} ? 1 : 0)*(v(DN) < {vm} ? 1 : 0)
-CSH sh 0 1p
-CSL sl 0 1p
-CTH sth 0 1p
-CTL stl 0 1p
-BSH 0 sh I = 1p*v(gh)*v(w1)*v(valid)*(v(QH) > {vm} ? -1 : 1)*v(sth)/{tw}
-BSL 0 sl I = 1p*v(gl)*v(w1)*v(valid)*(v(QL) > {vm} ? -1 : 1)*v(stl)/{tw}
-BTH 0 sth I = -1p*v(gh)*v(w2)*v(valid)*v(sth)*0.693147/{tw}
-BTL 0 stl I = -1p*v(gl)*v(w2)*v(valid)*v(stl)*0.693147/{tw}
-.ic v(sh)=0.06 v(sl)=0.06 v(sth)={s0} v(stl)={s0}
+BFH fireh 0 V = v(gh)*v(w1)*v(valid)*(v(QH) > {vm} ? 1 : 0)
+BQH stayh 0 V = v(gh)*v(w1)*v(valid)*(v(QH) > {vm} ? 0 : 1)
+BFL firel 0 V = v(gl)*v(w1)*v(valid)*(v(QL) > {vm} ? 1 : 0)
+BQL stayl 0 V = v(gl)*v(w1)*v(valid)*(v(QL) > {vm} ? 0 : 1)
+CLOH loh 0 1p
+CHIH hih 0 1p
+CLOL lol 0 1p
+CHIL hil 0 1p
+CSLH slh 0 1p
+CSHH shh 0 1p
+CSLL sll 0 1p
+CSHL shl 0 1p
+* Each update relaxes onto the sampled level, with no max() or min(): a clamp held the few tenths of a mV
+* by which the integration overshot at cold and left lo above a level where CH had stayed low.
+BLOH 0 loh I = 1p*v(stayh)*(v(vs) - v(loh))/{tr}
+BHIH 0 hih I = 1p*v(fireh)*(v(vs) - v(hih))/{tr}
+BLOL 0 lol I = 1p*v(stayl)*(-v(vs) - v(lol))/{tr}
+BHIL 0 hil I = 1p*v(firel)*(-v(vs) - v(hil))/{tr}
+BSLH 0 slh I = 1p*v(stayh)*(1 - v(slh))/{tr}
+BSHH 0 shh I = 1p*v(fireh)*(1 - v(shh))/{tr}
+BSLL 0 sll I = 1p*v(stayl)*(1 - v(sll))/{tr}
+BSHL 0 shl I = 1p*v(firel)*(1 - v(shl))/{tr}
+.ic v(loh)=0.015 v(hih)=0.105 v(lol)=0.015 v(hil)=0.105 v(slh)=0 v(shh)=0 v(sll)=0 v(shl)=0
+
+* sampled V_int and target
+* Both track while PS is high late in a cycle and hold from PS's fall, the sampling instant, until the search
+* update is done. PS rises again about 4 ns after CLK's rise.
+VWT wt 0 PULSE(0 1 {td0+6n} 50p 50p {tper-4.6n} {tper})
+CVS vs 0 1p
+BVS 0 vs I = 1p*(v(VOP) - v(VON) - v(vs))/10p*v(wt)*(v(PS) > {vm} ? 1 : 0)
+CTS ts 0 1p
+BTS 0 ts I = 1p*(v(tf) - v(ts))/10p*v(wt)*(v(PS) > {vm} ? 1 : 0)
+
+* target level of V_int
+* After a +1 or -1 code the array subtracts a step, so the next cycle is parked at 0.9 step in the code's
+* direction (y near 0) and decides 0; the one after it is clean again.
+BLV lv 0 V = v(ph) < 0.5 ? 0 : v(ph) < 1.5 ? v(loh) + v(fr)*(v(hih) - v(loh))
++ : v(ph) < 2.5 ? (v(loh) + v(hih))/2 - 0.01 : v(ph) < 3.5 ? (v(loh) + v(hih))/2 + 0.01
++ : v(ph) < 4.5 ? -v(lol) - v(fr)*(v(hil) - v(lol)) : v(ph) < 5.5 ? 0.01 - (v(lol) + v(hil))/2
++ : -0.01 - (v(lol) + v(hil))/2
+BTR traw 0 V = max(v(QH) > {vm} ? 1 : 0, v(QL) > {vm} ? 1 : 0) > 0.5
++ ? 0.09*((v(QH) > {vm} ? 1 : 0) - (v(QL) > {vm} ? 1 : 0)) : v(lv)
+* At most 30 mV/ns, so the feed-forward below stays near 60 uA per side.
+CTF tf 0 1p
+BTF 0 tf I = 1p*30e6*tanh((v(traw) - v(tf))/2m)
+
+* V_int servo
+* Ideal current sources into the summing nodes SP and SN; the op-amp drives the array. Feed-forward through
+* replicas of C_int, C_nc and Rdac (kit devices, so they follow the corner) moves V_int with the target and
+* cancels the SC buffer's steps and the DAC's current, which in normal operation the input balances.
+* The feedback acts on the integrator's charge, V_int + k*(SP - SN) with k = 1 + (C_nc + wire + op-amp
+* input)/C_int, so the op-amp's own settling stays out of its loop: a feedback on V_int alone rang with the
+* op-amp's slow tail and left 0.3 to 2.5 mV at the sampling instant. It makes up the charge that Rin and Rdac
+* leak while the summing nodes swing, with tau = C_int/(2*gsv) = 4 ns. A trim taken at the sampling instant of
+* each search cycle removes what is left, mostly the op-amp's offset times k; parked cycles err the other way
+* and are left out of it.
+.param gsv=0.49m kv=2.1
+ETFH tfh 0 tf 0 0.5
+XCFT tfh tfs cap_cmim w=25.5u l=25.5u m=4
+VTFS tfs 0 0
+ENCP ncpc 0 BOP 0 1
+XCFP ncpc ncps cap_cmim w=25.75u l=25.75u m=4
+VNCPS ncps 0 0
+ENCN ncnc 0 BON 0 1
+XCFN ncnc ncns cap_cmim w=25.75u l=25.75u m=4
+VNCNS ncns 0 0
+EVCM vcmc 0 VCM 0 1
+EDPC dpc 0 DACP 0 1
+XRFP dpc dps 0 rppd w=1u l=124u b=0
+VDPS dps vcmc 0
+EDNC dnc 0 DACN 0 1
+XRFN dnc dns 0 rppd w=1u l=124u b=0
+VDNS dns vcmc 0
+CTRN trn 0 1p
+CTRH trh 0 1p
+BTRN 0 trn I = 1p*v(w1)*(v(gh) + v(gl))*v(valid)*(v(trh) - 0.5*(v(vs) - v(ts)) - v(trn))/{tr}
+BTRH 0 trh I = 1p*v(wt)*(v(trn) - v(trh))/0.5n
+BSVP 0 xint.sp I = i(VTFS) - i(VNCPS) - i(VDNS)
++ + {gsv}*(v(tf) + v(trh) - v(VOP) + v(VON) - {kv}*(v(xint.sp) - v(xint.sn)))
+BSVN 0 xint.sn I = -i(VTFS) - i(VNCNS) - i(VDPS)
++ - {gsv}*(v(tf) + v(trh) - v(VOP) + v(VON) - {kv}*(v(xint.sp) - v(xint.sn)))
+.ic v(tf)=0 v(ts)=0 v(vs)=0 v(trn)=0 v(trh)=0
 
 * start state
+.ic v(VOP)=0.6 v(VON)=0.6 v(xint.sp)=0.6 v(xint.sn)=0.6 v(BIP)=0.6 v(BIN)=0.6 v(BOP)=0.6 v(BON)=0.6
 .nodeset v(QH)=0 v(QL)=0 v(DP)=0 v(DN)=0 v(xq.tp)=0.6 v(xq.tn)=0.6 v(xpg.x)=0 v(xpg.x1)=0 v(xpg.w)=0
 + v(xpg.z)=0 v(xpg.y)=0 v(xpg.s1)=0 v(xpg.ncs)=0
 .option rshunt=1e11 klu
-* reltol 1e-3 halves the run. On an earlier cut, CH's search at cold read -6.392 mV here and -6.381 mV
-* at 1e-4.
+* reltol 1e-3 takes 40% of the time of 1e-4. At tt it read the offsets within 0.07 mV of 1e-4 and the
+* decision 0.02 ns faster; at cold 1e-4 stops with a timestep too small on VREFP.
 .options reltol=1e-3
 
-.tran 1n {td0+23*tper+4n}
-
-* decision time
-.meas tran tdh TRIG v(CK) VAL={vm} TD={td0+11*tper} RISE=1 TARG v(QH) VAL={vm} TD={td0+11*tper} RISE=1
-.meas tran tdl TRIG v(CK) VAL={vm} TD={td0+23*tper} RISE=1 TARG v(QL) VAL={vm} TD={td0+23*tper} RISE=1
-.meas tran decision_ns PARAM='1e9*max(tdh, tdl)'
-.meas tran tdone TRIG v(CK) VAL={vm} TD={td0+11*tper} RISE=1 TARG v(DONE) VAL={vm} TD={td0+11*tper} RISE=1
-.meas tran done_ns PARAM='1e9*tdone'
+.tran 1n {td0+25*tper+4n}
 
 .control
-save v(CK) v(QH) v(QL) v(DONE) v(sh) v(sl) v(sth) v(stl) v(DP) v(DN)
+save v(DVDD) v(CK) v(QH) v(QL) v(DONE) v(loh) v(hih) v(lol) v(hil) v(slh) v(shh) v(sll) v(shl)
+echo "comparator: 26 cycles, CH's threshold in cycles 1-10, CL's in 14-23"
 run
-let last = length(v(sh)) - 1
-let offset_h_mv = 1000*(v(sh)[last] - 0.06)
-let offset_l_mv = 1000*(v(sl)[last] - 0.06)
-let step_h_mv = 1000*v(sth)[last]
-let step_l_mv = 1000*v(stl)[last]
-* The search reaches 22.5 mV either side of the nominal threshold when every decision fires one way. A
-* threshold there or beyond is not read, so that the run gives no figure rather than a clipped one.
-if abs(offset_h_mv) < 22.4
+let last = length(v(loh)) - 1
+let seen_h = v(slh)[last]*v(shh)[last]
+let seen_l = v(sll)[last]*v(shl)[last]
+let offset_h_mv = 1000*((v(loh)[last] + v(hih)[last])/2 - 0.06)
+let offset_l_mv = 1000*((v(lol)[last] + v(hil)[last])/2 - 0.06)
+let res_h_mv = 500*(v(hih)[last] - v(loh)[last])
+let res_l_mv = 500*(v(hil)[last] - v(lol)[last])
+
+* decision time, in cycles 12 and 25
+* A failed meas keeps the -1 set here.
+let half = v(DVDD)[0]/2
+let t12 = 1e-9 + 12*15.625e-9
+let t25 = 1e-9 + 25*15.625e-9
+let tdh = -1
+let tdl = -1
+let tdone = -1
+meas tran tdh TRIG v(CK) VAL=$&half TD=$&t12 RISE=1 TARG v(QH) VAL=$&half TD=$&t12 RISE=1
+meas tran tdl TRIG v(CK) VAL=$&half TD=$&t25 RISE=1 TARG v(QL) VAL=$&half TD=$&t25 RISE=1
+meas tran tdone TRIG v(CK) VAL=$&half TD=$&t12 RISE=1 TARG v(DONE) VAL=$&half TD=$&t12 RISE=1
+let decision_ns = 1e9*(tdh + tdl + abs(tdh - tdl))/2
+let done_ns = 1e9*tdone
+
+* A threshold is read only when the search saw its comparator both fire and stay low, so one at the reach
+* (45 mV from nominal) or beyond gives no figure rather than a clipped one. The decision time needs both.
+if seen_h > 0.5
   echo "offset_h_mv = $&offset_h_mv"
+  echo "res_h_mv = $&res_h_mv"
 else
-  echo "comparator: CH's threshold is at or beyond the search's reach of 22.5 mV; offset_h_mv is not read"
+  echo "comparator: CH's threshold is at or beyond the search's reach of 45 mV; offset_h_mv is not read"
 end
-if abs(offset_l_mv) < 22.4
+if seen_l > 0.5
   echo "offset_l_mv = $&offset_l_mv"
+  echo "res_l_mv = $&res_l_mv"
 else
-  echo "comparator: CL's threshold is at or beyond the search's reach of 22.5 mV; offset_l_mv is not read"
+  echo "comparator: CL's threshold is at or beyond the search's reach of 45 mV; offset_l_mv is not read"
 end
-echo "step_h_mv = $&step_h_mv"
-echo "step_l_mv = $&step_l_mv"
+if seen_h > 0.5 & seen_l > 0.5 & tdh > 0 & tdl > 0
+  echo "decision_ns = $&decision_ns"
+else
+  echo "comparator: no decision at threshold + 10 mV to time; decision_ns is not read"
+end
+if seen_h > 0.5 & tdone > 0
+  echo "done_ns = $&done_ns"
+end
 quit
 .endc
 .end
