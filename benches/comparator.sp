@@ -80,7 +80,13 @@ BSLH 0 slh I = 1p*v(stayh)*(1 - v(slh))/{tr}
 BSHH 0 shh I = 1p*v(fireh)*(1 - v(shh))/{tr}
 BSLL 0 sll I = 1p*v(stayl)*(1 - v(sll))/{tr}
 BSHL 0 shl I = 1p*v(firel)*(1 - v(shl))/{tr}
-.ic v(loh)=0.015 v(hih)=0.105 v(lol)=0.015 v(hil)=0.105 v(slh)=0 v(shh)=0 v(sll)=0 v(shl)=0
+* A decision that contradicts the bracket by more than 2 mV (a firing below lo, or staying low above hi)
+* marks the comparator's threshold as moving with its history, which the offset figure would hide.
+CXH xh 0 1p
+CXL xl 0 1p
+BXH 0 xh I = 1p*(v(fireh)*(v(vs) < v(loh) - 2m ? 1 : 0) + v(stayh)*(v(vs) > v(hih) + 2m ? 1 : 0))*(1 - v(xh))/{tr}
+BXL 0 xl I = 1p*(v(firel)*(-v(vs) < v(lol) - 2m ? 1 : 0) + v(stayl)*(-v(vs) > v(hil) + 2m ? 1 : 0))*(1 - v(xl))/{tr}
+.ic v(loh)=0.015 v(hih)=0.105 v(lol)=0.015 v(hil)=0.105 v(slh)=0 v(shh)=0 v(sll)=0 v(shl)=0 v(xh)=0 v(xl)=0
 
 * sampled V_int and target
 * Both track while PS is high late in a cycle and hold from PS's fall, the sampling instant, until the search
@@ -150,55 +156,80 @@ BSVN 0 xint.sn I = -i(VTFS) - i(VNCNS) - i(VDPS)
 * decision 0.02 ns faster; at cold 1e-4 stops with a timestep too small on VREFP.
 .options reltol=1e-3
 
-.tran 1n {td0+25*tper+4n}
+.tran 1n {td0+25*tper+5n}
 
 .control
-save v(DVDD) v(CK) v(QH) v(QL) v(DONE) v(loh) v(hih) v(lol) v(hil) v(slh) v(shh) v(sll) v(shl)
+save v(DVDD) v(CK) v(QH) v(QL) v(DONE) v(loh) v(hih) v(lol) v(hil) v(slh) v(shh) v(sll) v(shl) v(xh) v(xl)
 echo "comparator: 26 cycles, CH's threshold in cycles 1-10, CL's in 14-23"
 run
 let last = length(v(loh)) - 1
-let seen_h = v(slh)[last]*v(shh)[last]
-let seen_l = v(sll)[last]*v(shl)[last]
+let half = v(DVDD)[0]/2
+let t11 = 1e-9 + 11*15.625e-9
+let t12 = t11 + 15.625e-9
+let t24 = 1e-9 + 24*15.625e-9
+let t25 = t24 + 15.625e-9
 let offset_h_mv = 1000*((v(loh)[last] + v(hih)[last])/2 - 0.06)
 let offset_l_mv = 1000*((v(lol)[last] + v(hil)[last])/2 - 0.06)
-let res_h_mv = 500*(v(hih)[last] - v(loh)[last])
-let res_l_mv = 500*(v(hil)[last] - v(lol)[last])
+let res_h_mv = 500*abs(v(hih)[last] - v(loh)[last])
+let res_l_mv = 500*abs(v(hil)[last] - v(lol)[last])
+
+* checks
+* Each search must have seen its comparator both fire and stay low. The guard cycle (estimate - 10 mV) must
+* be low 6 ns after CLK's rise, and the next (estimate + 10 mV) must start low and fire.
+let seen_h = v(slh)[last]*v(shh)[last]
+let seen_l = v(sll)[last]*v(shl)[last]
+let guard_h = vecmax(((time gt (t11 + 6e-9)) * (time lt t12)) * (v(QH) gt half))
+let guard_l = vecmax(((time gt (t24 + 6e-9)) * (time lt t25)) * (v(QL) gt half))
+let early_h = vecmax(((time gt t12) * (time lt (t12 + 0.5e-9))) * (v(QH) gt half))
+let early_l = vecmax(((time gt t25) * (time lt (t25 + 0.5e-9))) * (v(QL) gt half))
+let fired_h = vecmax(((time gt (t12 + 0.5e-9)) * (time lt (t12 + 8e-9))) * (v(QH) gt half))
+let fired_l = vecmax((time gt (t25 + 0.5e-9)) * (v(QL) gt half))
+let true_h = (1 - v(xh)[last])*(1 - guard_h)*(1 - early_h)*fired_h
+let true_l = (1 - v(xl)[last])*(1 - guard_l)*(1 - early_l)*fired_l
 
 * decision time, in cycles 12 and 25
-* A failed meas keeps the -1 set here.
-let half = v(DVDD)[0]/2
-let t12 = 1e-9 + 12*15.625e-9
-let t25 = 1e-9 + 25*15.625e-9
+* Measured only where the checks above found the rise, so that no meas fails.
 let tdh = -1
 let tdl = -1
 let tdone = -1
-meas tran tdh TRIG v(CK) VAL=$&half TD=$&t12 RISE=1 TARG v(QH) VAL=$&half TD=$&t12 RISE=1
-meas tran tdl TRIG v(CK) VAL=$&half TD=$&t25 RISE=1 TARG v(QL) VAL=$&half TD=$&t25 RISE=1
-meas tran tdone TRIG v(CK) VAL=$&half TD=$&t12 RISE=1 TARG v(DONE) VAL=$&half TD=$&t12 RISE=1
+if true_h > 0.5
+  meas tran tdh TRIG v(CK) VAL=$&half TD=$&t12 RISE=1 TARG v(QH) VAL=$&half TD=$&t12 RISE=1
+  meas tran tdone TRIG v(CK) VAL=$&half TD=$&t12 RISE=1 TARG v(DONE) VAL=$&half TD=$&t12 RISE=1
+end
+if true_l > 0.5
+  meas tran tdl TRIG v(CK) VAL=$&half TD=$&t25 RISE=1 TARG v(QL) VAL=$&half TD=$&t25 RISE=1
+end
 let decision_ns = 1e9*(tdh + tdl + abs(tdh - tdl))/2
 let done_ns = 1e9*tdone
 
-* A threshold is read only when the search saw its comparator both fire and stay low, so one at the reach
-* (45 mV from nominal) or beyond gives no figure rather than a clipped one. The decision time needs both.
-if seen_h > 0.5
-  echo "offset_h_mv = $&offset_h_mv"
-  echo "res_h_mv = $&res_h_mv"
-else
+* figures
+* A threshold at the reach (45 mV from nominal) or beyond, or one that moves with the comparator's history,
+* gives no figure rather than a wrong one.
+if seen_h < 0.5
   echo "comparator: CH's threshold is at or beyond the search's reach of 45 mV; offset_h_mv is not read"
-end
-if seen_l > 0.5
-  echo "offset_l_mv = $&offset_l_mv"
-  echo "res_l_mv = $&res_l_mv"
 else
+  if true_h < 0.5
+    echo "comparator: CH's decisions contradict one another by more than 2 mV; offset_h_mv is not read"
+  else
+    echo "offset_h_mv = $&offset_h_mv"
+    echo "res_h_mv = $&res_h_mv"
+  end
+end
+if seen_l < 0.5
   echo "comparator: CL's threshold is at or beyond the search's reach of 45 mV; offset_l_mv is not read"
+else
+  if true_l < 0.5
+    echo "comparator: CL's decisions contradict one another by more than 2 mV; offset_l_mv is not read"
+  else
+    echo "offset_l_mv = $&offset_l_mv"
+    echo "res_l_mv = $&res_l_mv"
+  end
 end
 if seen_h > 0.5 & seen_l > 0.5 & tdh > 0 & tdl > 0
   echo "decision_ns = $&decision_ns"
-else
-  echo "comparator: no decision at threshold + 10 mV to time; decision_ns is not read"
-end
-if seen_h > 0.5 & tdone > 0
   echo "done_ns = $&done_ns"
+else
+  echo "comparator: decision_ns is not read"
 end
 quit
 .endc
