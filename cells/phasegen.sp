@@ -43,7 +43,10 @@ XD5 d5 d4 DVDD VSS sg13g2_dlygate4sd3_1
 XTS teset d5 START DVDD VSS sg13g2_and2_1
 XTQ TE RP TEB DVDD VSS sg13g2_nor2_1
 XTQB TEB teset TE DVDD VSS sg13g2_nor2_1
-XT1 ted TE DVDD VSS sg13g2_dlygate4sd3_1
+XT1 ted0 TE DVDD VSS sg13g2_dlygate4sd3_1
+* A buffer after the stage keeps PT's fall 0.2 ns behind the sampling switch's gate at the fast corner, whose
+* drawn gate net and 4 um switch fall later than the schematic's did.
+XT1B ted ted0 DVDD VSS sg13g2_buf_1
 XPT PTi TE ted DVDD VSS sg13g2_or2_1
 XT2 ptd PTi DVDD VSS sg13g2_dlygate4sd3_1
 XCK CKi ptd START DVDD VSS sg13g2_nor2_1

@@ -310,3 +310,19 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     C_res's charge is shared away before the buffer has taken it. The drawn BIN-BON coupling (10 fF, a
     positive feedback path around the flip) was found; spacing the buffer's nets (the layout script's
     sensitive-net rule) removed it but left -40%, so it is not the cause alone. Open: pending nc_*.
+65. **gap_sample_pt 0.202 ns at fast after the 200 fF bootstrap capacitor** (row 0.2). Fix: a buffer after
+    the stage that delays PT's fall in phasegen: 0.240 ns; PT still rises with PS.
+66. **The op-amp's falling output slewed for 6 ns after a summing-node step** (track at tt, V_int 0.35 step past
+    its final value). Cause: the class-A sink is fixed at 243 uA while the falling side's driver turns off.
+    Fix on branch candidate/opamp-class-ab, not in this landing: 1 pF from each first-stage output onto its
+    sink's gate, the sink biased from VBN through a 0.15/6 um triode NMOS (class AB), and Rz 400 Ohm instead
+    of 500 for the margin at cold: track 0.09% at tt, pm_dm 72.0 and buffer_pm_dm 60.0 degrees at cold.
+67. **With the op-amp fixed, track read worse at cold and slow** (2.8% and 2.4% on the schematic). Cause: the
+    SC buffer's reset short relaxes V_b through C_nc in about 3.3 ns at cold, and C_DAC2's and the fixed C_DAC1
+    half's bottom plates hang on 2 um and 1 um always-on VCM gates, which the top plates drag by up to 50 mV
+    and which relax in about 4 ns. Wider devices (32 um short, 8 um and 4 um gates) gave 0.56% and 0.68% in
+    scratch runs; they need qcore drawn again (pending sawnec:spec:track).
+68. **nc_lag stays near 5.5% with V_int settled.** Cause: the SC buffer's output keeps part of the previous
+    residue, V_b[n] = 0.994 r[n] - 0.059 r[n-1] at tt (0.980 and -0.054 at cold), read from ncgain's held
+    residues; the fit's rms residual falls from 0.016 to 0.0025 step with the second term. The fix belongs in
+    the buffer or its flip network (pending).
