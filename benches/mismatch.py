@@ -21,9 +21,9 @@ OUT = ROOT / "build" / "mismatch"
 CONFIG = OUT / "mismatch.toml"
 FIGURES = {"comparator": ["offset_h_mv", "offset_l_mv", "decision_ns"], "psrr": ["psrr_db"]}
 
-# The comparator bench's threshold search loses the cycle after each firing decision, so a threshold far off
-# gets four steps (12 + 6 + 3 + 1.5 mV) and reads exactly this far out, whatever its true offset.
-REACH_MV = 22.5
+# The comparator bench prints no offset at or beyond its search's reach, 45 mV from nominal, so a value this
+# close to it is a bound.
+REACH_MV = 45
 
 
 def write_config(corners, samples):

@@ -31,31 +31,33 @@ each design failure with its cause and fix.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-20 (`make check`: `signoff run` on
-`signoff/qcore.toml` and on `signoff/sawnec.toml`, `-j 8`, 8 cores, 75 minutes, each ending SIGNOFF OPEN).
-In `signoff/sawnec.toml` every block is on its **schematic** netlist with estimated wire loads, including the
-rows that ask for the extracted quantizer (qcore is drawn, but its extracted comparator is too slow at cold, so
-the configuration does not take its layout yet). "Worst" is the worst corner (or mismatch sample). The rows not
-met, and every part not built, stand in `signoff/pending` with their reasons; the model and test-mode rows wait
-for those parts. CI's run of each landing prints the table anew.
+Figures from the clean-clone run of `.ci/run` on 2026-12-20 for commit ae07cc8 (`make check`: `make layout`, then
+`signoff run` on `signoff/qcore.toml` and on `signoff/sawnec.toml`, `-j 8`, 8 cores, 88 minutes). It ended
+**SIGNOFF PASS on qcore.toml and SIGNOFF FAIL on sawnec.toml**: the psrr row, first simulated there on the extracted
+qcore, missed (37.7 dB against 40) and had no row in that commit's pending list, which now holds it; every other
+row that failed was listed. Every bench of `signoff/sawnec.toml` holds qcore, and qcore is simulated **extracted** from its drawn
+layout (wire capacitance from Magic); the other blocks are on their **schematic** netlists with estimated wire loads.
+"with qcore extracted" in the table says so. "Worst" is the worst corner (or mismatch sample). The rows not met,
+and every part not built, stand in `signoff/pending` with their reasons; the model and test-mode rows wait for
+those parts. CI's run of each landing prints the table anew.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole modulator on transistors at typical: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 0.4464 | %FS | tt | 0.4464 | 0.4464 | met on the schematic |
-| Whole modulator on transistors: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 0.8929 | %FS | slow | 0.4464 | 0.8929 | met on the schematic |
-| Power from AVDD and DVDD, transistors, typical | at most 3.2 | 2.5174 | mW | tt | 2.5174 | 2.5174 | met on the schematic |
+| Whole modulator on transistors at typical: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 0.4464 | %FS | tt | 0.4464 | 0.4464 | met with qcore extracted |
+| Whole modulator on transistors: 256 cycles, DC at half scale, \|mean of last 224 codes - input\| | at most 3 | 0.4464 | %FS | tt | 0.4464 | 0.4464 | met with qcore extracted |
+| Power from AVDD and DVDD, transistors, typical | at most 3.2 | 2.5831 | mW | tt | 2.5831 | 2.5831 | met with qcore extracted |
 | SNDR in 1 MHz, -3 dBFS at 100 kHz (model, with that corner's block figures) | at least 60 |  | dB |  |  |  | not measured |
 | SNDR in 1 MHz, -3 dBFS at 100 kHz (model), stretch | at least 65 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors: \|difference of the 256-cycle half-scale means\| | at most 1 |  | %FS |  |  |  | not measured |
-| Noise-coupling gain, residue to injected charge, against nominal (extracted quantizer, transistor buffer) | at least -5, at most 5 | 2.7198 | % | fast | 0.7118 | 2.7198 | met on the schematic |
-| Comparator decision time at 10 mV overdrive (extracted) | at most 2 | 1.5625 | ns | cold | 1.5625 | 1.5625 | met on the schematic |
-| Op-amp differential phase margin with its real loads | at least 55 | 64.48 | deg | cold | 64.48 | 77.961 | met on the schematic |
-| Op-amp common-mode (CMFB) phase margin with its real loads | at least 45 | 48.84 | deg | fast | 48.84 | 58.754 | met on the schematic |
-| SC buffer differential phase margin in its closed loop, with its real loads | at least 55 | 64.527 | deg | cold | 64.527 | 82.032 | met on the schematic |
-| SC buffer common-mode phase margin, with its real loads | at least 45 | 82.615 | deg | fast | 82.615 | 88.867 | met on the schematic |
-| Bias and CMFB start-up from a 1 us supply ramp: time after the ramp until bias and output common modes stay settled | at most 2 | 0.0792 | us | cold | 0 | 0.0792 | met on the schematic |
-| AVDD-to-input rejection at 1 MHz, worst of 10 fixed-seed mismatch samples (extracted quantizer) | at least 40 | 58.159 | dB | cold sample 7 | 58.159 | 95.687 | met on the schematic |
-| Input-referred noise in 1 MHz, an estimate from .noise (stretch) | at most 30 | 66.486 | uVrms | slow | 49.458 | 66.486 | missed on the schematic (stretch) |
+| Noise-coupling gain, residue to injected charge, against nominal (extracted quantizer, transistor buffer) | at least -5, at most 5 |  | % |  |  |  | not measured |
+| Comparator decision time at 10 mV overdrive (extracted) | at most 2 | 2.1017 | ns | cold | 2.1017 | 2.1017 | missed with qcore extracted |
+| Op-amp differential phase margin with its real loads | at least 55 | 64.781 | deg | cold | 64.781 | 71.49 | met with qcore extracted |
+| Op-amp common-mode (CMFB) phase margin with its real loads | at least 45 | 48.618 | deg | fast | 48.618 | 58.638 | met with qcore extracted |
+| SC buffer differential phase margin in its closed loop, with its real loads | at least 55 | 62.165 | deg | cold | 62.165 | 80.676 | met with qcore extracted |
+| SC buffer common-mode phase margin, with its real loads | at least 45 | 82.978 | deg | fast | 82.978 | 88.977 | met with qcore extracted |
+| Bias and CMFB start-up from a 1 us supply ramp: time after the ramp until bias and output common modes stay settled | at most 2 | 0.0948 | us | cold | 0 | 0.0948 | met with qcore extracted |
+| AVDD-to-input rejection at 1 MHz, worst of 10 fixed-seed mismatch samples (extracted quantizer) | at least 40 | 37.734 | dB | slow sample 7 | 37.734 | 41.957 | missed with qcore extracted |
+| Input-referred noise in 1 MHz, an estimate from .noise (stretch) | at most 30 | 68.603 | uVrms | slow | 50.332 | 68.603 | missed with qcore extracted (stretch) |
 | Test-mode counter: self-checking bench around the model, failures | at most 0 |  | count |  |  |  | not measured |
 | Test-mode counter: outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
 | Test-mode counter through the stock sg13g2_stdcell flow: routing violations | at most 0 |  | count |  |  |  | not measured |
@@ -63,32 +65,30 @@ for those parts. CI's run of each landing prints the table anew.
 | Test-mode counter: hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Test-mode counter: setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Test-mode counter: hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Noise-coupling coefficient fitted in the transistor loop (about 0.98 right, 0 off, -1 inverted) | at least 0.9, at most 1.1 | 1.0329 |  | tt | 1.0329 | 1.0329 | met on the schematic |
-| Share of each noise-coupling injection that lands a period late (design review F3) | at most 2 | 7.9866 | % | slow | 1.4231 | 7.9866 | missed on the schematic |
-| Top plates tracking a 4-step jump of V_int: error at the sampling instant (design review F1) | at most 1 | 1.4026 | % | cold | 0.0738 | 1.4026 | missed on the schematic |
+| Noise-coupling coefficient fitted in the transistor loop (about 0.98 right, 0 off, -1 inverted) | at least 0.9, at most 1.1 | 0.65065 |  | tt | 0.65065 | 0.65065 | missed with qcore extracted |
+| Share of each noise-coupling injection that lands a period late (design review F3) | at most 2 |  | % |  |  |  | not measured |
+| Top plates tracking a 4-step jump of V_int: error at the sampling instant (design review F1) | at most 1 | 2.5153 | % | slow | 0.0235 | 2.5153 | missed with qcore extracted |
 | Offset of the comparator at +0.06 V (CH), rms differential over 10 seeds, held in qcore (design review F10) | at most 6 |  | mV |  |  |  | not measured |
-| Offset of the comparator at -0.06 V (CL), rms differential over 10 seeds, held in qcore (design review F10) | at most 6 | 3.6798 | mV | cold, sigma of 10 samples | 1.3406 | 3.6798 | met on the schematic |
-| Op-amp gain at +-0.25 V per side of output (5 steps), AVDD = 1.08 V (design review F5) | at least 50 | 64.863 | dB | slow vdd=1.08 | 64.863 | 70.382 | met on the schematic |
-| Phase generator: least gap between ordered events at the switches' gates (design review R11, F7) | at least 0.2 | 0.223 | ns | fast | 0.223 | 0.5607 | met on the schematic |
-| Mean code over the last 64 cycles of the 3 us start-up run, against the input (design review R12) | at most 5 | 3.125 | %FS | cold | 1.5625 | 3.125 | met on the schematic |
+| Offset of the comparator at -0.06 V (CL), rms differential over 10 seeds, held in qcore (design review F10) | at most 6 |  | mV |  |  |  | not measured |
+| Op-amp gain at +-0.25 V per side of output (5 steps), AVDD = 1.08 V (design review F5) | at least 50 | 64.863 | dB | slow vdd=1.08 | 64.863 | 70.382 | met with qcore extracted |
+| Phase generator: least gap between ordered events at the switches' gates (design review R11, F7) | at least 0.2 | 0.2255 | ns | fast | 0.2255 | 0.3904 | met with qcore extracted |
+| Mean code over the last 64 cycles of the 3 us start-up run, against the input (design review R12) | at most 5 | 1.5625 | %FS | slow | 0 | 1.5625 | met with qcore extracted |
 
 The drawn quantizer core alone (`signoff/qcore.toml`, **extracted** layout; DRC zero errors and LVS matched in
 the same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator decision time at 10 mV overdrive, qcore drawn and extracted | at most 2 |  | ns |  |  |  | not measured |
+| Comparator decision time at 10 mV overdrive, qcore drawn and extracted | at most 2 | 1.7811 | ns | cold | 1.7811 | 1.7811 | met |
 
-Read four of the rows shown met with care: comparator_time and the comparator offset rows come from a bench that
-drives V_int from a source through 300 Ohm and leaves the SC buffer out, and the SC buffer's two margin rows from
-a bench that holds a copy of qcore's switches rather than qcore (bench_loads in `signoff/pending`). The rows that
-ask for the extracted quantizer are judged on its schematic (qcore_layout).
-
-The noise-coupling figures come from a loop fit that holds the DAC's excess delay (design notes, item 51); the
-comparator offset rows read 10 fixed seeds at each corner, and at cold one seed of CH lies at the bench's search
-reach, so that row is not judged there (pending). The crossings (`docs/crossings.md`) and the 30-seed runs
-(`docs/mismatch.md`) were recorded on the schematic netlists of commit bdf1fa0, before this landing's change to
-the SC buffer's reset.
+The drawn qcore meets its decision row alone, but in the whole core the extracted quantizer breaks the noise
+coupling: ncgain's gain error and the loop's nc_loop_c are far off at every corner, while the same cells'
+schematic reads +0.18% at tt (design notes, items 63 and 64; `extracted_loop` in `signoff/pending`). The
+comparator bench now holds its real neighbours (the integrator's op-amp drives the array, with the real SC
+buffer), where the extracted decision takes longer than 2 ns at cold and half of the mismatch samples stop in
+their operating point. buffer_loop holds qcore itself. The crossings (`docs/crossings.md`) and the 30-seed runs
+(`docs/mismatch.md`) were recorded on the schematic netlists of commit bdf1fa0, two landings back; the on-
+resistance record (`docs/ron-cold.md`) and the long cases (`docs/sweeps.md`) on this landing's circuit.
 
 ## Use
 
@@ -99,17 +99,22 @@ means that everything that failed stands in `signoff/pending`, which lists what 
 
     make demo                          # the whole modulator on transistors at typical (about 40 minutes)
     make check                         # all of CI: qcore's layout, signoff run on each configuration,
-                                       # signoff/pending (75 minutes on 8 cores)
+                                       # signoff/pending (88 minutes on 8 cores)
     make sim BENCH=ncgain CORNER=cold  # one bench at one corner (1 to 40 minutes)
     make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (5 seconds)
     make crossings                     # each block's shortest bench at the crossings, into docs/crossings.md
                                        # (46 minutes with two jobs)
     make mismatch                      # 30 fixed seeds of the comparator and psrr benches at tt and cold,
                                        # into docs/mismatch.md (about 2 hours with two jobs)
+    make ron                           # the mid-rail switches' on-resistance at cold, into docs/ron-cold.md
+                                       # (a few seconds)
+    make sweeps                        # overload, start from the rails and the bubble state, NC_OFF toggled,
+                                       # into docs/sweeps.md (about 45 minutes at tt with two jobs)
 
 `make check` is the test command; `.ci/run` installs what it uses and calls it. Two configurations are
 run: `signoff/qcore.toml` (the drawn quantizer core: DRC, LVS, extraction and the comparator on the
-extracted core alone) and `signoff/sawnec.toml` (every bench of the core at the four corners).
+extracted core alone) and `signoff/sawnec.toml` (every bench of the core at the four corners, with qcore
+extracted from the same layout).
 
 ![qcore layout](docs/qcore-layout.png)
 

@@ -326,3 +326,21 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     residue, V_b[n] = 0.994 r[n] - 0.059 r[n-1] at tt (0.980 and -0.054 at cold), read from ncgain's held
     residues; the fit's rms residual falls from 0.016 to 0.0025 step with the second term. The fix belongs in
     the buffer or its flip network (pending).
+
+## Comparator bench on its real neighbours (figures from its comparator runs, schematic)
+
+69. **Bench nodes named qh and ql drove the SR outputs QH and QL**, because ngspice's node names ignore case;
+    the first run stopped with a timestep too small. Fix: the bench's nodes were renamed.
+70. **A servo acting on V_int rang** against the op-amp's summing-node tail and against the output's immediate
+    response to the servo's own current, leaving 0.3 to 2.5 mV at the sampling instant after parked cycles.
+    Fix: the servo acts on the integrator's charge, V_int + 2.1 (SP - SN), with a 4 ns time constant, and
+    feed-forward through replicas of C_int, C_nc and Rdac moves V_int along its target; at most 0.1 mV at tt.
+    Events on the output side (the array's tracking charge, kickback, the sampling switch) leave that charge
+    alone, so the op-amp recovers from them by itself, as in the core.
+71. **A clamped bracket update kept an integration overshoot at cold** (CH read -9.58 mV instead of -10.16).
+    Fix: each bracket end relaxes onto the V_int that the array sampled.
+72. **A failed measure printed a decision time of 1e9 ns and voided every figure of a seed.** Fix: the
+    decision times are measured in the control section, only where the SR output's rise was seen. With the
+    real neighbours CL's offset reads 7.00 mV rms at cold and 6.38 mV at tt (row 6 mV), against 3.68 mV on
+    the old bench; whether the neighbours or a new mismatch draw (the integrator's devices now come before
+    qcore in the netlist) cause it is not yet known.

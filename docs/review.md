@@ -22,9 +22,9 @@ CI's run of the landing recomputes all of them.
 | R7 | SNDR record could read 8 dB low | the model's windowed record (Blackman-Harris, 65,536 points) | - | pending (model not built) |
 | R8 | op-amp and buffer allocations | power row; modulator prints each supply's current | pre-CI power 2.080 mW at tt (AVDD 1.608 mA, DVDD 0.125 mA), references 29.4 uA apart; buffer 5% settling 4.6 ns into the stand-in load but about 10 ns into the real integrator | power met; buffer settling missed with the real load (pending scbuffer_settling) |
 | R9 | the 30 uV noise stretch | noise bench (.noise estimate) at every corner; the model adds C_res kT/C | pre-CI vn_in_uvrms 42.5 tt, 49.6 slow, 40.1 cold, 37.2 fast | stretch, printed unmet as expected |
-| R10 | mid-rail switches and a switch in the input path | no switch in the input path (cells/integrator.sp); DAC references through single devices of 16 Ohm at tt; long-channel mid-rail gates in qcore and the DAC; modulator at cold | pre-CI dc_mean at cold 0.893 %FS | shown at cold; the Ron sweep (make target) pending |
+| R10 | mid-rail switches and a switch in the input path | no switch in the input path (cells/integrator.sp); DAC references through single devices of 16 Ohm at tt; long-channel mid-rail gates in qcore and the DAC; `make ron`: every mid-rail switch of qcore and the DAC over 0.2 to 1.0 V at cold (docs/ron-cold.md) | make ron on 2026-12-20 (schematic devices): the DAC's VCM gates 788 Ohm at 0.6 V (1168 at worst), the C_res bottom gates 1.7 to 2.8 kOhm, the 4/0.5 um transmission gates 4.2 to 5.9 kOhm, the bootstrapped sampling switch 386 Ohm at 0.6 V; every switch conducts over the whole range | shown (schematic devices at cold) |
 | R11 | a 7 ns delay line | phases bench: order and gaps at all four corners (row phases) | min_gap_ns 0.226 ns at fast (row 0.2) | shown |
-| R12 | power-up never simulated | dac decodes DP.DN as 0; startup runs the whole core with the clock from t = 0 (rows startup and startup_mean) | pre-CI settle_us 0, 0.001, 0.001, 0 us (tt, slow, cold, fast; row 2 us); mean_after_pct 0, 1.56, 0, 1.56 %FS (row 5) | shown (schematic); the sweeps from the rails and from the bubble state (make targets) pending |
+| R12 | power-up never simulated | dac decodes DP.DN as 0; startup runs the whole core with the clock from t = 0 (rows startup and startup_mean); `make sweeps` starts the core from the integrator at the rails and from the bubble state (docs/sweeps.md) | make sweeps at tt on commit 90c0d60 (extracted qcore): from the rails V_int is back within +-5 steps after 17 cycles, from the bubble state at once; the last 32 codes average exactly half scale in both; from the bubble state VREFP gives a 13.4 mA peak in the first nanosecond (3.1 mA at every later DAC edge), not yet explained | start cases shown at tt; the bubble state's reference peak pending (bubble_ref_peak) |
 
 ## Second review of the plan
 
@@ -42,15 +42,15 @@ says extracted.
 
 | # | finding | test or run that shows it fixed | figure | state |
 |---|---|---|---|---|
-| F1 | top-plate switch dead at mid-rail at cold | cells/qcore.sp: bootstrapped NMOS sampling switch (qboot), wider mid-rail gates on the array side; bench track (project row track); the SC buffer's reset no longer closes a loop that rang into V_int | CI of this landing: track_err_pct 1.11 tt, 1.39 slow, 1.40 cold, 0.07 fast (7.5 tt and 36 cold in the previous landing's CI); g_mean 0.990 to 1.001 | the top plates follow V_int within about 0.3 ns; the row is missed by V_int's own recovery after the bench's step, attempt 2 in docs/attempts/track-2.md (pending) |
+| F1 | top-plate switch dead at mid-rail at cold | bootstrapped NMOS sampling switch (qboot), 4/0.13 um with a 200 fF bootstrap capacitor; wider mid-rail gates on the array side; bench track (project row track) on the extracted qcore | clean-clone CI of commit ae07cc8 (qcore extracted): track_err_pct 0.91 tt, 2.52 slow, 2.16 cold, 0.02 fast; 0.80 tt and 0.88 cold on the schematic (docs/attempts/track-3.md) | missed at slow and cold after three attempts (pending) |
 | F2 | nc_gain passed by two cancelling errors | sampling gain made signal-independent (bootstrapped switch) and C_res captured by its bottom switch first; ncgain prints gain_error_pct, lag_pct and hold_error_pct apart; the loop fit holds the DAC's excess delay (design notes, item 51) | CI of this landing: gain_error_pct +1.6 tt, +0.7 slow, +2.1 cold, +2.7 fast (row +-5%) | met at every corner; judged on the schematic qcore (pending qcore_layout) |
 | F3 | SC buffer slews; a third of each injection a period late | capture hung on the decision (cells/phasegen.sp), loop scale halved, recycling folded-cascode buffer (cells/scbuffer.sp); the lag read from the held residue with the DAC's delay in the fit | buffer_loop: 99 to 101% delivered 9 ns after the flip; CI of this landing: lag_pct 6.6 tt, 8.0 slow, 7.9 cold, 1.4 fast; nc_loop_c 1.033 at tt | nc_loop met; the lag that remains is negative (an overshoot taken back): nc_lag missed, docs/attempts/nc_lag-2.md (pending) |
-| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly (real SC buffer in hold and in the gap, qcore in track, real DAC); buffer_loop drives C_nc into the real integrator; comparator holds qcore with phasegen's drivers | CI of this landing: opamp pm_dm 64.5 deg worst (cold), pm_cm 48.8 (fast); buffer pm_dm 64.5 (cold), pm_cm 82.6 (fast); decision 1.56 ns at cold | opamp_loop shown; the comparator bench still drives V_int from a source through 300 Ohm and leaves the SC buffer out, and buffer_loop's C_res network is a copy of qcore's gates (pending bench_loads) |
+| F4 | margins and decision time judged on stand-ins | opamp_loop breaks the loop inside the real assembly; buffer_loop holds qcore itself and drives C_nc into the real integrator; the comparator bench holds the integrator's op-amp, the SC buffer, bias and DAC (V_int set through a summing-node servo); every bench simulates the extracted qcore | clean-clone CI of commit ae07cc8: opamp pm_dm 64.8 deg (cold), pm_cm 48.6 (fast); buffer pm_dm 62.2 (cold), pm_cm 83.0 (fast); decision 2.10 ns at cold in the core (1.78 ns on qcore alone) | benches shown on their real neighbours; comparator_time missed in the core (pending) |
 | F5 | op-amp swing at low RC on 1.08 V | loop scaled to 0.1 V a step (Rdac 32 kOhm); op-amp of revision 2 (200/0.3 um driver, loads at L = 2 um); project row opamp_swing (a025_db at every corner, AVDD 1.08 V) replaces opamp_swing_low_rc. The old row asked +-0.42 V, which was +-4.2 steps of the first cut; the new one asks +-5 steps at four corners instead of one, so no gate is eased | CI of this landing: a025_db 69.5 tt, 64.9 slow, 70.4 cold, 71.4 fast; crossings 62.7 to 70.2 dB | met at every corner |
-| F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase; in reset the buffer's outputs are shorted and its inputs held at VCM | phases bench order (NC_OFF toggled while converting is a sweep not yet written) | sweep pending |
+| F6 | NC_OFF could short a flipped C_res | NC_OFF's second synchroniser flop takes it at d2, when both flip phases are low; BRST = NCS and neither flip phase; in reset the buffer's outputs are shorted and its inputs held at VCM; `make sweeps` toggles NC_OFF mid-cycle while converting | make sweeps at tt on commit 90c0d60 (extracted qcore): NC_OFF set mid-cycle 32 and cleared a quarter into cycle 64; V_int peaks at 1.52 and 1.23 steps within 8 cycles of each toggle and stays within its own envelope at once (settling 0 cycles, row of architecture section 7: 8) | shown at tt |
 | F7 | phases measured at phasegen's pins | phases bench reads the switches' gates inside qcore; the planted fault comparators_in_evaluation (CK's NOR without START) must fail the phases row | dev fault run at tt: min_gap_ns -1.76 (caught) | shown |
 | F8 | .ci/run on Debian's own Python | .ci/run makes build/venv with whichever python3 comes first and installs numpy>=2 there | a venv from /usr/bin/python3 (3.13) installed NumPy 2 | shown |
-| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the whole-core transients and the comparator bench, a 3 us start-up run, vntol 100 uV in the modulator deck | clean-clone run of .ci/run for this landing: 75 minutes on 8 cores (it now holds 40 comparator runs and the drawn qcore) | over 60 minutes: pending ci_time |
-| F10 | comparator offset against the halved step | dead zone 1.2 steps; comparator of revision 2 (6/0.9 um inputs, replica half top plates on the reference gates, precharged tail); project rows comparator_offset_h and _l (sigma over 10 seeds at every corner) | CI of this landing: CL 3.68 mV worst (cold); CH 4.71 slow, 4.22 tt, 3.89 fast, and at cold one seed at the search's reach (4.89 mV over the other nine); decision 1.56 ns at cold | CL met; CH not judged at cold (pending); the thresholds' mean shift (-11 mV at cold) is held by no row (pending comparator_threshold_shift); the extracted comparator is too slow at cold (pending qcore:spec:comparator_time) |
+| F9 | CI time | KLU in every transient deck, reltol 1e-3 in the whole-core transients and the comparator bench, a 3 us start-up run, vntol 100 uV in the modulator deck | clean-clone run of .ci/run for commit ae07cc8: 88 minutes on 8 cores (84 in sawnec.toml's spec check) | over 60 minutes: pending ci_time |
+| F10 | comparator offset against the halved step | dead zone 1.2 steps; comparator of revision 2; project rows comparator_offset_h and _l (sigma over 10 seeds at every corner) on the bench with the real neighbours and a 45 mV search | clean-clone CI of commit ae07cc8: 13 and 12 of 40 runs give no figure on the extracted qcore, so not measured; on the schematic CL 7.00 mV cold and 6.38 tt, CH 4.70 and 4.59 (single-bench runs) | missed (pending) |
 | F11 | ladder taps for a half-scale C_DAC1 | C_DAC1 drawn as two half units, one switched between VCM and VREFP or VREFN, one held at VCM | ncgain and modulator on the new array | shown on the schematic |
 | F12 | CI time and tolerance | reltol 1e-3 only in modulator, startup and the comparator bench; ncgain and track keep 1e-4 | the 1e-3 check at the new scale: design notes, item 24 | shown |
