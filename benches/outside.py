@@ -27,6 +27,18 @@ def library_lines(main, benches, drawn=True):
     return lines
 
 
+def locked_corner(name):
+    """One corner of the locked limits, as TOML lines for a configuration outside CI."""
+    corners = tomllib.loads((ROOT / "signoff" / "sawnec.limits.toml").read_text())["corner"]
+    lines = ["[[corner]]"]
+    for key, value in next(corner for corner in corners if corner["name"] == name).items():
+        if isinstance(value, dict):
+            lines.append(f"{key} = {{ " + ", ".join(f"{k} = {v}" for k, v in value.items()) + " }")
+        else:
+            lines.append(f"{key} = {json.dumps(value)}")
+    return lines + [""]
+
+
 def write_checked(config, lines, who):
     """Write the configuration and stop unless signoff reads it as valid."""
     config.parent.mkdir(parents=True, exist_ok=True)

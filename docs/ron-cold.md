@@ -5,7 +5,7 @@
 Each mid-rail switch of qcore and the DAC is taken from its cell's device lines and held on (NMOS gate at
 DVDD, PMOS gate at 0), with 1 mV across it, while its channel is swept from 0.2 to 1.0 V. The sampling
 switch is the cell's bootstrapped qboot, precharged and then on, read 9 ns after it turns on.
-Corner: ss transistors, wcs passives, 1.08 V, -20 C. Schematic devices, commit 130b3b9, 0.1 minutes.
+Corner: ss transistors, wcs passives, 1.08 V, -20 C. Schematic devices, commit c9473b3, 0.1 minutes.
 
 | Switch | Devices (W/L, um) | 0.2 V | 0.3 V | 0.4 V | 0.5 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | 1.0 V | Largest |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -15,6 +15,6 @@ Corner: ss transistors, wcs passives, 1.08 V, -20 C. Schematic devices, commit 1
 | qcore XAPB1/XAPB2 (RABP-VCM), XANB1/XANB2 (RABN-VCM), XBPB1/XBPB2 (RBBP-VCM), XBNB1/XBNB2 (RBBN-VCM) | N 8/0.5, P 8/0.5 | 259 | 334 | 480 | 821 | 1721 | 2834 | 1991 | 1444 | 1142 | 2834 |
 | qcore XRSO1/XRSO2 (BON-BOP) | N 16/0.5, P 16/0.5 | 130 | 167 | 240 | 410 | 861 | 1417 | 996 | 722 | 571 | 1417 |
 | dac XMNP/XMPP (DACP-VCM), XMNN/XMPN (DACN-VCM) | N 20/0.5, P 20/0.5 | 108 | 140 | 205 | 361 | 788 | 1168 | 785 | 569 | 450 | 1168 |
-| qcore qboot XMS (VIP-TP, bootstrapped) | N 4/0.13 | 295 | 315 | 337 | 360 | 386 | 417 | 449 | 485 | 523 | 523 |
+| qcore qboot XMS (VIP-TP, bootstrapped) | N 4/0.13 | 248 | 261 | 274 | 288 | 303 | 319 | 336 | 353 | 372 | 372 |
 
 Resistances in Ohm.
