@@ -22,7 +22,7 @@ CI's run of the landing recomputes all of them.
 | R7 | SNDR record could read 8 dB low | the model's windowed record (Blackman-Harris, 65,536 points) | - | pending (model not built) |
 | R8 | op-amp and buffer allocations | power row; modulator prints each supply's current | pre-CI power 2.080 mW at tt (AVDD 1.608 mA, DVDD 0.125 mA), references 29.4 uA apart; buffer 5% settling 4.6 ns into the stand-in load but about 10 ns into the real integrator | power met; buffer settling missed with the real load (pending scbuffer_settling) |
 | R9 | the 30 uV noise stretch | noise bench (.noise estimate) at every corner; the model adds C_res kT/C | pre-CI vn_in_uvrms 42.5 tt, 49.6 slow, 40.1 cold, 37.2 fast | stretch, printed unmet as expected |
-| R10 | mid-rail switches and a switch in the input path | no switch in the input path (cells/integrator.sp); DAC references through single devices of 16 Ohm at tt; long-channel mid-rail gates in qcore and the DAC; `make ron`: every mid-rail switch of qcore and the DAC over 0.2 to 1.0 V at cold (docs/ron-cold.md) | make ron on 2026-12-20 (schematic devices): the DAC's VCM gates 788 Ohm at 0.6 V (1168 at worst), the C_res bottom gates 1.7 to 2.8 kOhm, the 4/0.5 um transmission gates 4.2 to 5.9 kOhm, the bootstrapped sampling switch 386 Ohm at 0.6 V; every switch conducts over the whole range | shown (schematic devices at cold) |
+| R10 | mid-rail switches and a switch in the input path | no switch in the input path (cells/integrator.sp); DAC references through single devices of 16 Ohm at tt; long-channel mid-rail gates in qcore and the DAC; `make ron`: every mid-rail switch of qcore and the DAC over 0.2 to 1.0 V at cold (docs/ron-cold.md) | make ron on 2026-12-20, commit c9473b3 (schematic devices): the DAC's VCM gates 788 Ohm at 0.6 V (1168 at worst), the C_res bottom gates 1.7 to 2.8 kOhm, the 4/0.5 um transmission gates 4.2 to 5.9 kOhm, the bootstrapped sampling switch 303 Ohm at 0.6 V (200 fF bootstrap capacitor); every switch conducts over the whole range | shown (schematic devices at cold) |
 | R11 | a 7 ns delay line | phases bench: order and gaps at all four corners (row phases) | min_gap_ns 0.226 ns at fast (row 0.2) | shown |
 | R12 | power-up never simulated | dac decodes DP.DN as 0; startup runs the whole core with the clock from t = 0 (rows startup and startup_mean); `make sweeps` starts the core from the integrator at the rails and from the bubble state (docs/sweeps.md) | make sweeps at tt on commit 90c0d60 (extracted qcore): from the rails V_int is back within +-5 steps after 17 cycles, from the bubble state at once; the last 32 codes average exactly half scale in both; from the bubble state VREFP gives a 13.4 mA peak in the first nanosecond (3.1 mA at every later DAC edge), not yet explained | start cases shown at tt; the bubble state's reference peak pending (bubble_ref_peak) |
 
