@@ -16,7 +16,8 @@ RSN inn_s INN 1k
 IBIAS AVDD IBIAS 10u
 VCLK clk_s 0 pulse(0 {dvdd} 1n 100p 100p 7.7125n 15.625n)
 RCLK clk_s CLK 50
-VNCOFF ncoff_s 0 0
+* NC_OFF rises after the measured cycles and falls again: the buffer reset against the flip phases.
+VNCOFF ncoff_s 0 pwl(0 0 88n 0 88.1n {dvdd} 112n {dvdd} 112.1n 0)
 RNCOFF ncoff_s NC_OFF 1k
 XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 * The integrator and the flipped buffer's inputs have no DC path: they are held at VCM for the operating point
@@ -32,13 +33,15 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 * 100 GOhm from every node to ground: a convergence aid for the operating point at the cold corner (a held
 * 100 fF residue would leak with a 10 ms time constant, against a 15.6 ns period).
 .option rshunt=1e11 klu
-.tran 20p 95n
+* The configuration's reltol 1e-4 stays: at 1e-3 the run took half as long but read gaps up to 23 ps wider at
+* tt, against a 25 ps margin at fast. A 100 ps step cap reads them within 2 ps of a 20 ps cap.
+.tran 100p 136n
 .control
 save v(CLK) v(xdut.xq.xswp_g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
-+ v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop)
-echo "phases: six cycles of the whole core"
++ v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop) v(xdut.xq.brstt)
+echo "phases: nine cycles of the whole core, NC_OFF raised and dropped in the last three"
 run
 wrdata phases.txt v(CLK) v(xdut.xq.xswp_g) v(xdut.pt) v(xdut.ck) v(xdut.xq.trat) v(xdut.xq.trbt) v(xdut.xq.tradt)
-+ v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop)
++ v(xdut.xq.trbdt) v(xdut.xq.flat) v(xdut.xq.flbt) v(xdut.ckd) v(xdut.vop) v(xdut.xq.brstt)
 .endc
 .end

@@ -2,7 +2,9 @@
 """Measures the phases bench: order and gaps of the sampling and capture events at the switches' gates.
 
 Prints gap_*_ns for each ordered pair, min_gap_ns (negative where two events come in the wrong order) and
-hold_ns (the DAC flops' clock CKD rising to CK rising). Exits non-zero when an expected edge is missing.
+hold_ns (the DAC flops' clock CKD rising to CK rising). With NC_OFF raised, the buffer reset must close only
+after the last flip phase has fallen, and with NC_OFF dropped it must open before a flip phase rises: both gaps
+are read at the switches' gates and count in min_gap_ns. Exits non-zero when an expected edge is missing.
 """
 
 import os
@@ -12,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 PERIOD, FIRST_EDGE = 15.625e-9, 1.0e-9
-COLUMNS = ["clk", "gate", "pt", "ck", "trat", "trbt", "tradt", "trbdt", "flat", "flbt", "ckd", "vop"]
+COLUMNS = ["clk", "gate", "pt", "ck", "trat", "trbt", "tradt", "trbdt", "flat", "flbt", "ckd", "vop", "brstt"]
+NC_OFF_RISE, NC_OFF_FALL = 88e-9, 112e-9
 
 
 def main():
@@ -25,11 +28,14 @@ def main():
     time = data[:, 0]
     w = {name: data[:, 2 * i + 1] for i, name in enumerate(COLUMNS)}
 
-    def edge(name, rising, after, level=half, needed=True):
+    def crossings(name, rising, level=half):
         x = w[name]
         up = x > level
         index = np.where((~up[:-1] & up[1:]) if rising else (up[:-1] & ~up[1:]))[0]
-        moments = time[index] + (level - x[index]) * (time[index + 1] - time[index]) / (x[index + 1] - x[index])
+        return time[index] + (level - x[index]) * (time[index + 1] - time[index]) / (x[index + 1] - x[index])
+
+    def edge(name, rising, after, level=half, needed=True):
+        moments = crossings(name, rising, level)
         later = moments[(moments > after) & (moments < after + PERIOD)]
         if not len(later) and not needed:
             return np.inf
@@ -63,6 +69,28 @@ def main():
                  "flip_track": resume - fl_x_r, "hold": ck_r - ckd_r}
         for name, value in found.items():
             gaps[name] = min(gaps.get(name, np.inf), value)
+
+    # buffer reset against the flip phases, NC_OFF raised and then dropped
+    closes = crossings("brstt", True)
+    closes = closes[closes > NC_OFF_RISE]
+    opens = crossings("brstt", False)
+    opens = opens[opens > NC_OFF_FALL]
+    if not len(closes) or not len(opens):
+        print("phases: the buffer reset does not close and open again with NC_OFF")
+        sys.exit(1)
+    flips_fall = np.concatenate([crossings("flat", False), crossings("flbt", False)])
+    flips_rise = np.concatenate([crossings("flat", True), crossings("flbt", True)])
+    before = flips_fall[flips_fall < closes[0] + 0.5e-9]
+    after = flips_rise[flips_rise > opens[0] - 0.5e-9]
+    if not len(before) or not len(after):
+        print("phases: no flip phase around the buffer reset")
+        sys.exit(1)
+    gaps["unflip_reset"] = closes[0] - before.max()
+    gaps["reset_flip"] = after.min() - opens[0]
+    held = (time > closes[0]) & (time < opens[0])
+    if np.any(w["flat"][held] > half) or np.any(w["flbt"][held] > half):
+        gaps["reset_flip"] = -1e-9
+
     for name, value in gaps.items():
         print(f"gap_{name}_ns = {value * 1e9:.4f}" if name != "hold" else f"hold_ns = {value * 1e9:.4f}")
     print(f"min_gap_ns = {min(v for k, v in gaps.items() if k != 'hold') * 1e9:.4f}")

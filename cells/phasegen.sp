@@ -72,9 +72,12 @@ XFA FLAi W Z NCSN DVDD VSS sg13g2_and3_1
 XFB FLBi W Z NCS DVDD VSS sg13g2_nor3_1
 
 * buffer reset
-* BRST closes only while both flip phases are low, so a flipped C_res is never shorted.
+* BRST closes only while both flip phases are low, so a flipped C_res is never shorted. NCS and the last flip
+* phase's fall come on the same edge (d2), so the reset waits one stage after the flip phases: without it, it
+* closed 0.03 ns after the last flip gate opened at tt. It opens on NCS alone, a stage before d3.
 XFN flnone FLAi FLBi DVDD VSS sg13g2_nor2_1
-XBR BRSTi NCS flnone DVDD VSS sg13g2_and2_1
+XFND flnoned flnone DVDD VSS sg13g2_dlygate4sd3_1
+XBR BRSTi NCS flnoned DVDD VSS sg13g2_and2_1
 
 * output drivers
 XOPS PS TE DVDD VSS sg13g2_buf_2
