@@ -27,6 +27,13 @@ def library_lines(main, benches, drawn=True):
     return lines
 
 
+def commit(paths=("cells", "layout", "benches")):
+    """The commit that a run stands on, and whether the files it simulates had uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", *paths], cwd=ROOT, capture_output=True, text=True).stdout
+    return (head or "unknown") + (f" with uncommitted changes to {', '.join(paths)}" if changed.strip() else "")
+
+
 def locked_corner(name):
     """One corner of the locked limits, as TOML lines for a configuration outside CI."""
     corners = tomllib.loads((ROOT / "signoff" / "sawnec.limits.toml").read_text())["corner"]

@@ -180,11 +180,7 @@ def main():
     minutes = {}
     stamp = OUT / "commit.txt"
     if not args.report_only:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches/modulator.sp"], cwd=ROOT,
-                                 capture_output=True, text=True).stdout.strip()
-        stamp.write_text(commit + (" with uncommitted changes to the cells" if changed else ""))
+        stamp.write_text(outside.commit(("cells", "layout", "benches/modulator.sp")))
         with ThreadPoolExecutor(args.jobs) as pool:
             minutes = dict(zip(CASES, pool.map(lambda name: run(name, args.corner), CASES)))
         (OUT / "minutes.json").write_text(json.dumps(minutes))
