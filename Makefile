@@ -12,10 +12,11 @@ JOBS ?= $(shell nproc)
 # The runs outside CI share the machine, so they take two cores unless JOBS is given.
 SHARED_JOBS := $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 
-.PHONY: help check demo sim crossings mismatch ron sweeps layout lock clean
+.PHONY: help check test demo sim crossings mismatch ron sweeps layout lock clean
 
 help:
-	@echo "make check                    all of CI: signoff run on every configuration in signoff/, then the pending list"
+	@echo "make check                    all of CI: the tests, qcore's layout, signoff run on every configuration, the pending list"
+	@echo "make test                     the tests of the benches' measurement scripts and the layout's coupling table"
 	@echo "make demo                     the whole modulator on transistors at typical, with its figures"
 	@echo "make sim BENCH=name CORNER=c  one bench at one corner (benches: $(BENCHES); corners: $(CORNERS))"
 	@echo "make crossings                each block's shortest bench at the crossings outside the locked corners"
@@ -28,7 +29,7 @@ help:
 # Every configuration of kind models or analog is run whole; a configuration that is only included (the locked
 # limits) is not one to run. The verdict is signoff's last line: only SIGNOFF PASS is signed off; SIGNOFF OPEN
 # means that everything that failed stands in signoff/pending. FAIL or ERROR fails the target.
-check: layout
+check: test layout
 	@mkdir -p build; status=0; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "=== signoff run $$config"; \
@@ -39,6 +40,11 @@ check: layout
 	echo "=== signoff/pending: what is not met or not built yet"; \
 	cat signoff/pending; \
 	exit $$status
+
+# The benches' own measurement code (loop fit, start-up bounds, the layout's coupling table), without a simulator.
+test:
+	@echo "=== tests of the measurement scripts"
+	python3 -m pytest -q tests
 
 demo:
 	signoff sim $(MAIN) modulator --corner tt
