@@ -4,6 +4,11 @@
 Each condition is read once per cycle: the op-amp's output common mode and V_int at the sampling instant, the
 buffer's output common mode at the end of its window, and the mean AVDD current over the cycle. settle_us is the
 time from the ramp's end (1 us) to the end of the last cycle in which any condition failed.
+
+V_int is held to the loop's envelope at half scale: discrete-time runs of the loop stay within -0.9 to +2.8
+steps over the RC spread (kTs 0.83 to 1.23), gamma 0.78 to 1 and the DAC's excess delay, and the transistor loop
+read 2.91 steps at tt. The bound of 4 steps leaves room for the continuous-time loop at the other corners and lies
+inside the op-amp's linear range (5 steps), so an integrator that has not settled, or sits at its limit, fails.
 """
 
 import os
@@ -13,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 PERIOD, FIRST_EDGE, RAMP, VCM, STEP_V = 15.625e-9, 1.0e-9, 1.0e-6, 0.6, 0.1
+ENVELOPE_STEPS = 4.0
 COLUMNS = ["dp", "dn", "vop", "von", "bop", "bon", "i_avdd"]
 
 
@@ -38,7 +44,7 @@ def main():
     current = np.array([-np.mean(w["i_avdd"][(time >= a) & (time < a + PERIOD)]) for a in rise[:cycles]])
     final = current[-16:].mean()
     bad = ((np.abs(opamp_cm - VCM) > 0.02) | (np.abs(buffer_cm - VCM) > 0.02) |
-           (np.abs(current - final) > 0.05 * abs(final)) | (np.abs(vint) > 8))
+           (np.abs(current - final) > 0.05 * abs(final)) | (np.abs(vint) > ENVELOPE_STEPS))
     last_bad = np.where(bad)[0]
     settle = max(0.0, (rise[last_bad[-1] + 1] - RAMP)) if len(last_bad) else 0.0
     code = (at("dp", rise[:cycles] + PERIOD / 2) > half).astype(int) - (at("dn", rise[:cycles] + PERIOD / 2) > half).astype(int)
@@ -47,6 +53,7 @@ def main():
     print(f"opamp_cm_final_mv = {1e3 * (opamp_cm[-16:].mean() - VCM):.3f}")
     print(f"buffer_cm_final_mv = {1e3 * (buffer_cm[-16:].mean() - VCM):.3f}")
     print(f"i_avdd_final_ma = {1e3 * final:.4f}")
+    print(f"vint_peak_after_steps = {np.abs(vint[-64:]).max():.4f}")
     np.savetxt(folder / "startup_cycles.txt", np.column_stack([rise[:cycles], code, vint, opamp_cm, buffer_cm, current]),
                header="t V vint opamp_cm buffer_cm i_avdd", fmt="%.6g")
 
