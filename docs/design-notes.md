@@ -344,3 +344,18 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     real neighbours CL's offset reads 7.00 mV rms at cold and 6.38 mV at tt (row 6 mV), against 3.68 mV on
     the old bench; whether the neighbours or a new mismatch draw (the integrator's devices now come before
     qcore in the netlist) cause it is not yet known.
+
+## Benches that see their rows (figures from single-bench runs on 2026-12-21, qcore extracted from the layout of commit 05352df)
+
+73. **The buffer reset closed 0.03 ns after the last flip gate opened** when NC_OFF was raised (phases at tt,
+    first run of the bench with NC_OFF toggled). Cause: NCS and the last flip phase's fall come from the same
+    stage (d2), and BRST followed the flip phases through one NOR and one AND only. Fix: a dlygate4sd3 on the
+    "neither flip phase" signal in phasegen: 0.37 ns at tt and 0.27 ns at fast; the reset still opens 0.36 ns
+    (tt) and 0.24 ns (fast) before a flip phase rises. Both gaps now count in the phases row.
+74. **The start-up bound could not fail.** startup_post.py held V_int within 8 steps, beyond the op-amp's
+    linear range (5 steps), so an integrator parked at its limit passed. Fix: the bound is the loop's envelope
+    at half scale, 4 steps (discrete-time runs reach 2.8 steps over the RC and gamma spread, the transistor loop
+    2.91 at tt), and tests/test_startup_post.py shows a V_int of 4.5 steps failing the row.
+75. **phases took 10.7 minutes for six cycles**, because its 20 ps print step also capped the internal step.
+    A 100 ps step reads every gap within 2 ps of it; reltol 1e-3 halved the run again but read the gaps up to
+    23 ps wider, against a 25 ps margin at fast, so the bench keeps 1e-4.
