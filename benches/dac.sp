@@ -1,8 +1,8 @@
 * Sawnec DAC bench: charge of an isolated pulse against a code inside a run
 * The codes run 0 0 -1 0 | +1 0 0 | +1 0 | -1 0 0 | -1 -1 0 | +1 +1 +1 +1 | -1 -1, one a period. V_int is read at
-* every sampling instant, so each figure is the charge the integrator took in whole periods. The isolated +1 and
-* the clean period of the +1 run both take V_int from -1 step to 0, and the -1 pair from +1 to 0, so the
-* op-amp's finite gain weighs the same on both sides of each ratio.
+* the sampling instants, so each figure is the charge the integrator took in whole periods. The isolated +1 and
+* the clean period of the +1 run both bring V_int down from about one step above zero, and the -1 pair up from
+* one step below, so the op-amp's finite gain weighs about the same on both sides of each ratio.
 .include cells/integrator.sp
 
 * supplies and references, as in the modulator bench
@@ -73,7 +73,7 @@ XINT INP INN DACP DACN NCP NCN VOP VON VCM IBOPA AVDD 0 integrator
 .tran 20p 330n
 
 .control
-echo "dac: 20 periods of codes through the DAC into the integrator"
+echo "dac: 21 periods of codes through the DAC into the integrator"
 save v(VOP) v(VON) v(DVDD) v(xdac.eupf) v(xdac.eupb) v(xdac.ednf) v(xdac.ednb) v(xdac.ezf) v(xdac.ezb)
 run
 let vint = v(VOP) - v(VON)
