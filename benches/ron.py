@@ -35,6 +35,9 @@ def gates(cell):
         match = DEVICE.match(line)
         if match and subckt == cell:
             name, drain, gate, source, bulk, model, params = match.groups()
+            # a dummy switch (drain and source on one net) carries no current
+            if drain == source:
+                continue
             devices.setdefault(frozenset((drain, source)), []).append((name, model, bulk, params))
     found = {}
     for nets, group in devices.items():
