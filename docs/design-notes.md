@@ -359,3 +359,22 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
 75. **phases took 10.7 minutes for six cycles**, because its 20 ps print step also capped the internal step.
     A 100 ps step reads every gap within 2 ps of it; reltol 1e-3 halved the run again but read the gaps up to
     23 ps wider, against a 25 ps margin at fast, so the bench keeps 1e-4.
+
+## DAC transitions (figures from the dac bench, DAC schematic, qcore extracted)
+
+76. **An isolated code delivered 2.0% more charge than a code inside a run** (dac bench: isi_pct 2.02 at cold,
+    2.00 slow, 1.29 tt, 0.91 fast; design review G5). Cause: a main switch that opens kicks its now floating
+    leg (DACP to 1.26 V for about 0.3 ns at cold), and the 790 Ohm mid-rail VCM gates then leave a 0.2 ns
+    tail. Fix, first step: a short between the legs at code 0 and dummies on the complementary enables: 0.52
+    (cold), 0.31 (tt), 0.16 (fast).
+77. **The zero group closed 30 to 100 ps after the main switches** (an extra NOR in its path and heavier
+    drivers), and the dummies' enables led the mains'. Enlarging only the zero group's drivers made it worse
+    (0.52 at cold), because the heavier pre-driver delayed that group by 80 ps. Fix: every switch that closes
+    waits for one make edge, a fixed delay after CKD, through the same o21ai and driver chain; latches keep a
+    continuing level closed through the window, so the DAC stays NRZ.
+78. **An outlier of +0.12% at cold**: the make window was shorter than the flop and decode at cold, so zr
+    arrived 20 ps after make and set the closing edge. Fix: zr from the flops in one a22oi gate, and a buffer
+    added to the window (about 100 ps of margin at cold).
+79. **A uniform -0.07 to -0.10% remained**, because the zero group's gates are lighter and its chain closed
+    early. Fix: a small trim load on its enable. The bench then reads 0.024 (tt), 0.036 (slow), 0.036 (cold)
+    and 0.031 (fast), row 0.1; DACP peaks at 1.03 V at cold. The balance was not run under mismatch.
