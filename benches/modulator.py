@@ -9,10 +9,11 @@ schematic netlists. Prints `name = value`:
   mean_error_pct   100 * |mean_code - Vin,diff / 0.8 V|  (rows dc_mean_tt and dc_mean)
   power_mw         AVDD and DVDD power over the same window (row power); i_avdd_ma, i_dvdd_ma apart
   ref_ua           current drawn from VREFP over the window, printed apart from the power
-  nc_loop_c        the noise-coupling coefficient c fitted in the loop (benches/loopfit.py), with the residue
-                   taken from V_int at each sampling instant and the codes, so errors made while the residue forms
-                   and is captured count against c (second review of the plan, case 1) in the form of architecture
-                   section 6, dV_int[n] = k*(u - V[n-1]) + c*(r[n] - r[n-1]), with a term for the DAC's excess delay
+  nc_loop_c        the on-time part c0 of the noise-coupling coefficient fitted in the loop (benches/loopfit.py),
+                   with the residue taken from V_int at each sampling instant and the codes, so errors made while the
+                   residue forms and is captured count against it, and with terms for the lagged part c1 and the
+                   DAC's excess delay; not printed where the codes do not tell c0 and c1 apart
+  nc_loop_c1       the lagged part c1 from the same fit; nc_loop_cond its condition number
   nc_hold_c        c0 + c1 fitted against the volts held on C_res after it opens (architecture section 6's form)
   nc_hold_lag_pct  100*|c1|/(c0 + c1) from that fit: the part of each injection that lands a period late
   dac_delay_pct    the part of each period that the code of two cycles back still drives (the DAC's excess delay)
@@ -156,12 +157,17 @@ def main():
     if np.isnan(held[window - 2]).any() or np.isnan(held[window]).any():
         fail("a C_res capture was not found in the window (TRA/TRB never fell in some cycle)")
     found = loopfit.fit(vint, code, held, window)
-    print(f"nc_loop_c = {found['c_loop']:.5f}")
+    print(f"nc_loop_cond = {found['loop_cond']:.2f}")
+    if found["separable"]:
+        print(f"nc_loop_c = {found['c0_loop']:.5f}")
+        print(f"nc_loop_c1 = {found['c1_loop']:.5f}")
+    else:
+        print("modulator: the codes at this input do not tell the on-time and lagged parts apart; "
+              "nc_loop_c is not read")
     print(f"nc_hold_c = {found['c_hold']:.5f}")
     print(f"nc_hold_lag_pct = {100 * abs(found['c1_hold']) / found['c_hold']:.4f}")
     print(f"dac_delay_pct = {100 * found['dac_delay']:.4f}")
-    if found["gamma"] is not None:
-        print(f"gamma_fit = {found['gamma']:.5f}")
+    print(f"gamma_fit = {found['gamma']:.5f}")
     print(f"k_ts = {found['k']:.5f}")
     np.savetxt(folder / "modulator_cycles.txt", np.column_stack([np.arange(cycles), code, vint[:cycles], held]),
                header="cycle V[n] V_int[n](steps) r_held[n](steps)", fmt="%.6g")
