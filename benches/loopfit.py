@@ -20,7 +20,9 @@ import numpy as np
 
 # Above this condition number (columns scaled to unit length) c0 and c1 are not told apart.
 SEPARABLE_COND = 100.0
-GAMMA_RANGE = (0.3, 1.5)
+# gamma is searched far beyond its physical range, because a drawn coupling that follows the code reads as a
+# large gamma (3.35 on the extracted qcore of 05352df); an optimum at either end gives no figure.
+GAMMA_RANGE = (0.2, 5.0)
 
 
 def _solve(columns, target):
@@ -45,7 +47,7 @@ def fit(vint, code, held, cycles, u=None):
       c0_loop, c1_loop  on-time and lagged parts of c from V_int and the codes; c_loop = c0_loop + c1_loop
       gamma             the array's gamma from the same fit
       loop_cond         condition number of that fit at its optimum, gamma's column included
-      separable         True where loop_cond is below SEPARABLE_COND, so c0 and c1 are told apart
+      separable         True where loop_cond is below SEPARABLE_COND and gamma lies inside GAMMA_RANGE
       k, dac_delay      k1 + k2, and k2 / (k1 + k2)
       c0_hold, c1_hold  the same two parts against the held residue; c_hold = c0_hold + c1_hold
     """
@@ -74,6 +76,7 @@ def fit(vint, code, held, cycles, u=None):
     # search gamma on a grid, then by golden section
     grid = np.linspace(*GAMMA_RANGE, 241)
     best = int(np.argmin([trial(g)[1] for g in grid]))
+    inside = 0 < best < len(grid) - 1
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     for _ in range(50):
         left, right = low + 0.382 * (high - low), high - 0.382 * (high - low)
@@ -95,5 +98,5 @@ def fit(vint, code, held, cycles, u=None):
     # residue held on C_res
     hold, _, _ = _solve(drive + codes + [held[n] - held[n - 1], held[n - 1] - held[n - 2]], step)
     return {"c0_loop": c0, "c1_loop": c1, "c_loop": c0 + c1, "gamma": gamma, "loop_cond": cond,
-            "separable": cond < SEPARABLE_COND, "k": k1 + k2, "dac_delay": k2 / (k1 + k2),
+            "separable": bool(inside and cond < SEPARABLE_COND), "k": k1 + k2, "dac_delay": k2 / (k1 + k2),
             "c0_hold": hold[at], "c1_hold": hold[at + 1], "c_hold": hold[at] + hold[at + 1]}
