@@ -2,10 +2,11 @@
 *
 * Circuit A (.ac) breaks scbuffer_core at its outputs, between the amplifier (OPA, ONA) and all it drives: its own
 * CMFB sense inputs, qcore's C_res network and C_nc, so one break opens the differential and the common-mode loop.
-* Circuit B (.tran) is the cell scbuffer as the IP uses it, on its own supply. Each copy has the real bias cell on
-* 10 uA, cells/integrator.sp with cells/opamp.sp, its inputs at VCM through the 1 kOhm source, Rdac into the real
-* DAC held at code 0, and the real qcore: in A with C_res A flipped around the buffer and its top plates on V_int,
-* in B flipped by bench sources at its phase inputs, its top plates on a bench V_int that sets the residue.
+* Circuit B (.tran) is the cell scbuffer as the IP uses it, on its own supply, inside qcore run by phasegen from
+* the bench clock: the comparators decide real codes, PT and CK move the C_DAC1 plates and the comparators, and
+* C_res A and B take turns. Each copy has the real bias cell on 10 uA, cells/integrator.sp with cells/opamp.sp,
+* its inputs at VCM through the 1 kOhm source, and Rdac into the real DAC held at code 0. In A, C_res A is
+* flipped around the buffer and its top plates sit on V_int.
 *
 * The flipped inputs see only capacitors. In A, 1 MH with 1 MOhm in series from each output to the input it feeds
 * back sets their DC level, and is 63 GOhm at 10 kHz, where the gain is read. With bare inductors gmin stepping
@@ -16,12 +17,9 @@
 * Loop gain is found by Tian's double injection, +1/-1 for the differential loop and +1/+1 for the common-mode
 * one. With v(b) - v(a) = Vt and It into a: Tv = -v(a)/v(b), Ti = i_a/i_b, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 *
-* The residue goes from 0 to +2 steps, then to -2 and back to +2 steps (0.4 V differential). The charge delivered
-* into C_nc is read as d = (BOP - SP) - (BON - SN) from just before the old C_res leaves, and its share is taken
-* against d 38 ns after the flip, whose instant is the new C_res's NMOS gate at DVDD/2. delivered_pct is that
-* share 9 ns after the flip (the window at slow and cold) and delivered10_pct 10 ns after (tt), each for the flip
-* that lies farther from 100%. t98_ns is the last time that the share leaves 98 to 102%, and settle1_ns the same
-* for the output within 1% of its step.
+* In B the top plates follow a bench V_int, set per cycle so that the codes and residues run through +1, 0 and -1
+* with residues of 0.4 to 1.5 steps. buffer_loop_post.py compares the voltage across C_nc at the end of each
+* window with the residue held on the C_res that was flipped in.
 
 .include cells/integrator.sp
 
@@ -52,24 +50,31 @@ VVCM vcm_s 0 0.6
 RREFP vrefp_s VREFP 10
 RREFN vrefn_s VREFN 10
 RVCM vcm_s VCM 10
-* qcore's phase inputs. Circuit A holds C_res A flipped around the buffer and B tracking, with the top plates
-* on V_int. Circuit B flips at 5, 45 and 85 ns in phasegen's order (the tracking C_res opens, the flipped one
-* leaves, the new one is flipped in, the freed one tracks), 1.5, 0.5 and 0.5 ns apart at qcore's pins, so the
-* delayed top gate of the opening C_res is off before the flip at the slow corners too.
+* qcore's phase inputs in circuit A: C_res A flipped around the buffer, B tracking
 VHI phi 0 {dvdd}
 VLO plo 0 0
-* B's sampling switch is off from 1 to 3 ns, which charges its bootstrap capacitor; held on from the operating
-* point, its gate stays near AVDD and the N side's top plate cannot reach 0.7 V.
-VPSB psb 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 3n 0 3.1n {dvdd})
-VTRA TRA 0 pwl(0 0 7.5n 0 7.6n {dvdd} 45n {dvdd} 45.1n 0 87.5n 0 87.6n {dvdd})
-VTRB TRB 0 pwl(0 {dvdd} 5n {dvdd} 5.1n 0 47.5n 0 47.6n {dvdd} 85n {dvdd} 85.1n 0)
-VFLA FLA 0 pwl(0 {dvdd} 6.5n {dvdd} 6.6n 0 47n 0 47.1n {dvdd} 86.5n {dvdd} 86.6n 0)
-VFLB FLB 0 pwl(0 0 7n 0 7.1n {dvdd} 46.5n {dvdd} 46.6n 0 87n 0 87.1n {dvdd})
-* V_int seen by circuit B's array: +2 steps held by C_res B, then -2 steps by A, then +2 by B again
-VTP TP 0 pwl(0 0.7 9n 0.7 9.1n 0.5 49n 0.5 49.1n 0.7)
-VTN TN 0 pwl(0 0.5 9n 0.5 9.1n 0.7 49n 0.7 49.1n 0.5)
-* DAC clock: two edges with QH = QL = 0 leave the flops at code 0
+* DAC clock of circuit A: two edges with QH = QL = 0 leave the flops at code 0
 VCKD CKD 0 pulse(0 {dvdd} 1n 100p 100p 0.5n 1.5n 2)
+
+* bench clock and mode for circuit B
+VCLK clk_s 0 pulse(0 {dvdd} 1n 100p 100p 7.7125n 15.625n)
+RCLK clk_s CLK 50
+VNCOFF ncoff_s 0 0
+RNCOFF ncoff_s NC_OFF 1k
+
+* V_int seen by circuit B's array
+* One level a cycle, moved 3 ns after the sampling instant. Codes and residues (steps), cycles 2 to 9: +1 0.4,
+* 0 -0.4, +1 0.4, -1 -0.4, 0 0.4, +1 1.5, -1 -1.5, 0 0 (taken with gamma 0.9; each decision has 0.3 step or
+* more to spare from its threshold).
+VTP tp_s 0 pwl(0 0.6 19.625n 0.6 20.625n 0.6650 35.250n 0.6650 36.250n 0.6250 50.875n 0.6250 51.875n 0.6650
++ 66.500n 0.6650 67.500n 0.5800 82.125n 0.5800 83.125n 0.5750 97.750n 0.5750 98.750n 0.7200 113.375n 0.7200
++ 114.375n 0.5250 129.000n 0.5250 130.000n 0.5550)
+VTN tn_s 0 pwl(0 0.6 19.625n 0.6 20.625n 0.5350 35.250n 0.5350 36.250n 0.5750 50.875n 0.5750 51.875n 0.5350
++ 66.500n 0.5350 67.500n 0.6200 82.125n 0.6200 83.125n 0.6250 97.750n 0.6250 98.750n 0.4800 113.375n 0.4800
++ 114.375n 0.6750 129.000n 0.6750 130.000n 0.6450)
+* about the op-amp's output resistance
+RTP tp_s TP 300
+RTN tn_s TN 300
 
 * ---------------- circuit A (.ac): the amplifier broken at its outputs ----------------
 VDDA AVDDA 0 {vdd}
@@ -88,10 +93,11 @@ XQA VOPA VONA BIPA BINA BOPA BONA VREFP VREFN VCM phi plo plo plo phi phi plo pl
 * ---------------- circuit B (.tran): the cell as the IP uses it, on its own supply ----------------
 VDDB AVDDB 0 {vdd}
 XUB BIP BIN BOP BON VCM IBBUF AVDDB 0 scbuffer
-XB BOP BON IBBUF VOPB VONB CKD VCM VREFP VREFN AVDD DVDD 0 rig
-XQB TP TN BIP BIN BOP BON VREFP VREFN VCM psb plo plo TRA TRB FLA FLB plo QHB QLB DONEB AVDD DVDD 0 qcore
+XB BOP BON IBBUF VOPB VONB CKDB VCM VREFP VREFN AVDD DVDD 0 rig
+XQB TP TN BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QHB QLB DONEB AVDD DVDD 0 qcore
+XPGB CLK NC_OFF DONEB CKDB PS PT CK TRA TRB FLA FLB BRST DVDD 0 phasegen
 * DC paths for the inputs
-* R*C_res is 0.1 ms against the 125 ns run. An inductor here would carry charge comparable to C_res's own within
+* R*C_res is 0.1 ms against the 158 ns run. An inductor here would carry charge comparable to C_res's own within
 * the run, or stall the first time step.
 RDCP BOP BIN 1G
 RDCN BON BIP 1G
@@ -108,7 +114,7 @@ RDCN BON BIP 1G
 + v(xub.xcore.fn)=1.0
 
 * 100 GOhm from every node to ground: a convergence aid for the operating point at the cold corner.
-.option rshunt=1e11
+.option rshunt=1e11 klu
 
 .control
 * check the DAC legs at code 0
@@ -191,78 +197,16 @@ alter VBKN acmag = 0
 alter VBKP dc = 0
 alter VBKN dc = 0
 
-* run the residue flips
+* run eight captures with codes
+* reltol 1e-3 here halves the transient, which holds two extracted qcores; the shares it reads are ratios of
+* steps of 40 to 300 mV.
 alter LDCP = 1e-3
 alter LDCN = 1e-3
-save v(bop) v(bon) v(xb.xi.sp) v(xb.xi.sn) v(vcm) v(xqb.flat) v(xqb.flbt) i(vddb) v(avddb) v(phi)
-tran 20p 126n
-let vhalf = v(phi)[0]/2
-let d = v(bop) - v(xb.xi.sp) - (v(bon) - v(xb.xi.sn))
-let vod = v(bop) - v(bon)
-let vocm = (v(bop) + v(bon))/2 - v(vcm)
-
-* measure flip 2, +2 to -2 steps (C_res A flipped in)
-meas tran tf2 when v(xqb.flat)=$&vhalf rise=1 from=40n
-meas tran d02 find d at=46.4n
-meas tran v02 find vod at=46.4n
-let tend2 = tf2 + 38n
-meas tran dend2 find d at=tend2
-meas tran vend2 find vod at=tend2
-let share2 = (d - d02)/(dend2 - d02)
-let tw2 = tf2 + 9n
-let tw2b = tf2 + 10n
-meas tran sh2 find share2 at=tw2
-meas tran sh2b find share2 at=tw2b
-let err2 = abs(share2 - 1)
-meas tran t98_2 when err2=0.02 cross=last from=46.4n to=tend2
-let verr2 = abs(vod - vend2)/abs(vend2 - v02)
-meas tran ts2 when verr2=0.01 cross=last from=46.4n to=tend2
-
-* measure flip 3, -2 to +2 steps (C_res B flipped in)
-meas tran tf3 when v(xqb.flbt)=$&vhalf rise=1 from=80n
-meas tran d03 find d at=86.4n
-meas tran v03 find vod at=86.4n
-let tend3 = tf3 + 38n
-meas tran dend3 find d at=tend3
-meas tran vend3 find vod at=tend3
-let share3 = (d - d03)/(dend3 - d03)
-let tw3 = tf3 + 9n
-let tw3b = tf3 + 10n
-meas tran sh3 find share3 at=tw3
-meas tran sh3b find share3 at=tw3b
-let err3 = abs(share3 - 1)
-meas tran t98_3 when err3=0.02 cross=last from=86.4n to=tend3
-let verr3 = abs(vod - vend3)/abs(vend3 - v03)
-meas tran ts3 when verr3=0.01 cross=last from=86.4n to=tend3
-
-* keep the flip farther from 100%
-let delivered_pct = 100*sh3
-if abs(sh2 - 1) > abs(sh3 - 1)
-  let delivered_pct = 100*sh2
-end
-let delivered10_pct = 100*sh3b
-if abs(sh2b - 1) > abs(sh3b - 1)
-  let delivered10_pct = 100*sh2b
-end
-let t98a = t98_2 - tf2
-let t98b = t98_3 - tf3
-let t98_ns = 0.5e9*(t98a + t98b + abs(t98a - t98b))
-let tsa = ts2 - tf2
-let tsb = ts3 - tf3
-let settle1_ns = 0.5e9*(tsa + tsb + abs(tsa - tsb))
-print delivered_pct delivered10_pct t98_ns settle1_ns
-
-* measure common mode and power
-meas tran ocm find vocm at=44.9n
-meas tran ocmhi max vocm from=40n to=125n
-meas tran ocmlo min vocm from=40n to=125n
-let ocm_mv = 1000*ocm
-let ocm_pk_mv = 500*(abs(ocmhi) + abs(ocmlo) + abs(abs(ocmhi) - abs(ocmlo)))
-meas tran vsup avg v(avddb) from=3n to=4.9n
-meas tran ib avg i(vddb) from=3n to=4.9n
-meas tran ibrun avg i(vddb) from=46.4n to=62.025n
-let power_mw = -1000*ib*vsup
-let power_run_mw = -1000*ibrun*vsup
-print ocm_mv ocm_pk_mv power_mw power_run_mw
+option reltol=1e-3
+save v(bop) v(bon) v(xb.xi.sp) v(xb.xi.sn) v(vcm) v(QHB) v(QLB) v(TRA) v(TRB) i(vddb) v(avddb)
++ v(xqb.ratp) v(xqb.rabp) v(xqb.ratn) v(xqb.rabn) v(xqb.rbtp) v(xqb.rbbp) v(xqb.rbtn) v(xqb.rbbn)
+tran 100p 158n
+wrdata buffer_loop.txt v(bop) v(bon) v(xb.xi.sp) v(xb.xi.sn) v(vcm) v(QHB) v(QLB) v(TRA) v(TRB) i(vddb)
++ v(avddb) v(xqb.ratp) v(xqb.rabp) v(xqb.ratn) v(xqb.rabn) v(xqb.rbtp) v(xqb.rbbp) v(xqb.rbtn) v(xqb.rbbn)
 .endc
 .end
