@@ -185,6 +185,9 @@ BITRH 0 trh I = -1p*v(init)*v(trh)/{tr}
 .tran 1n {td0+27*tper+5n}
 
 .control
+* When gmin and source stepping fail, ngspice falls back to a transient operating point of 10 us in 100 ns
+* steps, which stopped with a timestep too small on mismatch seed 1 at cold; 1 ns steps over 3 us ran through.
+optran 1 1 1 1n 3u 0
 save v(DVDD) v(CK) v(QH) v(QL) v(DONE) v(vs) v(loh) v(hih) v(lol) v(hil) v(slh) v(shh) v(sll) v(shl) v(xh) v(xl)
 echo "comparator: 28 cycles, CH's threshold in cycles 1-10, CL's in 15-24"
 run
