@@ -173,104 +173,8 @@ def place(cell, x, y, rotation=0, mirror=False):
     canvas.insert(pya.CellInstArray(cell.cell_index(), trans))
 
 
-# device lists
 def mos(name, kind, w, l, d, g, s, b):
     return dict(name=name, kind=kind, w=w, l=l, d=d, g=g, s=s, b=b)
-
-
-def qboot(prefix, inp, out, on, onb):
-    net = lambda n: {"IN": inp, "OUT": out, "ON": on, "ONB": onb, "AVDD": "AVDD", "VSS": "VSS"}.get(n, prefix + "." + n)
-    nmos = [
-        mos(prefix + ".XMS", "n", W_BOOT_SW, L_BOOT, net("IN"), net("G"), net("OUT"), "VSS"),
-        mos(prefix + ".XM9", "n", W_BOOT_M9, L_BOOT, net("CBB"), net("G"), net("IN"), "VSS"),
-        mos(prefix + ".XM7", "n", W_BOOT_M7, L_BOOT, net("P"), net("ON"), net("CBB"), "VSS"),
-        mos(prefix + ".XM1", "n", W_BOOT_M1, L_BOOT, net("CBB"), net("ONB"), "VSS", "VSS"),
-        mos(prefix + ".XM5", "n", W_BOOT_M5, L_BOOT, net("GD"), net("ONB"), "VSS", "VSS"),
-        mos(prefix + ".XM4", "n", W_BOOT_M4, L_BOOT, net("G"), "AVDD", net("GD"), "VSS"),
-    ]
-    pmos_avdd = [mos(prefix + ".XM6", "p", W_BOOT_M6, L_BOOT, net("P"), net("ON"), "AVDD", "AVDD")]
-    pmos_boot = [
-        mos(prefix + ".XM3", "p", W_BOOT_M3, L_BOOT, net("CBT"), net("G"), "AVDD", net("CBT")),
-        mos(prefix + ".XM8", "p", W_BOOT_M8, L_BOOT, net("CBT"), net("P"), net("G"), net("CBT")),
-    ]
-    cap = (net("CBT"), net("CBB"))
-    return nmos, pmos_avdd, pmos_boot, cap
-
-
-def side(p):
-    """Switch devices of one side; p is True for the P side."""
-    s = "P" if p else "N"
-    other = "N" if p else "P"
-    e_high, e_low = ("EPN", "EN") if p else ("ENN", "EP")
-    bottom_in, out = ("BIN", "BOP") if p else ("BIP", "BON")
-    own_in, other_out = ("BIP", "BON") if p else ("BIN", "BOP")
-    plate = "TP" if p else "TN"
-    nmos = [
-        mos("XB1%sN" % s, "n", W_DAC1_N, L_DAC1_N, "BD1" + s, e_low, "VREFN", "VSS"),
-        mos("XB1%sZN" % s, "n", W_DAC1_Z, L_DAC1_Z, "BD1" + s, "EZ", "VCM", "VSS"),
-        mos("XH1%sN" % s, "n", W_HALF_HOLD, L_HOLD, "BH1" + s, "DVDD", "VCM", "VSS"),
-        mos("XB2%sN" % s, "n", W_DAC2_HOLD, L_HOLD, "BD2" + s, "DVDD", "VCM", "VSS"),
-        mos("XA%sT1" % s, "n", W_RES_TOP, L_RES, "RAT" + s, "TRAdt", plate, "VSS"),
-        mos("XA%sB1" % s, "n", W_RES_BOTTOM, L_RES, "RAB" + s, "TRAt", "VCM", "VSS"),
-        mos("XA%sF1" % s, "n", W_RES_FLIP, L_RES, "RAB" + s, "FLAt", bottom_in, "VSS"),
-        mos("XA%sO1" % s, "n", W_RES_OUT, L_RES, "RAT" + s, "FLAt", out, "VSS"),
-        mos("XB%sT1" % s, "n", W_RES_TOP, L_RES, "RBT" + s, "TRBdt", plate, "VSS"),
-        mos("XB%sB1" % s, "n", W_RES_BOTTOM, L_RES, "RBB" + s, "TRBt", "VCM", "VSS"),
-        mos("XB%sF1" % s, "n", W_RES_FLIP, L_RES, "RBB" + s, "FLBt", bottom_in, "VSS"),
-        mos("XB%sO1" % s, "n", W_RES_OUT, L_RES, "RBT" + s, "FLBt", out, "VSS"),
-        mos("XRS%s1" % s, "n", W_BRST, L_BRST, own_in, "BRSTt", "VCM", "VSS"),
-        mos("XRSO%s1" % s, "n", W_BRST_SHORT, L_BRST, out, "BRSTt", other_out, "VSS"),
-    ]
-    pmos = [
-        mos("XB1%sP" % s, "p", W_DAC1_P, L_DAC1_P, "BD1" + s, e_high, "VREFP", "AVDD"),
-        mos("XB1%sZP" % s, "p", W_DAC1_Z, L_DAC1_Z, "BD1" + s, "EZB", "VCM", "AVDD"),
-        mos("XH1%sP" % s, "p", W_HALF_HOLD, L_HOLD, "BH1" + s, "VSS", "VCM", "AVDD"),
-        mos("XB2%sP" % s, "p", W_DAC2_HOLD, L_HOLD, "BD2" + s, "VSS", "VCM", "AVDD"),
-        mos("XA%sT2" % s, "p", W_RES_TOP, L_RES, "RAT" + s, "TRAdb", plate, "AVDD"),
-        mos("XA%sB2" % s, "p", W_RES_BOTTOM, L_RES, "RAB" + s, "TRAb", "VCM", "AVDD"),
-        mos("XA%sF2" % s, "p", W_RES_FLIP, L_RES, "RAB" + s, "FLAb", bottom_in, "AVDD"),
-        mos("XA%sO2" % s, "p", W_RES_OUT, L_RES, "RAT" + s, "FLAb", out, "AVDD"),
-        mos("XB%sT2" % s, "p", W_RES_TOP, L_RES, "RBT" + s, "TRBdb", plate, "AVDD"),
-        mos("XB%sB2" % s, "p", W_RES_BOTTOM, L_RES, "RBB" + s, "TRBb", "VCM", "AVDD"),
-        mos("XB%sF2" % s, "p", W_RES_FLIP, L_RES, "RBB" + s, "FLBb", bottom_in, "AVDD"),
-        mos("XB%sO2" % s, "p", W_RES_OUT, L_RES, "RBT" + s, "FLBb", out, "AVDD"),
-        mos("XRS%s2" % s, "p", W_BRST, L_BRST, own_in, "BRSTb", "VCM", "AVDD"),
-        mos("XRSO%s2" % s, "p", W_BRST_SHORT, L_BRST, out, "BRSTb", other_out, "AVDD"),
-    ]
-    boot = qboot("XSW" + s, "VIP" if p else "VIN", plate, "PSt", "PSb")
-
-    # order from the outer end to the middle: the C_DAC1 switches next to the devices on the top plate,
-    # which come last, so that the bottom-plate logic's nets stay short
-    def inner_last(devices):
-        on_plate = [d for d in devices if plate in (d["d"], d["s"])]
-        dac = [d for d in devices if d["name"].startswith("XB1") and d not in on_plate]
-        return [d for d in devices if d not in on_plate + dac] + dac + on_plate
-
-    return inner_last(boot[0] + nmos), inner_last(boot[1] + pmos), boot[2], boot[3]
-
-
-def replica(prefix):
-    """Replica plates' ties and reset switches, and the clock inverter that drives them."""
-    ports = {"REFP": "R63", "REFN": "R57", "CLK": "CK", "DVDD": "DVDD", "VSS": "VSS"}
-    net = lambda n: ports.get(n, prefix + "." + n)
-    n = lambda name, w, l, d, g, s: mos(prefix + "." + name, "n", w, l, net(d), net(g), net(s), "VSS")
-    p = lambda name, w, l, d, g, s: mos(prefix + "." + name, "p", w, l, net(d), net(g), net(s), "DVDD")
-    nmos = [
-        n("XMBPN", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "REFP"),
-        n("XMGPN", W_REPLICA_RST, L_LOGIC, "GP", "CLKB", "REFP"),
-        n("XMIN", W_CLKINV_N, L_LOGIC, "CLKB", "CLK", "VSS"),
-        n("XMGNN", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "REFN"),
-        n("XMBNN", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "REFN"),
-    ]
-    pmos = [
-        p("XMBPP", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "REFP"),
-        p("XMGPP", W_REPLICA_RST, L_LOGIC, "GP", "CLK", "REFP"),
-        p("XMIP", W_CLKINV_P, L_LOGIC, "CLKB", "CLK", "DVDD"),
-        p("XMGNP", W_REPLICA_RST, L_LOGIC, "GN", "CLK", "REFN"),
-        p("XMBNP", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "REFN"),
-    ]
-    caps = [(net("GP"), net("BP")), (net("GN"), net("BN"))]
-    return nmos, pmos, caps
 
 
 def block_devices():
@@ -333,56 +237,6 @@ def block_devices():
         ("latch nmos", False, latch_nmos, [n("XMT", W_TAIL, L_TAIL, "TL", "CLK", "VSS", 2)], "VSS"),
         ("input quad", True, quad, [], "VSS"),
     ]
-
-
-# stdcells: (instance, cell, {pin: net}) in the order placed
-LOGIC = [
-    ("XDPS1", "sg13g2_inv_2", dict(Y="PSb", A="PS")),
-    ("XDPS2", "sg13g2_inv_2", dict(Y="PSt", A="PSb")),
-    ("XDTA1", "sg13g2_inv_2", dict(Y="TRAb", A="TRA")),
-    ("XDTA2", "sg13g2_inv_2", dict(Y="TRAt", A="TRAb")),
-    ("XDTA3", "sg13g2_dlygate4sd3_1", dict(X="TRAd", A="TRA")),
-    ("XDTA4", "sg13g2_inv_1", dict(Y="TRAdb", A="TRAd")),
-    ("XDTA5", "sg13g2_inv_1", dict(Y="TRAdt", A="TRAdb")),
-    ("XDFA1", "sg13g2_inv_1", dict(Y="FLAb", A="FLA")),
-    ("XDFA2", "sg13g2_inv_1", dict(Y="FLAt", A="FLAb")),
-    ("XDBR1", "sg13g2_inv_1", dict(Y="BRSTb", A="BRST")),
-    ("XDBR2", "sg13g2_inv_1", dict(Y="BRSTt", A="BRSTb")),
-    ("XDN", "sg13g2_and2_1", dict(X="DONE", A="DONEH", B="DONEL")),
-    ("XPTB", "sg13g2_inv_1", dict(Y="PTB", A="PT")),
-    ("XRL", "sg13g2_o21ai_1", dict(Y="RESN", A1="DONE", A2="RES", B1="PTB")),
-    ("XRI", "sg13g2_inv_1", dict(Y="RES", A="RESN")),
-    ("XUP", "sg13g2_and2_1", dict(X="up", A="QH", B="QLB")),
-    ("XDW", "sg13g2_and2_1", dict(X="dn", A="QL", B="QHB")),
-    ("XEP", "sg13g2_a22oi_1", dict(Y="EPN", A1="PT", A2="up", B1="RES", B2="dn")),
-    ("XEN", "sg13g2_a22oi_1", dict(Y="ENN", A1="PT", A2="dn", B1="RES", B2="up")),
-    ("XEPI", "sg13g2_inv_1", dict(Y="EP", A="EPN")),
-    ("XENI", "sg13g2_inv_1", dict(Y="EN", A="ENN")),
-    ("XEZ", "sg13g2_and2_1", dict(X="EZ", A="EPN", B="ENN")),
-    ("XEZB", "sg13g2_nand2_1", dict(Y="EZB", A="EPN", B="ENN")),
-    ("XDFB1", "sg13g2_inv_1", dict(Y="FLBb", A="FLB")),
-    ("XDFB2", "sg13g2_inv_1", dict(Y="FLBt", A="FLBb")),
-    ("XDTB3", "sg13g2_dlygate4sd3_1", dict(X="TRBd", A="TRB")),
-    ("XDTB4", "sg13g2_inv_1", dict(Y="TRBdb", A="TRBd")),
-    ("XDTB5", "sg13g2_inv_1", dict(Y="TRBdt", A="TRBdb")),
-    ("XDTB1", "sg13g2_inv_2", dict(Y="TRBb", A="TRB")),
-    ("XDTB2", "sg13g2_inv_2", dict(Y="TRBt", A="TRBb")),
-]
-
-# stdcell widths and the via positions chosen on each pin
-STDCELL = {
-    "sg13g2_inv_1": (1.44, {"A": (0.46, 1.685), "Y": (0.97, 2.4)}),
-    "sg13g2_inv_2": (1.92, {"A": (0.445, 1.685), "Y": (1.35, 1.685)}),
-    "sg13g2_and2_1": (2.4, {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.025, 2.65)}),
-    "sg13g2_o21ai_1": (2.4, {"A1": (0.42, 1.72), "A2": (0.93, 1.72), "B1": (1.44, 1.72), "Y": (1.975, 0.9)}),
-    "sg13g2_a22oi_1": (2.88, {"A1": (0.405, 1.81), "B1": (0.93, 2.02), "Y": (1.455, 2.6),
-                              "B2": (1.97, 2.1), "A2": (2.495, 1.7)}),
-    "sg13g2_nand2_1": (1.92, {"B": (0.435, 1.685), "Y": (0.96, 2.6), "A": (1.48, 1.685)}),
-    "sg13g2_dlygate4sd3_1": (4.32, {"A": (0.6, 1.745), "X": (3.84, 2.6)}),
-}
-STDCELL_HEIGHT = 3.78
-# the logic row stands above the comparators and takes their outputs from below
-FROM_COMPARATORS = ("QH", "QHB", "QL", "QLB", "DONEH", "DONEL")
 
 
 # rows: items are drawn once the row's base is known; pins are (net, x, y above base, "up"/"down")
@@ -479,47 +333,6 @@ def add_tap(row, x, net, p_type, lift=0.0):
 
 def add_well(row, x0, x1):
     row.wells.append((x0 - WELL_MARGIN, x1 + WELL_MARGIN))
-
-
-def mos_run(row, devices, x, flip=False, tap=None, p_type=False, lift=0.0):
-    """Places devices left to right from x with taps of net tap between them; returns the end x."""
-    since_tap = TAP_EVERY
-    group = []
-
-    # one pSD over each group of PMOS between taps, so that neighbours do not leave pSD gaps
-    def flush():
-        if group:
-            x0, x1, h = group[0][0], group[-1][1], max(g[2] for g in group)
-            row.items.append(lambda base: rect("pSD", x0 - 0.18, base + lift - 0.3, x1 + 0.18, base + lift + h + 0.3))
-            group.clear()
-
-    for device in devices:
-        if tap and since_tap >= TAP_EVERY:
-            flush()
-            add_tap(row, x, tap, p_type, lift)
-            x += TAP + DEVICE_GAP + 0.15
-            since_tap = 0.0
-        add_mos(row, device, x, flip, lift)
-        if device["kind"] == "p":
-            group.append((x, x + mos_width(device), device["w"] / fingers(device)))
-        step = mos_width(device) + DEVICE_GAP
-        x += step
-        since_tap += step
-    flush()
-    if tap:
-        add_tap(row, x, tap, p_type, lift)
-        x += TAP + DEVICE_GAP
-    return x
-
-
-def mirrored(row, left, right, center_gap, start, **kwargs):
-    """Left devices from start; right devices in reverse order and flipped, mirrored about the middle."""
-    width = mos_run(Row("probe"), left, 0.0, **kwargs)
-    x_mid = start + width + center_gap / 2
-    end_left = mos_run(row, left, start, **kwargs)
-    width_right = mos_run(Row("probe"), list(reversed(right)), 0.0, flip=True, **kwargs)
-    mos_run(row, list(reversed(right)), x_mid + center_gap / 2 + (width - width_right), flip=True, **kwargs)
-    return end_left, x_mid
 
 
 # comparator block: each comparator is drawn once as its own cell with local channels, and only its ports
@@ -766,7 +579,7 @@ def comparator_block():
     block_rows = [block_row(*spec) for spec in rows_spec]
     # the logic columns' gates share channel 1
     draw, bases, height, ports, columns = block_routing(
-        block_rows, merged={1}, exits=dict(Q="up", QB="up", DONE="down", DVDD="down", VSS="down", CLK="down"))
+        block_rows, merged={1}, exits=dict(Q="down", QB="down", DONE="down", DVDD="down", VSS="down", CLK="down"))
     cell = layout.create_cell("comparator")
     global canvas
     canvas = cell
@@ -780,422 +593,694 @@ def comparator_block():
     return cell, width, height, ports
 
 
+
+
 BLOCK, BLOCK_WIDTH, BLOCK_HEIGHT, BLOCK_PORTS = comparator_block()
 
 
-# array switches and boot switches: P side left, N side right
-nmos_p, pmos_p, boot_pmos_p, boot_cap_p = side(True)
-nmos_n, pmos_n, boot_pmos_n, boot_cap_n = side(False)
-replica_nmos_h, replica_pmos_h, caps_h = replica("XCH")
-replica_nmos_l, replica_pmos_l, caps_l = replica("XCL")
-NETS_H = dict(INP="TP", INN="TN", CLK="CK", Q="QH", QB="QHB", DONE="DONEH", DVDD="DVDD", VSS="VSS")
-NETS_L = dict(INP="TN", INN="TP", CLK="CK", Q="QL", QB="QLB", DONE="DONEL", DVDD="DVDD", VSS="VSS")
+# ---------------------------------------------------------------------------------------------------------
+# Floorplan. The P half (x < 0) is drawn into the cell "half" by coordinates; the N half is the same cell
+# mirrored about x = 0. Nets shared by both halves run their lanes up to the axis, where the mirror joins
+# them. Nets that change sides (the comparator inputs, the output short, the logic) are drawn in the top
+# cell. Rows and channels from the bottom: ports, phase drivers, gate channel, switch row, charge channel,
+# capacitor array, upper channel, comparators, logic channel, logic row, logic channel above, ladder.
+# ---------------------------------------------------------------------------------------------------------
 
-X0 = 4.0
-SIDE_WIDTH = CAP_BOOT + CAP_GAP_X + 2 * CAP_REPLICA + CAP_GAP_X
-ARRAY_COLUMNS, ARRAY_ROWS = 8, 4
-CENTER = X0 + SIDE_WIDTH + CAP_GAP_X + ARRAY_COLUMNS / 2 * (CAP_UNIT + CAP_GAP_X) - CAP_GAP_X / 2
+half = layout.create_cell("half")
 
+TWIN = dict(TP="TN", RATP="RATN", RABP="RABN", RBTP="RBTN", RBBP="RBBN", BIN="BIP", BOP="BON", VIP="VIN",
+            BD1P="BD1N", BH1P="BH1N", BD2P="BD2N", EPN="ENN", EN="EP", QH="QL", QHB="QLB", DONEH="DONEL",
+            G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN", CLKB="CLKB")
+# nets local to one half: their lanes stop short of the axis
+SIDED = set(TWIN)
 
-def logic_row(x0):
-    row = Row("logic")
-    x = x0
-    for instance, cell_name, nets in LOGIC:
-        width, vias = STDCELL[cell_name]
-        cell = layout.cell(cell_name)
-        row.items.append(lambda base, cell=cell, x=x: place(cell, x, base))
-        for pin_name, (px, py) in vias.items():
-            row.pin(nets[pin_name], x + px, py, "down" if nets[pin_name] in FROM_COMPARATORS else "up")
-            row.items.append(lambda base, px=x + px, py=py: via("Via1", "Metal1", "Metal2", px, base + py, False))
-        x += width
-
-    def rails(base):
-        rect("Metal1", x0 - 1.6, base - 0.22, x0, base + 0.22)
-        rect("Metal1", x0 - 1.6, base + STDCELL_HEIGHT - 0.22, x0, base + STDCELL_HEIGHT + 0.22)
-        via("Via1", "Metal1", "Metal2", x0 - 1.2, base, False)
-        via("Via1", "Metal1", "Metal2", x0 - 0.6, base + STDCELL_HEIGHT, False)
-
-    row.items.append(rails)
-    row.pin("VSS", x0 - 1.2, 0.0, "up")
-    row.pin("DVDD", x0 - 0.6, STDCELL_HEIGHT, "up")
-    row.height = STDCELL_HEIGHT + 0.22
-    row.bottom = -0.22
-    return row, (x0 + x) / 2
+LANE = 0.6
+LANE_EDGE = 0.7
+AXIS_CLEAR = 1.0
+GROUP_GAP = 3.0
+SPINE = {"VCM": -95.0, "VSS": -97.0, "AVDD": -99.0, "DVDD": -101.0}
+SPINE_WIDTH = 1.2
 
 
-def ladder_row(x0):
-    """Threshold ladder, the outer legs in two straight halves each."""
-    row = Row("ladder")
-    half_l = LADDER_OUTER_L / 2
-    resistors = [
-        ("VREFP", "RL1M", half_l, x0 + 1.0, 0.0),
-        ("RL1M", "R63", half_l, x0 + 2.0, 2.0),
-        ("R63", "R57", LADDER_INNER_L, x0 + 1.0 + half_l + 5.0, 0.0),
-        ("R57", "RL3M", half_l, x0 + 3.0, 4.0),
-        ("RL3M", "VREFN", half_l, x0 + 4.0, 6.0),
-    ]
-    for a, b, length, rx, ry in resistors:
-        cell = pcell("rppd", w=fmt(LADDER_W), l=fmt(length), b="0")
+class Channel:
+    def __init__(self, name, lanes):
+        self.name = name
+        self.lanes = lanes
+        self.height = 2 * LANE_EDGE + (len(lanes) - 1) * LANE
+        self.base = None
 
-        def draw(base, cell=cell, rx=rx, ry=ry, length=length):
-            place(cell, rx, base + ry + LADDER_W, rotation=3)
-            via("Via1", "Metal1", "Metal2", rx - 0.28, base + ry + LADDER_W / 2, False)
-            via("Via1", "Metal1", "Metal2", rx + length + 0.28, base + ry + LADDER_W / 2, False)
-
-        row.items.append(draw)
-        row.pin(a, rx - 0.28, ry + LADDER_W / 2, "up")
-        row.pin(b, rx + length + 0.28, ry + LADDER_W / 2, "up")
-    row.height = 7.0 + 0.61
-    row.bottom = -0.61
-    return row, x0 + (1.0 + half_l + 5.0 + LADDER_INNER_L) / 2
+    def y(self, lane):
+        return self.base + LANE_EDGE + self.lanes.index(lane) * LANE
 
 
-def comparator_row(x0):
-    """Replica devices outside, CH's block and CL's mirrored block in the middle; the replica devices stand
-    at the top of the row, next to the quad's gates and the channel to their plates."""
-    row = Row("comparators")
-    lift = BLOCK_HEIGHT - 0.3 - max(d["w"] for d in replica_pmos_h + replica_nmos_h)
-    x = mos_run(row, replica_pmos_h, x0, tap="DVDD", lift=lift)
-    add_well(row, x0, x - DEVICE_GAP)
-    x = mos_run(row, replica_nmos_h, x + WELL_SPACE + 2 * WELL_MARGIN, tap="VSS", p_type=True, lift=lift)
-    x_high = x - DEVICE_GAP + REPLICA_GAP + BLOCK_WIDTH / 2
-    middle = x_high + (BLOCK_WIDTH + BLOCK_GAP) / 2
-    x_low = 2 * middle - x_high
-    row.items.append(lambda base: place(BLOCK, x_high, base))
-    row.items.append(lambda base: place(BLOCK, x_low, base, rotation=2, mirror=True))
-    for (prefix, names, sign, x_block) in (("XCH", NETS_H, 1, x_high), ("XCL", NETS_L, -1, x_low)):
-        for net, x_pin, y_pin, direction in BLOCK_PORTS:
-            row.pin(names.get(net, prefix + "." + net), x_block + sign * x_pin, y_pin, direction)
-    x = x_low + BLOCK_WIDTH / 2 + REPLICA_GAP
-    x = mos_run(row, list(reversed(replica_nmos_l)), x, flip=True, tap="VSS", p_type=True, lift=lift)
-    start = x - DEVICE_GAP + WELL_SPACE + 2 * WELL_MARGIN
-    x = mos_run(row, list(reversed(replica_pmos_l)), start, flip=True, tap="DVDD", lift=lift)
-    add_well(row, start, x - DEVICE_GAP)
-    row.height = max(row.height, BLOCK_HEIGHT)
-    row.bottom = 0.0
-    row.blocks = (x_high, x_low)
-    return row, middle
+def net_of(lane):
+    return lane.split("#")[0]
 
 
-def switch_nmos_row(x0):
-    row = Row("switch nmos")
-    _, middle = mirrored(row, nmos_p, nmos_n, 1.0, x0, tap="VSS", p_type=True)
-    return row, middle
+# lanes from the bottom of each channel, in the order chosen by hand
+PORT_CH = Channel("port", ["PS", "TRA", "TRB", "FLA", "FLB", "BRST"])
+DRIVE_CH = Channel("drive", ["VSS", "DVDD", "PSb", "PSt", "TRAd", "TRBd", "TRAt", "TRAb", "TRAdt", "TRAdb",
+                             "FLAt", "FLAb", "TRBt", "TRBb", "TRBdt", "TRBdb", "FLBt", "FLBb", "BRSTt", "BRSTb"])
+GATE_CH = Channel("gate", ["PSb", "PSt", "TRAt", "TRAb", "TRAdt", "TRAdb", "FLAt", "FLAb",
+                           "TRBt", "TRBb", "TRBdt", "TRBdb", "FLBt", "FLBb", "BRSTt", "BRSTb", "DVDD", "P",
+                           "VSS", "G", "AVDD"])
+CHARGE_CH = Channel("charge", ["VSS", "VCM", "RABP", "RBBP", "BIN", "VCM#2", "RATP", "RBTP", "BOP", "BONx",
+                               "BOPx", "VSS#2", "TP", "VIP", "GD", "G", "P", "CBB", "AVDD", "CBT", "BH1P",
+                               "VSS#3"])
+UPPER_CH = Channel("upper", ["VSS", "BN", "BP", "GN", "GP", "R57", "R63", "VSS#2", "TNx", "TPx", "VSS#3",
+                             "CLKB", "DVDD", "VCM", "VREFN", "VREFP", "AVDD", "BD2P", "BD1P"])
+RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CK"])
+LOGIC_CH = Channel("logic", ["VSS", "DVDD", "CK", "DONEH", "QHB", "QH", "EN", "EPN", "EZ", "EZB"])
+LOCAL_CH = Channel("local", ["VSS", "DVDD", "QH", "QLB", "QHB", "QL", "up", "dn", "PT", "PTB", "RES", "RESN", "DONE", "DONEH",
+                             "DONEL", "EPN", "ENN", "EP", "EN", "EZ", "EZB"])
+LADDER_CH = Channel("ladder", ["VSS", "VREFP", "RL1M", "R63", "R57", "RL3M", "VREFN"])
+
+TOP_LANES = {("port", lane) for lane in PORT_CH.lanes} | {("drive", lane) for lane in DRIVE_CH.lanes} | {("local", lane) for lane in LOCAL_CH.lanes} | \
+    {("ladder", lane) for lane in LADDER_CH.lanes} | \
+    {("charge", "BONx"), ("charge", "BOPx"), ("upper", "TPx"), ("upper", "TNx")}
+spans = {}  # (cell name, channel name, lane) -> xs
+columns_drawn = []  # (cell name, x, width, y0, y1) of Metal4
+stubs_drawn = []  # (cell name, net, x, y0, y1) of Metal2
 
 
-def switch_pmos_row(x0):
-    """Array PMOS in one AVDD well, each boot switch's own well outside it."""
-    row = Row("switch pmos")
-    x = mos_run(row, boot_pmos_p, x0, tap=boot_cap_p[0])
-    add_well(row, x0, x - DEVICE_GAP)
-    avdd_start = x + WELL_SPACE + 2 * WELL_MARGIN
-    left_end, middle = mirrored(row, pmos_p, pmos_n, 1.0, avdd_start, tap="AVDD")
-    avdd_end = avdd_start + 2 * (left_end - avdd_start) + 1.0
-    add_well(row, avdd_start, avdd_end - DEVICE_GAP)
-    boot_start = avdd_end + WELL_SPACE + 2 * WELL_MARGIN
-    x = mos_run(row, list(reversed(boot_pmos_n)), boot_start, flip=True, tap=boot_cap_n[0])
-    add_well(row, boot_start, x - DEVICE_GAP)
-    return row, middle
+def on(cell):
+    global canvas
+    canvas = cell
 
 
-# rows from the bottom, each centred under the array
-rows = []
-for build in (ladder_row, comparator_row, logic_row, switch_nmos_row, switch_pmos_row):
-    _, middle = build(0.0)
-    rows.append(build(snap(CENTER - middle))[0])
-
-# capacitor region: pins come down on Metal4 from each cap's lower edge
-cap_items = []
-cap_pins = []
+def register(cell, channel, lane, x):
+    """A lane of the top cell takes x as it is; the top cell reaches a lane of the halves at x or at its
+    mirror image, so the half's lane is drawn out to -|x|."""
+    if cell is top and (channel.name, lane) not in TOP_LANES:
+        cell, x = half, -abs(x)
+    spans.setdefault((cell.name, channel.name, lane), []).append(x)
 
 
-def add_cap(x, y, w, l, top_net, bottom_net, bottom_offset, top_offset):
-    """MIM lower left at (x, y) above the region's base; both pins end below the cap."""
-    cell = pcell("cmim", w=fmt(w), l=fmt(l))
-    island_y = -1.25
-
-    def draw(base):
-        yb = base + y
-        place(cell, x, yb)
-        via("Via4", "Metal4", "Metal5", x + bottom_offset, yb - 0.3)
-        tx = x + top_offset
-        square("Metal5", tx, yb + island_y, 0.8)
-        square("TopVia1", tx, yb + island_y, 0.42)
-        rect("TopMetal1", tx - 0.82, yb + island_y - 0.63, tx + 0.82, yb + 0.9)
-        via("Via4", "Metal4", "Metal5", tx, yb + island_y)
-
-    assert 0.32 + 0.82 <= top_offset <= w - 0.32 - 0.82, ("top tab past its plate", top_net)
-    cap_items.append(draw)
-    cap_pins.append((bottom_net, snap(x + bottom_offset), snap(y - 0.3)))
-    cap_pins.append((top_net, snap(x + top_offset), snap(y + island_y)))
+def stub(cell, channel, lane, x, y_pin):
+    """Metal2 from a pin's pad to its lane, and the via onto the lane."""
+    on(cell)
+    y = channel.y(lane)
+    rect("Metal2", x - 0.1, min(y, y_pin), x + 0.1, max(y, y_pin))
+    via("Via2", "Metal2", "Metal3", x, y)
+    register(cell, channel, lane, x)
+    stubs_drawn.append((cell.name, net_of(lane), x, min(y, y_pin), max(y, y_pin)))
 
 
+def column(cell, x, ends, y_extra=(), width=PAD):
+    """Metal4 between lanes of channels, with a via onto each; ends are (channel, lane)."""
+    on(cell)
+    ys = [channel.y(lane) for channel, lane in ends] + list(y_extra)
+    rect("Metal4", x - width / 2, min(ys) - PAD / 2, x + width / 2, max(ys) + PAD / 2)
+    for channel, lane in ends:
+        via("Via3", "Metal3", "Metal4", x, channel.y(lane))
+        register(cell, channel, lane, x)
+    columns_drawn.append((cell.name, x, width, min(ys), max(ys)))
+
+
+def draw_lanes():
+    for (cell_name, channel_name, lane), xs in spans.items():
+        cell = half if cell_name == "half" else top
+        on(cell)
+        channel = CHANNELS[channel_name]
+        net = net_of(lane)
+        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        if cell is half and net not in SIDED and channel is not RG_CH:
+            x1 = 0.0
+        if x1 - x0 < TRACK_MIN:
+            x0 = x1 - TRACK_MIN
+        assert cell is top or x1 <= 0.0 + 1e-9, ("lane past the axis", lane)
+        assert cell is top or net not in SIDED or x1 <= -0.3, ("sided lane reaches the axis", lane)
+        y = channel.y(lane)
+        rect("Metal3", x0, y - SIGNAL_WIDTH / 2, x1, y + SIGNAL_WIDTH / 2)
+
+
+# devices, drawn at once; pins are (net, x, y, "s" for a stripe or "g" for the gate)
+def mos_at(cell, device, x, y0, flipped=False):
+    on(cell)
+    w, l, ng = device["w"], device["l"], fingers(device)
+    h = w / ng
+    pitch = l + 0.38
+    gates = [x + 0.34 + l / 2 + k * pitch for k in range(ng)]
+    stripes = [x + 0.15 + k * pitch for k in range(ng + 1)]
+    pc = pcell("nmos" if device["kind"] == "n" else "pmos", w=fmt(w), l=fmt(l), ng=str(ng))
+    sign = -1 if flipped else 1
+    if flipped:
+        place(pc, x, y0 + h, mirror=True)
+        edge, via_y = y0 + h, y0 + PAD / 2
+    else:
+        place(pc, x, y0)
+        edge, via_y = y0, y0 + h - PAD / 2
+    pad_w = max(0.3, l)
+    for gate_x in gates:
+        rect("GatPoly", gate_x - l / 2, edge - sign * 0.3, gate_x + l / 2, edge - sign * 0.1)
+    rect("GatPoly", gates[0] - pad_w / 2, edge - sign * 0.55, gates[-1] + pad_w / 2, edge - sign * 0.25)
+    square("Cont", gates[0], edge - sign * 0.4, 0.16)
+    via("Via1", "Metal1", "Metal2", gates[0], edge - sign * 0.4, "isolated")
+    pins = [(device["g"], gates[0], edge - sign * 0.4, "g")]
+    for k, stripe_x in enumerate(stripes):
+        via("Via1", "Metal1", "Metal2", stripe_x, via_y)
+        pins.append((device["d"] if k % 2 == 0 else device["s"], stripe_x, via_y, "s"))
+    return pins, mos_width(device), h
+
+
+def tap_at(cell, x, y0, net, p_type):
+    on(cell)
+    rect("Activ", x, y0, x + TAP, y0 + TAP)
+    if p_type:
+        rect("pSD", x - 0.1, y0 - 0.1, x + TAP + 0.1, y0 + TAP + 0.1)
+    square("Cont", x + TAP / 2, y0 + TAP / 2, 0.16)
+    via("Via1", "Metal1", "Metal2", x + TAP / 2, y0 + TAP / 2, "isolated")
+    return (net, x + TAP / 2, y0 + TAP / 2, "t")
+
+
+def group(cell, devices, x_right, y0, kind, tap_net, flipped=False):
+    """Devices from x_right leftwards, a tap at the outer end; one pSD and one well over PMOS. Returns the
+    pins and the group's left edge."""
+    pins = []
+    x = x_right
+    heights = []
+    for device in devices:
+        width = mos_width(device)
+        x -= width
+        more, _, h = mos_at(cell, device, x, y0, flipped)
+        pins += more
+        heights.append(h)
+        x -= DEVICE_GAP
+    x -= 0.15 + TAP
+    pins.append(tap_at(cell, x, y0 + (max(heights) - TAP if flipped else 0.0), tap_net, kind == "n"))
+    left = x
+    h = max(heights)
+    on(cell)
+    if kind == "p":
+        rect("pSD", left + TAP + 0.15 + DEVICE_GAP - 0.18, y0 - 0.3, x_right + 0.18, y0 + h + 0.3)
+        low, high = (y0 - WELL_MARGIN, y0 + h + 0.55 + WELL_MARGIN) if flipped else (y0 - 0.55 - WELL_MARGIN, y0 + h + WELL_MARGIN)
+        rect("NWell", left - WELL_MARGIN, low, x_right + WELL_MARGIN, high)
+    return pins, left
+
+
+def dev(name, kind, w, l, d, g, s, ng=None):
+    return dict(name=name, kind=kind, w=w, l=l, d=d, g=g, s=s, ng=ng)
+
+
+# channel heights and rows, from the bottom
+STDCELL_HEIGHT = 3.78
+ROW_GATE_SPACE = 0.9
+y = 0.0
+PORT_CH.base = y
+y += PORT_CH.height + 0.5
+DRIVER_BASE = y
+y += STDCELL_HEIGHT + 0.6
+DRIVE_CH.base = y
+y += DRIVE_CH.height + 0.3
+GATE_CH.base = y
+y += GATE_CH.height + ROW_GATE_SPACE
+SWITCH_BASE = y
+y += 4.0 + 0.8
+CHARGE_CH.base = y
+y += CHARGE_CH.height + 2.4
+ARRAY_BASE = y
 CAP_PITCH_X = CAP_UNIT + CAP_GAP_X
 CAP_PITCH_Y = CAP_UNIT + CAP_GAP_Y
-CAP_BASE = 2.6
+ARRAY_TOP = ARRAY_BASE + 3 * CAP_PITCH_Y + CAP_UNIT
+y = ARRAY_TOP + 2.4
+UPPER_CH.base = y
+y += UPPER_CH.height + 0.9
+COMPARATOR_BASE = y
+RG_CH.base = COMPARATOR_BASE + 4.0 + 0.9
+y += BLOCK_HEIGHT + 0.9
+LOGIC_CH.base = y
+y += LOGIC_CH.height + 0.5
+LOGIC_BASE = y
+y += STDCELL_HEIGHT + 0.6
+LOCAL_CH.base = y
+y += LOCAL_CH.height + 0.8
+LADDER_CH.base = y
+y += LADDER_CH.height + 0.9
+LADDER_BASE = y
+CHANNELS = {c.name: c for c in (PORT_CH, DRIVE_CH, GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, LOGIC_CH, LOCAL_CH, LADDER_CH)}
 
-# side blocks: boot cap, ladder cap and the comparator's replica plates above the ladder cap
-# The replica pins pass under the ladder cap, whose lower plate is VSS; the boot cap swings rail to rail
-# and is kept where no other pin passes under it.
-replica_y = CAP_BASE + CAP_LADDER + CAP_GAP_Y
-ladder_x = CAP_BOOT + CAP_GAP_X
-SIDE_BLOCK = [
-    (0.0, CAP_BASE, CAP_BOOT, 0, 1.0, 2.2),
-    (ladder_x, CAP_BASE, CAP_LADDER, 1, 1.0, 3.0),
-    (ladder_x, replica_y, CAP_REPLICA, 2, 5.0, 6.2),
-    (ladder_x + CAP_REPLICA + CAP_GAP_X, replica_y, CAP_REPLICA, 3, 1.0, 2.2),
-]
-side_nets_p = [boot_cap_p, ("R63", "VSS"), caps_h[0], caps_h[1]]
-side_nets_n = [boot_cap_n, ("R57", "VSS"), caps_l[0], caps_l[1]]
-for x_rel, y, side_len, which, bottom_offset, top_offset in SIDE_BLOCK:
-    top_net, bottom_net = side_nets_p[which]
-    add_cap(X0 + x_rel, y, side_len, side_len, top_net, bottom_net, bottom_offset, top_offset)
 
-# array: P side in columns 1 to 3, N side mirrored in 4 to 6, C_DAC2 in common centroid, ring of dummies
-# Each upper cell's pins pass under the cell below it: a plate of its own side, or the other side's
-# C_DAC2 plate, which sits at VCM, in both halves alike.
-array_x = X0 + SIDE_WIDTH + CAP_GAP_X
+def wire_pins(cell, pins, stripes, gates, taps):
+    """Sources and drains to one channel, gates to another, taps to a third."""
+    for net, x, y_pin, kind in pins:
+        channel = {"s": stripes, "g": gates}.get(kind, taps)
+        if kind == "t" and net not in taps.lanes:
+            channel = stripes
+        stub(cell, channel, net, x, y_pin)
+
+
+# ---- switch row of the P half: buffer reset at the axis, C_res A, C_res B, the fixed half's gates, boot
+L_SW = L_RES
+reset_n = [dev("XRSOP1", "n", W_BRST_SHORT, L_BRST, "BOP", "BRSTt", "BON", 2),
+           dev("XRSN1", "n", W_BRST, L_BRST, "BIN", "BRSTt", "VCM")]
+reset_p = [dev("XRSN2", "p", W_BRST, L_BRST, "BIN", "BRSTb", "VCM"),
+           dev("XRSOP2", "p", W_BRST_SHORT, L_BRST, "BOP", "BRSTb", "BON", 2)]
+
+
+def res_devices(c, kind):
+    t, b = "R%sT" % c + "P", "R%sB" % c + "P"
+    top_gate, bottom_gate, flip_gate = ("TR%sdt" % c, "TR%st" % c, "FL%st" % c) if kind == "n" else \
+        ("TR%sdb" % c, "TR%sb" % c, "FL%sb" % c)
+    return [dev("X%sT" % c, kind, W_RES_TOP, L_SW, t, top_gate, "TP"),
+            dev("X%sO" % c, kind, W_RES_OUT, L_SW, t, flip_gate, "BOP"),
+            dev("X%sF" % c, kind, W_RES_FLIP, L_SW, b, flip_gate, "BIN"),
+            dev("X%sB" % c, kind, W_RES_BOTTOM, L_SW, b, bottom_gate, "VCM", 2)]
+
+
+x = -AXIS_CLEAR
+switch_pins = []
+pins, x = group(half, reset_n, x, SWITCH_BASE, "n", "VSS")
+short_pins = [p for p in pins if p[0] == "BON"]
+switch_pins += [p for p in pins if p[0] != "BON"]
+pins, x = group(half, reset_p, x - GROUP_GAP, SWITCH_BASE, "p", "AVDD")
+short_pins += [p for p in pins if p[0] == "BON"]
+switch_pins += [p for p in pins if p[0] != "BON"]
+for c in ("A", "B"):
+    pins, x = group(half, res_devices(c, "n"), x - GROUP_GAP, SWITCH_BASE, "n", "VSS")
+    switch_pins += pins
+    pins, x = group(half, list(reversed(res_devices(c, "p"))), x - GROUP_GAP, SWITCH_BASE, "p", "AVDD")
+    switch_pins += pins
+pins, x = group(half, [dev("XH1PN", "n", W_HALF_HOLD, L_HOLD, "BH1P", "DVDD", "VCM")], x - GROUP_GAP,
+                SWITCH_BASE, "n", "VSS")
+switch_pins += pins
+pins, x = group(half, [dev("XH1PP", "p", W_HALF_HOLD, L_HOLD, "BH1P", "VSS", "VCM")], x - GROUP_GAP,
+                SWITCH_BASE, "p", "AVDD")
+switch_pins += pins
+HOLD_LEFT = x
+
+# bootstrapped sampling switch: the switch first, its boost devices beside it
+boot_n = [dev("XMS", "n", W_BOOT_SW, L_BOOT, "TP", "G", "VIP"),
+          dev("XM9", "n", W_BOOT_M9, L_BOOT, "VIP", "G", "CBB"),
+          dev("XM7", "n", W_BOOT_M7, L_BOOT, "CBB", "PSt", "P"),
+          dev("XM1", "n", W_BOOT_M1, L_BOOT, "CBB", "PSb", "VSS"),
+          dev("XM5", "n", W_BOOT_M5, L_BOOT, "VSS", "PSb", "GD"),
+          dev("XM4", "n", W_BOOT_M4, L_BOOT, "GD", "AVDD", "G")]
+pins, x = group(half, boot_n, x - GROUP_GAP, SWITCH_BASE, "n", "VSS")
+switch_pins += pins
+pins, x = group(half, [dev("XM6", "p", W_BOOT_M6, L_BOOT, "P", "PSt", "AVDD")], x - GROUP_GAP, SWITCH_BASE,
+                "p", "AVDD")
+switch_pins += pins
+pins, x = group(half, [dev("XM3", "p", W_BOOT_M3, L_BOOT, "AVDD", "G", "CBT"),
+                       dev("XM8", "p", W_BOOT_M8, L_BOOT, "G", "P", "CBT")], x - GROUP_GAP, SWITCH_BASE, "p", "CBT")
+switch_pins += pins
+SWITCH_LEFT = x
+wire_pins(half, switch_pins, CHARGE_CH, GATE_CH, GATE_CH)
+BOOT_RIGHT = HOLD_LEFT - GROUP_GAP
+
+# boot G and P reach both channels
+column(half, BOOT_RIGHT + 0.6, [(GATE_CH, "G"), (CHARGE_CH, "G")])
+column(half, SWITCH_LEFT - 0.9, [(GATE_CH, "P"), (CHARGE_CH, "P")])
+
+
+# ---- capacitor array: P half in columns 0 to 3 (column 0 and rows 0 and 3 are dummies)
+def cap_x(c):
+    return -AXIS_CLEAR - (4 - c) * CAP_PITCH_X + CAP_GAP_X
+
+
+def cap_y(r):
+    return ARRAY_BASE + r * CAP_PITCH_Y
+
+
+def cap_pin(cell, x, y_edge, top_plate, down):
+    """A pin of a MIM whose plate edge is at y_edge: the lower plate by Via4, the upper plate by a TopMetal1
+    tab onto a Metal5 island. Returns the pin's Metal4 end."""
+    on(cell)
+    sign = -1 if down else 1
+    if not top_plate:
+        via("Via4", "Metal4", "Metal5", x, y_edge + sign * 0.3)
+        return y_edge + sign * 0.3
+    island = y_edge + sign * 1.25
+    square("Metal5", x, island, 0.8)
+    square("TopVia1", x, island, 0.42)
+    rect("TopMetal1", x - 0.82, island + sign * 0.63, x + 0.82, y_edge - sign * 0.9)
+    via("Via4", "Metal4", "Metal5", x, island)
+    return island
+
+
+def cap_drop(cell, x, y_from, channel, lane):
+    """Metal4 from a cap pin to its lane."""
+    on(cell)
+    y_to = channel.y(lane)
+    rect("Metal4", x - 0.145, min(y_from, y_to) - 0.145, x + 0.145, max(y_from, y_to) + 0.145)
+    via("Via3", "Metal3", "Metal4", x, y_to)
+    register(cell, channel, lane, x)
+    columns_drawn.append((cell.name, x, 0.29, min(y_from, y_to), max(y_from, y_to)))
+
+
+# (row, column): top net, bottom net, side, pins as (net, x offset in the plate, top plate, down)
 ARRAY = {
-    (2, 1): ("RATP", "RABP", CAP_UNIT), (2, 2): ("TP", "BD2P", CAP_UNIT), (2, 3): ("TP", "BH1P", CAP_HALF),
-    (2, 4): ("TN", "BH1N", CAP_HALF), (2, 5): ("TN", "BD2N", CAP_UNIT), (2, 6): ("RATN", "RABN", CAP_UNIT),
-    (1, 1): ("RBTP", "RBBP", CAP_UNIT), (1, 2): ("TN", "BD2N", CAP_UNIT), (1, 3): ("TP", "BD1P", CAP_HALF),
-    (1, 4): ("TN", "BD1N", CAP_HALF), (1, 5): ("TP", "BD2P", CAP_UNIT), (1, 6): ("RBTN", "RBBN", CAP_UNIT),
+    (1, 1): ("TP", "BH1P", CAP_HALF, [("TP", 1.3, True, True), ("BH1P", 3.7, False, True)]),
+    (1, 2): ("RBTP", "RBBP", CAP_UNIT, [("RBBP", 1.0, False, True), ("RBTP", 4.0, True, True)]),
+    (1, 3): ("RATP", "RABP", CAP_UNIT, [("RABP", 1.0, False, True), ("RATP", 4.0, True, True)]),
+    (2, 1): ("TP", "BD1P", CAP_HALF, [("BD1P", 0.6, False, False)]),
+    (2, 2): ("TP", "BD2P", CAP_UNIT, [("BD2P", 0.5, False, False)]),
+    (2, 3): ("TP", "BD2P", CAP_UNIT, [("TP", 3.0, True, False)]),
 }
-# A top tab that reaches past the side of its plate leaves a TM1.a sliver, so each tab stays within its plate.
-PIN_OFFSETS = {1: (1.0, 2.4), 2: (3.6, 4.8)}
-for r in range(ARRAY_ROWS):
-    for c in range(ARRAY_COLUMNS):
-        x_cell = array_x + c * CAP_PITCH_X
-        y_cell = CAP_BASE + r * CAP_PITCH_Y
-        if (r, c) in ARRAY:
-            top_net, bottom_net, side_len = ARRAY[(r, c)]
-            inset = (CAP_UNIT - side_len) / 2
-            bottom_offset, top_offset = PIN_OFFSETS[r]
-            if c > ARRAY_COLUMNS // 2 - 1:
-                bottom_offset, top_offset = CAP_UNIT - bottom_offset, CAP_UNIT - top_offset
-            add_cap(x_cell + inset, y_cell + inset, side_len, side_len, top_net, bottom_net,
-                    bottom_offset - inset, top_offset - inset)
-        else:
-            cell = pcell("cmim", w=fmt(CAP_UNIT), l=fmt(CAP_UNIT))
-            cap_items.append(lambda base, cell=cell, xc=x_cell, yc=y_cell: place(cell, xc, base + yc))
+array_pins = []
+on(half)
+for r in range(4):
+    for c in range(4):
+        x_cell, y_cell = cap_x(c), cap_y(r)
+        if (r, c) not in ARRAY:
+            place(pcell("cmim", w=fmt(CAP_UNIT), l=fmt(CAP_UNIT)), x_cell, y_cell)
+            continue
+        _, _, side_len, cap_pins = ARRAY[(r, c)]
+        inset = (CAP_UNIT - side_len) / 2
+        on(half)
+        place(pcell("cmim", w=fmt(side_len), l=fmt(side_len)), x_cell + inset, y_cell + inset)
+        for net, offset, top_plate, down in cap_pins:
+            edge = y_cell + inset + (0.0 if down else side_len)
+            px = x_cell + inset + offset
+            array_pins.append((net, px, cap_pin(half, px, edge, top_plate, down), down))
 
-# dummy ring: Metal5 and TopMetal1 bridges with a TopVia1 each, one Metal4 pin to VSS
-ring = [(r, c) for r in range(ARRAY_ROWS) for c in range(ARRAY_COLUMNS) if (r, c) not in ARRAY]
+# top plates of TP joined on TopMetal1, bottom plates of C_DAC2 on Metal5
+on(half)
+x1c, x2c, x3c = cap_x(1), cap_x(2), cap_x(3)
+inset = (CAP_UNIT - CAP_HALF) / 2
+rect("TopMetal1", x1c + 3.1, cap_y(1) + inset + CAP_HALF - 0.5, x1c + 5.1, cap_y(2) + inset + 0.5)
+rect("TopMetal1", x1c + inset + CAP_HALF - 0.5, cap_y(2) + 3.1, x2c + 0.5, cap_y(2) + 5.1)
+rect("TopMetal1", x2c + CAP_UNIT - 0.5, cap_y(2) + 3.1, x3c + 0.5, cap_y(2) + 5.1)
+rect("Metal5", x2c + CAP_UNIT, cap_y(2) + 3.1, x3c, cap_y(2) + 5.1)
 
+# dummy ring: both plates joined, one pin to VSS
+ring = [(r, c) for r in range(4) for c in range(4) if (r, c) not in ARRAY]
+for (r, c) in ring:
+    x_cell, y_cell = cap_x(c), cap_y(r)
+    right_neighbour = (r, c + 1) in ring or c == 3
+    if right_neighbour:
+        x_end = x_cell + CAP_PITCH_X if c < 3 else 0.0
+        ym = y_cell + CAP_UNIT / 2
+        rect("Metal5", x_cell + CAP_UNIT, ym - 1.0, x_end, ym + 1.0)
+        rect("TopMetal1", x_cell + CAP_UNIT - 0.5, ym - 1.0, x_end + (0.5 if c < 3 else 0.0), ym + 1.0)
+        square("TopVia1", x_cell + CAP_UNIT + (CAP_GAP_X / 2 if c < 3 else AXIS_CLEAR - 0.0), ym, 0.42) if c < 3 else None
+    if (r + 1, c) in ring:
+        xm = x_cell + CAP_UNIT / 2
+        rect("Metal5", xm - 1.0, y_cell + CAP_UNIT, xm + 1.0, y_cell + CAP_PITCH_Y)
+        rect("TopMetal1", xm - 1.0, y_cell + CAP_UNIT - 0.5, xm + 1.0, y_cell + CAP_PITCH_Y + 0.5)
+        square("TopVia1", xm, y_cell + CAP_UNIT + CAP_GAP_Y / 2, 0.42)
+array_pins.append(("VSS", cap_x(0) + 1.0, cap_pin(half, cap_x(0) + 1.0, cap_y(0), False, True), True))
 
-def ring_bridges(base):
-    for (r, c) in ring:
-        x_cell = array_x + c * CAP_PITCH_X
-        y_cell = base + CAP_BASE + r * CAP_PITCH_Y
-        if (r, c + 1) in ring:
-            ym = y_cell + CAP_UNIT / 2
-            rect("Metal5", x_cell + CAP_UNIT, ym - 1.0, x_cell + CAP_PITCH_X, ym + 1.0)
-            rect("TopMetal1", x_cell + CAP_UNIT - 0.5, ym - 1.0, x_cell + CAP_PITCH_X + 0.5, ym + 1.0)
-            square("TopVia1", x_cell + CAP_UNIT + CAP_GAP_X / 2, ym, 0.42)
-        if (r + 1, c) in ring:
-            xm = x_cell + CAP_UNIT / 2
-            rect("Metal5", xm - 1.0, y_cell + CAP_UNIT, xm + 1.0, y_cell + CAP_PITCH_Y)
-            rect("TopMetal1", xm - 1.0, y_cell + CAP_UNIT - 0.5, xm + 1.0, y_cell + CAP_PITCH_Y + 0.5)
-            square("TopVia1", xm, y_cell + CAP_UNIT + CAP_GAP_Y / 2, 0.42)
-    via("Via4", "Metal4", "Metal5", array_x + 1.0, base + CAP_BASE - 0.3)
-
-
-cap_items.append(ring_bridges)
-cap_pins.append(("VSS", snap(array_x + 1.0), snap(CAP_BASE - 0.3)))
-
-# N side block, the mirror image of the P side's
-right_x = array_x + ARRAY_COLUMNS * CAP_PITCH_X
-for x_rel, y, side_len, which, bottom_offset, top_offset in SIDE_BLOCK:
-    top_net, bottom_net = side_nets_n[which]
-    add_cap(right_x + SIDE_WIDTH - x_rel - side_len, y, side_len, side_len, top_net, bottom_net,
-            side_len - bottom_offset, side_len - top_offset)
-
-# Metal4 pins of the cap region must not share a column
-columns = sorted(cap_pins, key=lambda p: p[1])
-for a, b in zip(columns, columns[1:]):
-    assert b[1] - a[1] >= 0.56, ("cap pins too close", a, b)
-
-
-# channels: between row k and row k+1, the lower half takes row k's "up" pins and the upper half row
-# k+1's "down" pins; the top channel's upper half takes the cap pins on Metal4
-halves = []  # each: dict net -> list of (x, layer) with layer 2 (Metal2 stub) or 4 (Metal4 stub)
-for k in range(len(rows)):
-    lower, upper = {}, {}
-    for net, x, _, direction in rows[k].pins:
-        if direction == "up":
-            lower.setdefault(net, []).append((x, 2))
-    if k + 1 < len(rows):
-        for net, x, _, direction in rows[k + 1].pins:
-            if direction == "down":
-                upper.setdefault(net, []).append((x, 2))
-    else:
-        for net, x, _ in cap_pins:
-            upper.setdefault(net, []).append((x, 4))
-    halves.append(lower)
-    halves.append(upper)
-
-# stubs within one half must keep their pitch
-for index, half in enumerate(halves):
-    xs = sorted((x, net) for net, points in half.items() for x, layer in points if layer == 2)
-    for (xa, na), (xb, nb) in zip(xs, xs[1:]):
-        assert xb - xa >= STUB_PITCH - 1e-6, ("stubs too close", index, na, xa, nb, xb)
-
-# trunks on Metal4: one per net that has tracks in more than one half
-net_halves = {}
-for index, half in enumerate(halves):
-    for net in half:
-        net_halves.setdefault(net, []).append(index)
-obstacles = []  # (x, half from, half to, half width)
-top_half = len(halves) - 1
-for net, x, _ in cap_pins:
-    obstacles.append((x, top_half, top_half + 1, PAD / 2))
-# the comparator blocks use Metal4 inside: columns that cross their row pass beside them
-for k, row in enumerate(rows):
-    for x_block in getattr(row, "blocks", ()):
-        obstacles.append((x_block, 2 * k - 0.5, 2 * k - 0.5, BLOCK_WIDTH / 2))
-trunks = {}
-# the floating plates and the StrongARM nodes take their columns first, nearest their pins
-for net in sorted(net_halves, key=lambda n: (n not in SENSITIVE, -len(net_halves[n]), n)):
-    spans = net_halves[net]
-    if len(spans) < 2:
+for net, px, py, down in array_pins:
+    if net == "TP" and not down:
         continue
-    lo, hi = min(spans), max(spans)
-    xs = [x for index in spans for x, _ in halves[index][net]]
-    center = snap(sum(xs) / len(xs))
-    half_w = max(width_of(net), PAD) / 2 + (SENSITIVE_SPACE if net in SENSITIVE else 0.0)
-    for step in range(20000):
-        candidate = snap(center + (step // 2 + 1) * GRID * 2 * (1 if step % 2 else -1)) if step else center
-        if candidate < 1.0:
-            continue
-        clear = all(abs(candidate - ox) >= half_w + ow + TRUNK_SPACE or hi < olo or lo > ohi
-                    for ox, olo, ohi, ow in obstacles)
-        if clear:
-            break
+    if down:
+        cap_drop(half, px, py, CHARGE_CH, "VSS#3" if net == "VSS" else net)
     else:
-        raise RuntimeError("no trunk column for " + net)
-    trunks[net] = (candidate, lo, hi)
-    obstacles.append((candidate, lo, hi, half_w))
+        cap_drop(half, px, py, UPPER_CH, net)
+TP_UP = [(px, py) for net, px, py, down in array_pins if net == "TP" and not down][0]
 
-# tracks: left-edge packing of each half's nets
-tracks = []  # per half: list of (y offset, net, x0, x1)
-half_heights = []
-for index, half in enumerate(halves):
-    spans = []
-    for net, points in half.items():
-        xs = [x for x, _ in points]
-        if net in trunks:
-            xs.append(trunks[net][0])
-        x0, x1 = min(xs) - PAD / 2, max(xs) + PAD / 2
-        if x1 - x0 < TRACK_MIN:
-            x1 = x0 + TRACK_MIN
-        spans.append((x0, x1, net))
-    for a, b in PAIRS:
-        both = [span for span in spans if span[2] in (a, b)]
-        if len(both) == 2:
-            x0, x1 = min(span[0] for span in both), max(span[1] for span in both)
-            spans = [span for span in spans if span[2] not in (a, b)] + [(x0, x1, a), (x0, x1, b)]
-    spans.sort()
-    lanes = []  # each: [right end, width, [spans], sensitive]
-    for x0, x1, net in spans:
-        if net in SENSITIVE:
-            # a sensitive lane is shared only with sensitive spans, at a wider space
-            for lane in lanes:
-                if lane[3] and lane[0] + 2 * SENSITIVE_SPACE + TRACK_SPACE <= x0:
-                    lane[0] = x1
-                    lane[2].append((net, x0, x1))
-                    break
-            else:
-                lanes.append([x1, max(width_of(net), PAD) + 2 * SENSITIVE_LANE, [(net, x0, x1)], True])
+# side column: the boot capacitor at the bottom, the replica plates of CH above it
+SIDE_RIGHT = cap_x(0) - 0.6 - 2.4
+SIDE_LEFT = SIDE_RIGHT - CAP_BOOT
+on(half)
+place(pcell("cmim", w=fmt(CAP_BOOT), l=fmt(CAP_BOOT)), SIDE_LEFT, ARRAY_BASE)
+for net, offset, top_plate in (("CBB", 1.0, False), ("CBT", 3.0, True)):
+    py = cap_pin(half, SIDE_LEFT + offset, ARRAY_BASE, top_plate, True)
+    cap_drop(half, SIDE_LEFT + offset, py, CHARGE_CH, net)
+replica_y = ARRAY_TOP - CAP_REPLICA
+gn_y = replica_y - CAP_GAP_Y - 1.2 - CAP_REPLICA
+for y_cap, pins in ((replica_y, (("BP", 1.0, False), ("GP", 3.0, True))),
+                    (gn_y, (("BN", 5.6, False), ("GN", 7.6, True)))):
+    on(half)
+    place(pcell("cmim", w=fmt(CAP_REPLICA), l=fmt(CAP_REPLICA)), SIDE_LEFT, y_cap)
+    for net, offset, top_plate in pins:
+        py = cap_pin(half, SIDE_LEFT + offset, y_cap + CAP_REPLICA, top_plate, False)
+        cap_drop(half, SIDE_LEFT + offset, py, UPPER_CH, net)
+
+# ---- comparator row: CH upside down so that its inputs face the array, its replica devices and the
+# C_DAC1 switches beside it, upside down too, with their sources and drains facing the array
+BLOCK_X = -AXIS_CLEAR - BLOCK_WIDTH / 2
+BLOCK_TOP = COMPARATOR_BASE + BLOCK_HEIGHT
+on(half)
+place(BLOCK, BLOCK_X, BLOCK_TOP, mirror=True)
+block_ports = {}
+for net, px, py, direction in BLOCK_PORTS:
+    block_ports.setdefault(net, []).append((BLOCK_X + px, BLOCK_TOP - py))
+
+replica_n = [dev("XMGPN", "n", W_REPLICA_RST, L_LOGIC, "GP", "CLKB", "R63"),
+             dev("XMBPN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "R63"),
+             dev("XMGNN", "n", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "R57"),
+             dev("XMBNN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "R57"),
+             dev("XMIN", "n", W_CLKINV_N, L_LOGIC, "CLKB", "CK", "VSS")]
+replica_p = [dev("XMIP", "p", W_CLKINV_P, L_LOGIC, "CLKB", "CK", "DVDD"),
+             dev("XMBNP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "R57"),
+             dev("XMGNP", "p", W_REPLICA_RST, L_LOGIC, "GN", "CK", "R57"),
+             dev("XMBPP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "R63"),
+             dev("XMGPP", "p", W_REPLICA_RST, L_LOGIC, "GP", "CK", "R63")]
+x = BLOCK_X - BLOCK_WIDTH / 2 - 1.5
+pins, x = group(half, replica_n, x, COMPARATOR_BASE, "n", "VSS", flipped=True)
+replica_pins = pins
+clkb_x = x + TAP + 0.4
+pins, x = group(half, replica_p, x - GROUP_GAP, COMPARATOR_BASE, "p", "DVDD", flipped=True)
+replica_pins += pins
+wire_pins(half, replica_pins, UPPER_CH, RG_CH, UPPER_CH)
+REPLICA_LEFT = x
+column(half, clkb_x - 1.2, [(UPPER_CH, "CLKB"), (RG_CH, "CLKB")])
+
+dac_n = [dev("XB1PN", "n", W_DAC1_N, L_DAC1_N, "BD1P", "EN", "VREFN"),
+         dev("XB1PZN", "n", W_DAC1_Z, L_DAC1_Z, "BD1P", "EZ", "VCM", 2),
+         dev("XB2PN", "n", W_DAC2_HOLD, L_HOLD, "BD2P", "DVDD", "VCM")]
+dac_p = [dev("XB2PP", "p", W_DAC2_HOLD, L_HOLD, "BD2P", "VSS", "VCM"),
+         dev("XB1PZP", "p", W_DAC1_Z, L_DAC1_Z, "BD1P", "EZB", "VCM", 2),
+         dev("XB1PP", "p", W_DAC1_P, L_DAC1_P, "BD1P", "EPN", "VREFP")]
+pins, x = group(half, dac_n, x - GROUP_GAP, COMPARATOR_BASE, "n", "VSS", flipped=True)
+dac_pins = pins
+pins, x = group(half, dac_p, x - GROUP_GAP, COMPARATOR_BASE, "p", "AVDD", flipped=True)
+dac_pins += pins
+DAC_LEFT = x
+wire_pins(half, dac_pins, UPPER_CH, LOGIC_CH, UPPER_CH)
+
+# block ports: inputs to the top cell's crossing lanes, replica plates below, the rest above
+for net, points in block_ports.items():
+    for px, py in points:
+        if net in ("INP", "INN"):
             continue
-        for lane in lanes:
-            if not lane[3] and lane[0] + TRACK_SPACE + 0.1 <= x0:
-                lane[0] = x1
-                lane[1] = max(lane[1], width_of(net))
-                lane[2].append((net, x0, x1))
-                break
+        if net in ("GP", "GN"):
+            stub(half, UPPER_CH, net, px, py)
         else:
-            lanes.append([x1, width_of(net), [(net, x0, x1)], False])
-    # sensitive lanes nearest the row whose pins they take: the bottom of a lower half, the top of an upper one
-    sensitive = [lane for lane in lanes if lane[3]]
-    others = [lane for lane in lanes if not lane[3]]
-    lanes = sensitive + others if index % 2 == 0 else others + sensitive
-    placed = []
-    y = 0.0
-    for lane in lanes:
-        h = max(lane[1], PAD)
-        y += h / 2
-        for net, x0, x1 in lane[2]:
-            placed.append((y, net, x0, x1))
-        y += h / 2 + TRACK_SPACE
-    tracks.append(placed)
-    half_heights.append(y)
+            stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CK"}.get(net, net), px, py)
 
-# row bases
-bases = []
-y = 0.0
-for k, row in enumerate(rows):
-    if k:
-        y += CLEAR - row.bottom
-    bases.append(y)
-    y += row.height + CLEAR
-    lower_y = y
-    y += half_heights[2 * k] + 0.4
-    upper_y = y
-    y += half_heights[2 * k + 1]
-    row.channel = (lower_y, upper_y)
-cap_base = y + 2.2 + 0.6
+# clock to the replica gates, supplies of the replica gates' lanes to the spines
+column(half, REPLICA_LEFT + 0.1, [(RG_CH, "CK"), (LOGIC_CH, "CK")])
 
-# draw rows, wells, caps
-for k, row in enumerate(rows):
-    for item in row.items:
-        item(bases[k])
-    for x0, x1 in row.wells:
-        rect("NWell", x0, bases[k] - WELL_MARGIN, x1, bases[k] + row.height + WELL_MARGIN)
-for item in cap_items:
-    item(cap_base)
+# supply spines: every supply lane of the half reaches its spine
+spine_top = LADDER_CH.y("VSS") + 1.0
+spine_bottom = GATE_CH.base
+for net, x_spine in SPINE.items():
+    ends = [(channel, lane) for channel in (GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, LOGIC_CH)
+            for lane in channel.lanes if net_of(lane) == net]
+    column(half, x_spine, ends, y_extra=(spine_bottom, spine_top), width=SPINE_WIDTH)
+# shields are drawn from the spine to the axis even where nothing lands on them
+for channel in (CHARGE_CH, UPPER_CH):
+    for lane in channel.lanes:
+        if net_of(lane) in ("VSS", "VCM"):
+            spans.setdefault(("half", channel.name, lane), []).append(SPINE[net_of(lane)])
 
 
-def track_y(index, net):
-    k = index // 2
-    start = rows[k].channel[index % 2]
-    return [start + y for y, n, _, _ in tracks[index] if n == net][0]
+# ---------------------------------------------------------------------------------------------------------
+# top cell: both halves, then what crosses the axis
+# ---------------------------------------------------------------------------------------------------------
+on(top)
+top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(0, False, 0, 0)))
+top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(2, True, 0, 0)))
 
 
-# tracks, stubs and trunks
-label_done = set()
-for index, placed in enumerate(tracks):
-    for y, net, x0, x1 in placed:
-        start = rows[index // 2].channel[index % 2]
-        w = width_of(net)
-        rect("Metal3", x0, start + y - w / 2, x1, start + y + w / 2)
-        if net in PORTS and net not in label_done:
-            xm = (x0 + x1) / 2
-            rect("Metal3.pin", x0, start + y - w / 2, x1, start + y + w / 2)
-            top.shapes(layer["Metal3.text"]).insert(pya.Text(net, pya.Trans(dbu(xm), dbu(start + y))))
-            label_done.add(net)
+def mirror_x(points):
+    return [(-px, py) for px, py in points]
 
-for k, row in enumerate(rows):
-    for net, x, y, direction in row.pins:
-        index = 2 * k if direction == "up" else 2 * k - 1
-        ty = track_y(index, net)
-        py = bases[k] + y
-        rect("Metal2", x - 0.1, min(py, ty), x + 0.1, max(py, ty))
-        via("Via2", "Metal2", "Metal3", x, ty)
 
-for net, x, y in cap_pins:
-    ty = track_y(top_half, net)
-    rect("Metal4", x - 0.1, ty, x + 0.1, cap_base + y)
-    via("Via3", "Metal3", "Metal4", x, ty)
+# comparator inputs: CH takes TP on its INP and TN on its INN, CL (the mirror image) the other way round
+tp_points = block_ports["INP"] + mirror_x(block_ports["INN"])
+tn_points = block_ports["INN"] + mirror_x(block_ports["INP"])
+for px, py in tp_points:
+    stub(top, UPPER_CH, "TPx", px, py)
+for px, py in tn_points:
+    stub(top, UPPER_CH, "TNx", px, py)
+cap_drop(top, TP_UP[0], TP_UP[1], UPPER_CH, "TPx")
+cap_drop(top, -TP_UP[0], TP_UP[1], UPPER_CH, "TNx")
 
-for net, (x, lo, hi) in trunks.items():
-    w = width_of(net)
-    y_lo, y_hi = track_y(lo, net), track_y(hi, net)
-    rect("Metal4", x - w / 2, y_lo - PAD / 2, x + w / 2, y_hi + PAD / 2)
-    for index in net_halves[net]:
-        via("Via3", "Metal3", "Metal4", x, track_y(index, net))
+# output short: each half's source stripes reach the other half's output lane
+bop_lane_x = min(x for (cell_name, channel_name, lane), xs in spans.items() for x in xs
+                 if cell_name == "half" and channel_name == "charge" and lane == "BOP")
+for (net, px, py, kind) in short_pins:
+    stub(top, CHARGE_CH, "BONx", px, py)
+    stub(top, CHARGE_CH, "BOPx", -px, py)
+cross_x = max(abs(px) for _, px, _, _ in short_pins) + 1.2
+column(top, cross_x, [(CHARGE_CH, "BONx"), (CHARGE_CH, "BOP")])
+column(top, -cross_x, [(CHARGE_CH, "BOPx"), (CHARGE_CH, "BOP")])
 
-missing = [p for p in PORTS if p not in label_done]
-assert not missing, ("ports without a track", missing)
+# ---- phase drivers, centred; one driver pair serves both halves
+STDCELL = {
+    "sg13g2_inv_1": (1.44, {"A": (0.46, 1.685), "Y": (0.97, 2.4)}),
+    "sg13g2_inv_2": (1.92, {"A": (0.445, 1.685), "Y": (1.35, 1.685)}),
+    "sg13g2_and2_1": (2.4, {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.025, 2.65)}),
+    "sg13g2_o21ai_1": (2.4, {"A1": (0.42, 1.72), "A2": (0.93, 1.72), "B1": (1.44, 1.72), "Y": (1.975, 0.9)}),
+    "sg13g2_a22oi_1": (2.88, {"A1": (0.405, 1.81), "B1": (0.93, 2.02), "Y": (1.455, 2.6),
+                              "B2": (1.97, 2.1), "A2": (2.495, 1.7)}),
+    "sg13g2_nand2_1": (1.92, {"B": (0.435, 1.685), "Y": (0.96, 2.6), "A": (1.48, 1.685)}),
+    "sg13g2_dlygate4sd3_1": (4.32, {"A": (0.6, 1.745), "X": (3.84, 2.6)}),
+}
+DRIVERS = [
+    ("XDTB1", "sg13g2_inv_2", dict(Y="TRBb", A="TRB")),
+    ("XDTB2", "sg13g2_inv_2", dict(Y="TRBt", A="TRBb")),
+    ("XDTB3", "sg13g2_dlygate4sd3_1", dict(X="TRBd", A="TRB")),
+    ("XDTB4", "sg13g2_inv_1", dict(Y="TRBdb", A="TRBd")),
+    ("XDTB5", "sg13g2_inv_1", dict(Y="TRBdt", A="TRBdb")),
+    ("XDFB1", "sg13g2_inv_1", dict(Y="FLBb", A="FLB")),
+    ("XDFB2", "sg13g2_inv_1", dict(Y="FLBt", A="FLBb")),
+    ("XDPS1", "sg13g2_inv_2", dict(Y="PSb", A="PS")),
+    ("XDPS2", "sg13g2_inv_2", dict(Y="PSt", A="PSb")),
+    ("XDBR1", "sg13g2_inv_1", dict(Y="BRSTb", A="BRST")),
+    ("XDBR2", "sg13g2_inv_1", dict(Y="BRSTt", A="BRSTb")),
+    ("XDFA1", "sg13g2_inv_1", dict(Y="FLAb", A="FLA")),
+    ("XDFA2", "sg13g2_inv_1", dict(Y="FLAt", A="FLAb")),
+    ("XDTA1", "sg13g2_inv_2", dict(Y="TRAb", A="TRA")),
+    ("XDTA2", "sg13g2_inv_2", dict(Y="TRAt", A="TRAb")),
+    ("XDTA3", "sg13g2_dlygate4sd3_1", dict(X="TRAd", A="TRA")),
+    ("XDTA4", "sg13g2_inv_1", dict(Y="TRAdb", A="TRAd")),
+    ("XDTA5", "sg13g2_inv_1", dict(Y="TRAdt", A="TRAdb")),
+]
+LOGIC = [
+    ("XUP", "sg13g2_and2_1", dict(X="up", A="QH", B="QLB")),
+    ("XEP", "sg13g2_a22oi_1", dict(Y="EPN", A1="PT", A2="up", B1="RES", B2="dn")),
+    ("XENI", "sg13g2_inv_1", dict(Y="EN", A="ENN")),
+    ("XPTB", "sg13g2_inv_1", dict(Y="PTB", A="PT")),
+    ("XRL", "sg13g2_o21ai_1", dict(Y="RESN", A1="DONE", A2="RES", B1="PTB")),
+    ("XDN", "sg13g2_and2_1", dict(X="DONE", A="DONEH", B="DONEL")),
+    ("XRI", "sg13g2_inv_1", dict(Y="RES", A="RESN")),
+    ("XEZ", "sg13g2_and2_1", dict(X="EZ", A="EPN", B="ENN")),
+    ("XEZB", "sg13g2_nand2_1", dict(Y="EZB", A="EPN", B="ENN")),
+    ("XEPI", "sg13g2_inv_1", dict(Y="EP", A="EPN")),
+    ("XEN", "sg13g2_a22oi_1", dict(Y="ENN", A1="PT", A2="dn", B1="RES", B2="up")),
+    ("XDW", "sg13g2_and2_1", dict(X="dn", A="QL", B="QHB")),
+]
+
+
+def stdcell_row(cells, base, pin_channel, port_channel=None, ports=()):
+    """Cells centred on the axis; each pin's stub goes to pin_channel, a port input's to port_channel.
+    Returns the row's ends."""
+    on(top)
+    width = sum(STDCELL[kind][0] for _, kind, _ in cells)
+    x = snap(-width / 2)
+    left = x
+    for _, kind, nets in cells:
+        cell_width, vias = STDCELL[kind]
+        place(layout.cell(kind), x, base)
+        for pin, (px, py) in vias.items():
+            on(top)
+            via("Via1", "Metal1", "Metal2", x + px, base + py, False)
+            net = nets[pin]
+            channel = port_channel if net in ports else pin_channel
+            stub(top, channel, net, x + px, base + py)
+        x += cell_width
+    return left, x
+
+
+def rails(left, right, base, channel):
+    """Rails carried past the row's ends, and on to the supply lanes of channel."""
+    on(top)
+    for x_end, sign in ((left, -1), (right, 1)):
+        for net, y_rail in (("VSS", base), ("DVDD", base + STDCELL_HEIGHT)):
+            x_via = x_end + sign * (0.8 if net == "VSS" else 1.6)
+            rect("Metal1", min(x_end, x_via) - 0.2, y_rail - 0.22, max(x_end, x_via) + 0.2, y_rail + 0.22)
+            via("Via1", "Metal1", "Metal2", x_via, y_rail, False)
+            stub(top, channel, net, x_via, y_rail)
+
+
+left, right = stdcell_row(DRIVERS, DRIVER_BASE, DRIVE_CH, PORT_CH, ("PS", "TRA", "TRB", "FLA", "FLB", "BRST"))
+rails(left, right, DRIVER_BASE, DRIVE_CH)
+# Each driven net climbs to the gate channel on Metal4, so that no stub from below meets a gate's stub
+# coming down from the switch row.
+driven = [lane for lane in DRIVE_CH.lanes if lane in GATE_CH.lanes]
+for k, net in enumerate(driven):
+    column(top, snap(-(len(driven) - 1) * 0.45 + 0.9 * k), [(DRIVE_CH, net), (GATE_CH, net)])
+
+# ---- logic row, with its own channel above; ties join that channel to the halves' logic lanes
+left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH)
+rails(left, right, LOGIC_BASE, LOCAL_CH)
+for net, x_supply in (("VSS", left - 2.2), ("DVDD", right + 2.2)):
+    column(top, x_supply, [(LOCAL_CH, net), (LOGIC_CH, net)])
+TIES = ["QH", "QHB", "DONEH", "EPN", "EN"]
+for k, net in enumerate(TIES):
+    x_tie = -(right + 3.1 + 0.9 * k)
+    column(top, x_tie, [(LOGIC_CH, net), (LOCAL_CH, net)])
+    column(top, -x_tie, [(LOGIC_CH, net), (LOCAL_CH, TWIN[net])])
+for k, net in enumerate(("EZ", "EZB")):
+    column(top, -(right + 3.1 + 0.9 * (len(TIES) + k)), [(LOGIC_CH, net), (LOCAL_CH, net)])
+
+# ---- threshold ladder at the top, its taps' capacitors above it, and its nets down the outer edges
+LADDER_HALF = LADDER_OUTER_L / 2
+ladder_x = -(LADDER_HALF + 5.0 + LADDER_INNER_L) / 2 - 0.5
+RESISTORS = [
+    ("VREFP", "RL1M", LADDER_HALF, ladder_x, 0.0),
+    ("RL1M", "R63", LADDER_HALF, ladder_x + 1.0, 2.0),
+    ("R63", "R57", LADDER_INNER_L, ladder_x + LADDER_HALF + 5.0, 0.0),
+    ("R57", "RL3M", LADDER_HALF, ladder_x + 2.0, 4.0),
+    ("RL3M", "VREFN", LADDER_HALF, ladder_x + 3.0, 6.0),
+]
+for a, b, length, rx, ry in RESISTORS:
+    on(top)
+    place(pcell("rppd", w=fmt(LADDER_W), l=fmt(length), b="0"), rx, LADDER_BASE + ry + LADDER_W, rotation=3)
+    for net, px in ((a, rx - 0.28), (b, rx + length + 0.28)):
+        on(top)
+        via("Via1", "Metal1", "Metal2", px, LADDER_BASE + ry + LADDER_W / 2, False)
+        stub(top, LADDER_CH, net, px, LADDER_BASE + ry + LADDER_W / 2)
+LADDER_CAP_BASE = LADDER_BASE + 7.6 + 3.0
+for net, x_cap in (("R63", -CAP_LADDER - 4.0), ("R57", 4.0)):
+    on(top)
+    place(pcell("cmim", w=fmt(CAP_LADDER), l=fmt(CAP_LADDER)), x_cap, LADDER_CAP_BASE)
+    for lane, offset, top_plate in (("VSS", 1.0, False), (net, 3.0, True)):
+        py = cap_pin(top, x_cap + offset, LADDER_CAP_BASE, top_plate, True)
+        cap_drop(top, x_cap + offset, py, LADDER_CH, lane)
+EDGE = SPINE["DVDD"] - 3.0
+column(top, SPINE["VSS"], [(LADDER_CH, "VSS")])
+for net, x_edge in (("R63", EDGE), ("R57", -EDGE), ("VREFP", EDGE - 2.0), ("VREFN", -EDGE + 2.0)):
+    column(top, x_edge, [(LADDER_CH, net), (UPPER_CH, net)])
+
+# ---- lanes, then labels
+draw_lanes()
+PORT_LANES = {
+    "VIP": ("half", CHARGE_CH, "VIP", 1), "VIN": ("half", CHARGE_CH, "VIP", -1),
+    "BIP": ("half", CHARGE_CH, "BIN", -1), "BIN": ("half", CHARGE_CH, "BIN", 1),
+    "BOP": ("half", CHARGE_CH, "BOP", 1), "BON": ("half", CHARGE_CH, "BOP", -1),
+    "VREFP": ("qcore", LADDER_CH, "VREFP", 1), "VREFN": ("qcore", LADDER_CH, "VREFN", 1),
+    "VCM": ("half", UPPER_CH, "VCM", 1), "PS": ("qcore", PORT_CH, "PS", 1), "PT": ("qcore", LOCAL_CH, "PT", 1),
+    "CK": ("half", LOGIC_CH, "CK", 1), "TRA": ("qcore", PORT_CH, "TRA", 1), "TRB": ("qcore", PORT_CH, "TRB", 1),
+    "FLA": ("qcore", PORT_CH, "FLA", 1), "FLB": ("qcore", PORT_CH, "FLB", 1), "BRST": ("qcore", PORT_CH, "BRST", 1),
+    "QH": ("half", LOGIC_CH, "QH", 1), "QL": ("half", LOGIC_CH, "QH", -1), "DONE": ("qcore", LOCAL_CH, "DONE", 1),
+    "AVDD": ("half", GATE_CH, "AVDD", 1), "DVDD": ("half", GATE_CH, "DVDD", 1), "VSS": ("half", GATE_CH, "VSS", 1),
+}
+on(top)
+for port in PORTS:
+    cell_name, channel, lane, sign = PORT_LANES[port]
+    xs = spans[(cell_name, channel.name, lane)]
+    x_mid = sign * (min(xs) + max(xs)) / 2 if cell_name == "qcore" else sign * min(xs)
+    if cell_name == "qcore":
+        x_mid = (min(xs) + max(xs)) / 2
+    y_lane = channel.y(lane)
+    rect("Metal3.pin", x_mid - 0.14, y_lane - 0.14, x_mid + 0.14, y_lane + 0.14)
+    top.shapes(layer["Metal3.text"]).insert(pya.Text(port, pya.Trans(dbu(x_mid), dbu(y_lane))))
+
+# Metal2 stubs of different nets must keep their space, the halves' stubs seen on both sides
+seen = [(net, x, y0, y1) for cell_name, net, x, y0, y1 in stubs_drawn]
+seen += [(TWIN.get(net, net), -x, y0, y1) for cell_name, net, x, y0, y1 in stubs_drawn if cell_name == "half"]
+seen.sort(key=lambda item: item[1])
+for i, (na, xa, a0, a1) in enumerate(seen):
+    for nb, xb, b0, b1 in seen[i + 1:]:
+        if xb - xa >= 0.5:
+            break
+        if na != nb and a1 + 0.3 > b0 and b1 + 0.3 > a0:
+            print("warning: Metal2 stubs of %s at %.2f and %s at %.2f meet near y %.1f" % (na, xa, nb, xb, max(a0, b0)))
+
+# Metal4 columns must not meet a column of another net
+flat = [(cell_name, x, w, y0, y1) for cell_name, x, w, y0, y1 in columns_drawn]
+flat += [("mirror", -x, w, y0, y1) for cell_name, x, w, y0, y1 in columns_drawn if cell_name == "half"]
+for i, (ca, xa, wa, a0, a1) in enumerate(flat):
+    for cb, xb, wb, b0, b1 in flat[i + 1:]:
+        if abs(xa - xb) < 1e-6 and abs(a0 - b0) < 1e-6:
+            continue
+        if abs(xa - xb) < (wa + wb) / 2 + 0.25 and a1 + 0.3 > b0 and b1 + 0.3 > a0:
+            print("warning: Metal4 columns at %.2f and %.2f meet (%.1f..%.1f, %.1f..%.1f)" % (xa, xb, a0, a1, b0, b1))
 
 # write
 for cell_index in list(layout.each_top_cell()):
@@ -1216,29 +1301,5 @@ for node in view.each_layer():
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(OUT_PNG), exist_ok=True)
-view.save_image(OUT_PNG, 620, 800)
-print("qcore: %.1f x %.1f um, %.0f um2, %d tracks, %d trunks -> %s" % (
-    box.width(), box.height(), box.width() * box.height(), sum(len(t) for t in tracks), len(trunks), OUT_GDS))
-
-if os.environ.get("QCORE_WIRES"):
-    for k, row in enumerate(rows):
-        print("%-16s base %6.1f height %4.1f, channel above %4.1f + %4.1f um, %d + %d tracks" % (
-            row.name, bases[k], row.height, half_heights[2 * k], half_heights[2 * k + 1],
-            len(tracks[2 * k]), len(tracks[2 * k + 1])))
-
-# wire lengths of the nets named in QCORE_WIRES (comma separated), for floorplan work
-if os.environ.get("QCORE_WIRES"):
-    for net in os.environ["QCORE_WIRES"].split(","):
-        m3 = sum(x1 - x0 for placed in tracks for _, n, x0, x1 in placed if n == net)
-        trunk = 0.0
-        if net in trunks:
-            x, lo, hi = trunks[net]
-            trunk = track_y(hi, net) - track_y(lo, net)
-        m4 = sum(cap_base + y - track_y(top_half, n) for n, x, y in cap_pins if n == net)
-        m2 = 0.0
-        for k, row in enumerate(rows):
-            for n, x, y, direction in row.pins:
-                if n == net:
-                    index = 2 * k if direction == "up" else 2 * k - 1
-                    m2 += abs(bases[k] + y - track_y(index, n))
-        print("%s: M3 %.0f, trunk %.0f, cap stubs %.0f, M2 %.0f um" % (net, m3, trunk, m4, m2))
+view.save_image(OUT_PNG, 800, 800)
+print("qcore: %.1f x %.1f um, %.0f um2 -> %s" % (box.width(), box.height(), box.width() * box.height(), OUT_GDS))
