@@ -644,15 +644,16 @@ DRIVE_CH = Channel("drive", ["VSS", "DVDD", "PSb", "PSt", "TRAd", "TRBd", "TRAt"
 GATE_CH = Channel("gate", ["PSb", "PSt", "TRAt", "TRAb", "TRAdt", "TRAdb", "FLAt", "FLAb",
                            "TRBt", "TRBb", "TRBdt", "TRBdb", "FLBt", "FLBb", "BRSTt", "BRSTb", "DVDD", "P",
                            "VSS", "G", "AVDD"])
-CHARGE_CH = Channel("charge", ["VSS", "VCM", "RABP", "RBBP", "BIN", "VCM#2", "RATP", "RBTP", "BOP", "BONx",
-                               "BOPx", "VSS#2", "TP", "VIP", "GD", "G", "P", "CBB", "AVDD", "CBT", "BH1P",
+CHARGE_CH = Channel("charge", ["VSS", "VCM", "RABP", "RBBP", "BIN", "VCM#2", "RATP", "RBTP", "BOP", "VSS#4",
+                               "BONx", "BOPx", "VSS#2", "TP", "VIP", "GD", "G", "P", "CBB", "AVDD", "CBT", "BH1P",
                                "VSS#3"])
-UPPER_CH = Channel("upper", ["VSS", "BN", "BP", "GN", "GP", "R57", "R63", "VSS#2", "TNx", "TPx", "VSS#3",
-                             "CLKB", "DVDD", "VCM", "VREFN", "VREFP", "AVDD", "BD2P", "BD1P"])
+UPPER_CH = Channel("upper", ["VSS", "BN", "BP", "GN", "GP", "R57", "R63", "VSS#2", "TNx", "VSS#4", "TPx",
+                             "VSS#3", "CLKB", "DVDD", "VCM", "AVDD", "BD2P"])
+DAC_CH = Channel("dac", ["BD1P", "VREFP", "VREFN", "VCM", "AVDD", "VSS"])
 RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CK"])
 LOGIC_CH = Channel("logic", ["VSS", "DVDD", "CK", "DONEH", "QHB", "QH", "EN", "EPN", "EZ", "EZB"])
-LOCAL_CH = Channel("local", ["VSS", "DVDD", "QH", "QLB", "QHB", "QL", "up", "dn", "PT", "PTB", "RES", "RESN", "DONE", "DONEH",
-                             "DONEL", "EPN", "ENN", "EP", "EN", "EZ", "EZB"])
+LOCAL_CH = Channel("local", ["VSS", "DVDD", "QH", "QL", "QHB", "QLB", "up", "dn", "PT", "PTB", "RES", "RESN", "DONE",
+                             "DONEH", "DONEL", "EPN", "ENN", "EP", "EN", "EZ", "EZB"])
 LADDER_CH = Channel("ladder", ["VSS", "VREFP", "RL1M", "R63", "R57", "RL3M", "VREFN"])
 
 TOP_LANES = {("port", lane) for lane in PORT_CH.lanes} | {("drive", lane) for lane in DRIVE_CH.lanes} | {("local", lane) for lane in LOCAL_CH.lanes} | \
@@ -704,7 +705,7 @@ def draw_lanes():
         channel = CHANNELS[channel_name]
         net = net_of(lane)
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-        if cell is half and net not in SIDED and channel is not RG_CH:
+        if cell is half and net not in SIDED and channel not in (RG_CH, DAC_CH):
             x1 = 0.0
         if x1 - x0 < TRACK_MIN:
             x0 = x1 - TRACK_MIN
@@ -808,6 +809,8 @@ y += UPPER_CH.height + 0.9
 COMPARATOR_BASE = y
 RG_CH.base = COMPARATOR_BASE + 4.0 + 0.9
 y += BLOCK_HEIGHT + 0.9
+DAC_BASE = y - 0.9 - 0.55 - 4.0
+DAC_CH.base = DAC_BASE - 0.9 - DAC_CH.height
 LOGIC_CH.base = y
 y += LOGIC_CH.height + 0.5
 LOGIC_BASE = y
@@ -817,7 +820,7 @@ y += LOCAL_CH.height + 0.8
 LADDER_CH.base = y
 y += LADDER_CH.height + 0.9
 LADDER_BASE = y
-CHANNELS = {c.name: c for c in (PORT_CH, DRIVE_CH, GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, LOGIC_CH, LOCAL_CH, LADDER_CH)}
+CHANNELS = {c.name: c for c in (PORT_CH, DRIVE_CH, GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, DAC_CH, LOGIC_CH, LOCAL_CH, LADDER_CH)}
 
 
 def wire_pins(cell, pins, stripes, gates, taps):
@@ -869,8 +872,9 @@ switch_pins += pins
 HOLD_LEFT = x
 
 # bootstrapped sampling switch: the switch first, its boost devices beside it
-boot_n = [dev("XMS", "n", W_BOOT_SW, L_BOOT, "TP", "G", "VIP"),
-          dev("XM9", "n", W_BOOT_M9, L_BOOT, "VIP", "G", "CBB"),
+# TP's stripe faces away from the boost devices, and VIP's stripes stand between them and TP.
+boot_n = [dev("XMS", "n", W_BOOT_SW, L_BOOT, "VIP", "G", "TP"),
+          dev("XM9", "n", W_BOOT_M9, L_BOOT, "CBB", "G", "VIP"),
           dev("XM7", "n", W_BOOT_M7, L_BOOT, "CBB", "PSt", "P"),
           dev("XM1", "n", W_BOOT_M1, L_BOOT, "CBB", "PSb", "VSS"),
           dev("XM5", "n", W_BOOT_M5, L_BOOT, "VSS", "PSb", "GD"),
@@ -985,18 +989,22 @@ for net, px, py, down in array_pins:
         continue
     if down:
         cap_drop(half, px, py, CHARGE_CH, "VSS#3" if net == "VSS" else net)
+    elif net == "BD1P":
+        cap_drop(half, px, py, DAC_CH, net)
+        BD1P_X = px
     else:
         cap_drop(half, px, py, UPPER_CH, net)
 TP_UP = [(px, py) for net, px, py, down in array_pins if net == "TP" and not down][0]
 
-# side column: the boot capacitor at the bottom, the replica plates of CH above it
-SIDE_RIGHT = cap_x(0) - 0.6 - 2.4
-SIDE_LEFT = SIDE_RIGHT - CAP_BOOT
+# the boot capacitor stands over its own devices, CH's replica plates beside the array
+boot_cap_x = snap((SWITCH_LEFT + BOOT_RIGHT) / 2 - CAP_BOOT / 2)
 on(half)
-place(pcell("cmim", w=fmt(CAP_BOOT), l=fmt(CAP_BOOT)), SIDE_LEFT, ARRAY_BASE)
+place(pcell("cmim", w=fmt(CAP_BOOT), l=fmt(CAP_BOOT)), boot_cap_x, ARRAY_BASE)
 for net, offset, top_plate in (("CBB", 1.0, False), ("CBT", 3.0, True)):
-    py = cap_pin(half, SIDE_LEFT + offset, ARRAY_BASE, top_plate, True)
-    cap_drop(half, SIDE_LEFT + offset, py, CHARGE_CH, net)
+    py = cap_pin(half, boot_cap_x + offset, ARRAY_BASE, top_plate, True)
+    cap_drop(half, boot_cap_x + offset, py, CHARGE_CH, net)
+SIDE_RIGHT = cap_x(0) - 0.6 - 2.4
+SIDE_LEFT = SIDE_RIGHT - CAP_REPLICA
 replica_y = ARRAY_TOP - CAP_REPLICA
 gn_y = replica_y - CAP_GAP_Y - 1.2 - CAP_REPLICA
 for y_cap, pins in ((replica_y, (("BP", 1.0, False), ("GP", 3.0, True))),
@@ -1037,18 +1045,23 @@ wire_pins(half, replica_pins, UPPER_CH, RG_CH, UPPER_CH)
 REPLICA_LEFT = x
 column(half, clkb_x - 1.2, [(UPPER_CH, "CLKB"), (RG_CH, "CLKB")])
 
+# C_DAC2's gates beside the replica devices; C_DAC1's switches at the top of the row, next to the logic
+hold_pins, x = group(half, [dev("XB2PN", "n", W_DAC2_HOLD, L_HOLD, "BD2P", "DVDD", "VCM")], x - GROUP_GAP,
+                     COMPARATOR_BASE, "n", "VSS", flipped=True)
+pins, x = group(half, [dev("XB2PP", "p", W_DAC2_HOLD, L_HOLD, "BD2P", "VSS", "VCM")], x - GROUP_GAP,
+                COMPARATOR_BASE, "p", "AVDD", flipped=True)
+hold_pins += pins
+wire_pins(half, hold_pins, UPPER_CH, RG_CH, UPPER_CH)
 dac_n = [dev("XB1PN", "n", W_DAC1_N, L_DAC1_N, "BD1P", "EN", "VREFN"),
-         dev("XB1PZN", "n", W_DAC1_Z, L_DAC1_Z, "BD1P", "EZ", "VCM", 2),
-         dev("XB2PN", "n", W_DAC2_HOLD, L_HOLD, "BD2P", "DVDD", "VCM")]
-dac_p = [dev("XB2PP", "p", W_DAC2_HOLD, L_HOLD, "BD2P", "VSS", "VCM"),
-         dev("XB1PZP", "p", W_DAC1_Z, L_DAC1_Z, "BD1P", "EZB", "VCM", 2),
+         dev("XB1PZN", "n", W_DAC1_Z, L_DAC1_Z, "BD1P", "EZ", "VCM", 2)]
+dac_p = [dev("XB1PZP", "p", W_DAC1_Z, L_DAC1_Z, "BD1P", "EZB", "VCM", 2),
          dev("XB1PP", "p", W_DAC1_P, L_DAC1_P, "BD1P", "EPN", "VREFP")]
-pins, x = group(half, dac_n, x - GROUP_GAP, COMPARATOR_BASE, "n", "VSS", flipped=True)
+x = BLOCK_X - BLOCK_WIDTH / 2 - 1.5
+pins, x = group(half, dac_n, x, DAC_BASE, "n", "VSS", flipped=True)
 dac_pins = pins
-pins, x = group(half, dac_p, x - GROUP_GAP, COMPARATOR_BASE, "p", "AVDD", flipped=True)
+pins, x = group(half, dac_p, x - GROUP_GAP, DAC_BASE, "p", "AVDD", flipped=True)
 dac_pins += pins
-DAC_LEFT = x
-wire_pins(half, dac_pins, UPPER_CH, LOGIC_CH, UPPER_CH)
+wire_pins(half, dac_pins, DAC_CH, LOGIC_CH, DAC_CH)
 
 # block ports: inputs to the top cell's crossing lanes, replica plates below, the rest above
 for net, points in block_ports.items():
@@ -1061,13 +1074,13 @@ for net, points in block_ports.items():
             stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CK"}.get(net, net), px, py)
 
 # clock to the replica gates, supplies of the replica gates' lanes to the spines
-column(half, REPLICA_LEFT + 0.1, [(RG_CH, "CK"), (LOGIC_CH, "CK")])
+column(half, BLOCK_X - BLOCK_WIDTH / 2 - 0.9, [(RG_CH, "CK"), (LOGIC_CH, "CK")])
 
 # supply spines: every supply lane of the half reaches its spine
 spine_top = LADDER_CH.y("VSS") + 1.0
 spine_bottom = GATE_CH.base
 for net, x_spine in SPINE.items():
-    ends = [(channel, lane) for channel in (GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, LOGIC_CH)
+    ends = [(channel, lane) for channel in (GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, DAC_CH, LOGIC_CH)
             for lane in channel.lanes if net_of(lane) == net]
     column(half, x_spine, ends, y_extra=(spine_bottom, spine_top), width=SPINE_WIDTH)
 # shields are drawn from the spine to the axis even where nothing lands on them
@@ -1234,8 +1247,13 @@ for net, x_cap in (("R63", -CAP_LADDER - 4.0), ("R57", 4.0)):
         cap_drop(top, x_cap + offset, py, LADDER_CH, lane)
 EDGE = SPINE["DVDD"] - 3.0
 column(top, SPINE["VSS"], [(LADDER_CH, "VSS")])
-for net, x_edge in (("R63", EDGE), ("R57", -EDGE), ("VREFP", EDGE - 2.0), ("VREFN", -EDGE + 2.0)):
+# The taps' lanes below reach the axis, so one column each will do; the references' lanes stop at the
+# comparators, so each side takes its own.
+for net, x_edge in (("R63", EDGE), ("R57", -EDGE)):
     column(top, x_edge, [(LADDER_CH, net), (UPPER_CH, net)])
+for net, x_edge in (("VREFP", EDGE - 2.0), ("VREFN", EDGE - 4.0)):
+    for sign in (1, -1):
+        column(top, sign * x_edge, [(LADDER_CH, net), (DAC_CH, net)])
 
 # ---- lanes, then labels
 draw_lanes()
@@ -1277,7 +1295,7 @@ flat = [(cell_name, x, w, y0, y1) for cell_name, x, w, y0, y1 in columns_drawn]
 flat += [("mirror", -x, w, y0, y1) for cell_name, x, w, y0, y1 in columns_drawn if cell_name == "half"]
 for i, (ca, xa, wa, a0, a1) in enumerate(flat):
     for cb, xb, wb, b0, b1 in flat[i + 1:]:
-        if abs(xa - xb) < 1e-6 and abs(a0 - b0) < 1e-6:
+        if abs(xa - xb) < 1e-6:
             continue
         if abs(xa - xb) < (wa + wb) / 2 + 0.25 and a1 + 0.3 > b0 and b1 + 0.3 > a0:
             print("warning: Metal4 columns at %.2f and %.2f meet (%.1f..%.1f, %.1f..%.1f)" % (xa, xb, a0, a1, b0, b1))
