@@ -610,8 +610,8 @@ half = layout.create_cell("half")
 
 TWIN = dict(TP="TN", RATP="RATN", RABP="RABN", RBTP="RBTN", RBBP="RBBN", BIN="BIP", BOP="BON", VIP="VIN",
             BD1P="BD1N", BH1P="BH1N", BD2P="BD2N", EPN="ENN", EN="EP", QH="QL", QHB="QLB", DONEH="DONEL",
-            G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN", CLKB="CLKB")
-# nets local to one half: their lanes stop short of the axis
+            EZ="EZ", EZB="EZB", CKH="CKL", G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN", CLKB="CLKB")
+# nets local to one half, and nets that each half takes on its own: their lanes stop short of the axis
 SIDED = set(TWIN)
 
 LANE = 0.6
@@ -623,14 +623,15 @@ SPINE_WIDTH = 1.2
 
 
 class Channel:
-    def __init__(self, name, lanes):
+    def __init__(self, name, lanes, pitch=LANE):
         self.name = name
         self.lanes = lanes
-        self.height = 2 * LANE_EDGE + (len(lanes) - 1) * LANE
+        self.pitch = pitch
+        self.height = 2 * LANE_EDGE + (len(lanes) - 1) * pitch
         self.base = None
 
     def y(self, lane):
-        return self.base + LANE_EDGE + self.lanes.index(lane) * LANE
+        return self.base + LANE_EDGE + self.lanes.index(lane) * self.pitch
 
 
 def net_of(lane):
@@ -650,10 +651,12 @@ CHARGE_CH = Channel("charge", ["VSS", "VCM", "RABP", "RBBP", "BIN", "VCM#2", "RA
 UPPER_CH = Channel("upper", ["VSS", "BN", "BP", "GN", "GP", "R57", "R63", "VSS#2", "TNx", "VSS#4", "TPx",
                              "VSS#3", "CLKB", "DVDD", "VCM", "AVDD", "BD2P"])
 DAC_CH = Channel("dac", ["BD1P", "VREFP", "VREFN", "VCM", "AVDD", "VSS"])
-RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CK"])
-LOGIC_CH = Channel("logic", ["VSS", "DVDD", "CK", "DONEH", "QHB", "QH", "EN", "EPN", "EZ", "EZB"])
-LOCAL_CH = Channel("local", ["VSS", "DVDD", "QH", "QL", "QHB", "QLB", "up", "dn", "PT", "PTB", "RES", "RESN", "DONE",
-                             "DONEH", "DONEL", "EPN", "ENN", "EP", "EN", "EZ", "EZB"])
+RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CKH"])
+# EZ and EZB move in opposite directions, so a supply lane stands between them.
+LOGIC_CH = Channel("logic", ["CKH", "VSS", "DONEH", "QHB", "QH", "DVDD", "EN", "EPN", "EZ", "VSS#2", "EZB",
+                             "DVDD#2"], pitch=0.9)
+LOCAL_CH = Channel("local", ["EZ", "VSS", "EZB", "DVDD", "EPN", "ENN", "EN", "EP", "CK", "PT", "RES", "up", "dn",
+                             "QH", "QL", "QHB", "QLB", "PTB", "RESN", "DONE", "DONEH", "DONEL"], pitch=0.9)
 LADDER_CH = Channel("ladder", ["VSS", "VREFP", "RL1M", "R63", "R57", "RL3M", "VREFN"])
 
 TOP_LANES = {("port", lane) for lane in PORT_CH.lanes} | {("drive", lane) for lane in DRIVE_CH.lanes} | {("local", lane) for lane in LOCAL_CH.lanes} | \
@@ -1029,12 +1032,12 @@ replica_n = [dev("XMGPN", "n", W_REPLICA_RST, L_LOGIC, "GP", "CLKB", "R63"),
              dev("XMBPN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "R63"),
              dev("XMGNN", "n", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "R57"),
              dev("XMBNN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "R57"),
-             dev("XMIN", "n", W_CLKINV_N, L_LOGIC, "CLKB", "CK", "VSS")]
-replica_p = [dev("XMIP", "p", W_CLKINV_P, L_LOGIC, "CLKB", "CK", "DVDD"),
+             dev("XMIN", "n", W_CLKINV_N, L_LOGIC, "CLKB", "CKH", "VSS")]
+replica_p = [dev("XMIP", "p", W_CLKINV_P, L_LOGIC, "CLKB", "CKH", "DVDD"),
              dev("XMBNP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "R57"),
-             dev("XMGNP", "p", W_REPLICA_RST, L_LOGIC, "GN", "CK", "R57"),
+             dev("XMGNP", "p", W_REPLICA_RST, L_LOGIC, "GN", "CKH", "R57"),
              dev("XMBPP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "R63"),
-             dev("XMGPP", "p", W_REPLICA_RST, L_LOGIC, "GP", "CK", "R63")]
+             dev("XMGPP", "p", W_REPLICA_RST, L_LOGIC, "GP", "CKH", "R63")]
 x = BLOCK_X - BLOCK_WIDTH / 2 - 1.5
 pins, x = group(half, replica_n, x, COMPARATOR_BASE, "n", "VSS", flipped=True)
 replica_pins = pins
@@ -1071,10 +1074,10 @@ for net, points in block_ports.items():
         if net in ("GP", "GN"):
             stub(half, UPPER_CH, net, px, py)
         else:
-            stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CK"}.get(net, net), px, py)
+            stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CKH"}.get(net, net), px, py)
 
 # clock to the replica gates, supplies of the replica gates' lanes to the spines
-column(half, BLOCK_X - BLOCK_WIDTH / 2 - 0.9, [(RG_CH, "CK"), (LOGIC_CH, "CK")])
+column(half, BLOCK_X - BLOCK_WIDTH / 2 - 0.9, [(RG_CH, "CKH"), (LOGIC_CH, "CKH")])
 
 # supply spines: every supply lane of the half reaches its spine
 spine_top = LADDER_CH.y("VSS") + 1.0
@@ -1132,6 +1135,7 @@ STDCELL = {
                               "B2": (1.97, 2.1), "A2": (2.495, 1.7)}),
     "sg13g2_nand2_1": (1.92, {"B": (0.435, 1.685), "Y": (0.96, 2.6), "A": (1.48, 1.685)}),
     "sg13g2_dlygate4sd3_1": (4.32, {"A": (0.6, 1.745), "X": (3.84, 2.6)}),
+    "sg13g2_buf_4": (3.84, {"X": (1.895, 2.6), "A": (2.925, 1.68)}),
 }
 DRIVERS = [
     ("XDTB1", "sg13g2_inv_2", dict(Y="TRBb", A="TRB")),
@@ -1153,7 +1157,9 @@ DRIVERS = [
     ("XDTA4", "sg13g2_inv_1", dict(Y="TRAdb", A="TRAd")),
     ("XDTA5", "sg13g2_inv_1", dict(Y="TRAdt", A="TRAdb")),
 ]
+# each comparator's clock buffer at its end of the row
 LOGIC = [
+    ("XCKH", "sg13g2_buf_4", dict(X="CKH", A="CK")),
     ("XUP", "sg13g2_and2_1", dict(X="up", A="QH", B="QLB")),
     ("XEP", "sg13g2_a22oi_1", dict(Y="EPN", A1="PT", A2="up", B1="RES", B2="dn")),
     ("XENI", "sg13g2_inv_1", dict(Y="EN", A="ENN")),
@@ -1166,12 +1172,13 @@ LOGIC = [
     ("XEPI", "sg13g2_inv_1", dict(Y="EP", A="EPN")),
     ("XEN", "sg13g2_a22oi_1", dict(Y="ENN", A1="PT", A2="dn", B1="RES", B2="up")),
     ("XDW", "sg13g2_and2_1", dict(X="dn", A="QL", B="QHB")),
+    ("XCKL", "sg13g2_buf_4", dict(X="CKL", A="CK")),
 ]
 
 
-def stdcell_row(cells, base, pin_channel, port_channel=None, ports=()):
-    """Cells centred on the axis; each pin's stub goes to pin_channel, a port input's to port_channel.
-    Returns the row's ends."""
+def stdcell_row(cells, base, pin_channel, port_channel=None, ports={}):
+    """Cells centred on the axis; each pin's stub goes to pin_channel, or, for a net in ports, to that
+    net's lane in port_channel. Returns the row's ends."""
     on(top)
     width = sum(STDCELL[kind][0] for _, kind, _ in cells)
     x = snap(-width / 2)
@@ -1183,8 +1190,10 @@ def stdcell_row(cells, base, pin_channel, port_channel=None, ports=()):
             on(top)
             via("Via1", "Metal1", "Metal2", x + px, base + py, False)
             net = nets[pin]
-            channel = port_channel if net in ports else pin_channel
-            stub(top, channel, net, x + px, base + py)
+            if net in ports:
+                stub(top, port_channel, ports[net], x + px, base + py)
+            else:
+                stub(top, pin_channel, net, x + px, base + py)
         x += cell_width
     return left, x
 
@@ -1200,7 +1209,7 @@ def rails(left, right, base, channel):
             stub(top, channel, net, x_via, y_rail)
 
 
-left, right = stdcell_row(DRIVERS, DRIVER_BASE, DRIVE_CH, PORT_CH, ("PS", "TRA", "TRB", "FLA", "FLB", "BRST"))
+left, right = stdcell_row(DRIVERS, DRIVER_BASE, DRIVE_CH, PORT_CH, {net: net for net in PORT_CH.lanes})
 rails(left, right, DRIVER_BASE, DRIVE_CH)
 # Each driven net climbs to the gate channel on Metal4, so that no stub from below meets a gate's stub
 # coming down from the switch row.
@@ -1209,17 +1218,16 @@ for k, net in enumerate(driven):
     column(top, snap(-(len(driven) - 1) * 0.45 + 0.9 * k), [(DRIVE_CH, net), (GATE_CH, net)])
 
 # ---- logic row, with its own channel above; ties join that channel to the halves' logic lanes
-left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH)
+left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH, LOGIC_CH, {"CKH": "CKH", "CKL": "CKH"})
 rails(left, right, LOGIC_BASE, LOCAL_CH)
 for net, x_supply in (("VSS", left - 2.2), ("DVDD", right + 2.2)):
     column(top, x_supply, [(LOCAL_CH, net), (LOGIC_CH, net)])
-TIES = ["QH", "QHB", "DONEH", "EPN", "EN"]
+# C_DAC1's zero gates are fed from each side's own tie, not along the axis, to keep EZ and EZB short.
+TIES = ["QH", "EZ", "QHB", "DONEH", "EZB", "EPN", "EN"]
 for k, net in enumerate(TIES):
     x_tie = -(right + 3.1 + 0.9 * k)
     column(top, x_tie, [(LOGIC_CH, net), (LOCAL_CH, net)])
     column(top, -x_tie, [(LOGIC_CH, net), (LOCAL_CH, TWIN[net])])
-for k, net in enumerate(("EZ", "EZB")):
-    column(top, -(right + 3.1 + 0.9 * (len(TIES) + k)), [(LOGIC_CH, net), (LOCAL_CH, net)])
 
 # ---- threshold ladder at the top, its taps' capacitors above it, and its nets down the outer edges
 LADDER_HALF = LADDER_OUTER_L / 2
@@ -1263,7 +1271,7 @@ PORT_LANES = {
     "BOP": ("half", CHARGE_CH, "BOP", 1), "BON": ("half", CHARGE_CH, "BOP", -1),
     "VREFP": ("qcore", LADDER_CH, "VREFP", 1), "VREFN": ("qcore", LADDER_CH, "VREFN", 1),
     "VCM": ("half", UPPER_CH, "VCM", 1), "PS": ("qcore", PORT_CH, "PS", 1), "PT": ("qcore", LOCAL_CH, "PT", 1),
-    "CK": ("half", LOGIC_CH, "CK", 1), "TRA": ("qcore", PORT_CH, "TRA", 1), "TRB": ("qcore", PORT_CH, "TRB", 1),
+    "CK": ("qcore", LOCAL_CH, "CK", 1), "TRA": ("qcore", PORT_CH, "TRA", 1), "TRB": ("qcore", PORT_CH, "TRB", 1),
     "FLA": ("qcore", PORT_CH, "FLA", 1), "FLB": ("qcore", PORT_CH, "FLB", 1), "BRST": ("qcore", PORT_CH, "BRST", 1),
     "QH": ("half", LOGIC_CH, "QH", 1), "QL": ("half", LOGIC_CH, "QH", -1), "DONE": ("qcore", LOCAL_CH, "DONE", 1),
     "AVDD": ("half", GATE_CH, "AVDD", 1), "DVDD": ("half", GATE_CH, "DVDD", 1), "VSS": ("half", GATE_CH, "VSS", 1),
