@@ -79,7 +79,9 @@ XBR BRSTi NCS flnone DVDD VSS sg13g2_and2_1
 * output drivers
 XOPS PS TE DVDD VSS sg13g2_buf_2
 XOPT PT PTi DVDD VSS sg13g2_buf_2
-XOCK CK CKi DVDD VSS sg13g2_buf_2
+* CK drives both comparators' clock wires and gates in qcore (about 80 fF drawn): buf_8 gives it a 0.15 ns
+* edge at cold, where buf_2 gave 0.5 ns and 2.10 ns of decision time.
+XOCK CK CKi DVDD VSS sg13g2_buf_8
 XOCD CKD c0 DVDD VSS sg13g2_buf_4
 XOTA TRA TRAi DVDD VSS sg13g2_buf_2
 XOTB TRB TRBi DVDD VSS sg13g2_buf_2

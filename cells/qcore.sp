@@ -114,13 +114,8 @@ XCL2 R57 VSS cap_cmim w=25u l=25u
 
 * comparators
 * CH decides y > +0.06 V (V = +1), CL decides y < -0.06 V (V = -1). Each top plate sees one INP and one INN.
-* Each comparator has its own clock buffer beside it: CK then carries two buffer inputs, and each buffer
-* drives its comparator's drawn clock wire (about 20 fF) and gates with an edge near 0.1 ns at cold, where
-* phasegen's buf_2 gave 0.5 ns through the whole clock wire.
-XCKH CKH CK DVDD VSS sg13g2_buf_4
-XCKL CKL CK DVDD VSS sg13g2_buf_4
-XCH TP TN R63 R57 CKH QH QHB DONEH DVDD VSS comparator
-XCL TN TP R63 R57 CKL QL QLB DONEL DVDD VSS comparator
+XCH TP TN R63 R57 CK QH QHB DONEH DVDD VSS comparator
+XCL TN TP R63 R57 CK QL QLB DONEL DVDD VSS comparator
 XDN DONE DONEH DONEL DVDD VSS sg13g2_and2_1
 
 * bottom-plate logic

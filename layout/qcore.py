@@ -610,7 +610,7 @@ half = layout.create_cell("half")
 
 TWIN = dict(TP="TN", RATP="RATN", RABP="RABN", RBTP="RBTN", RBBP="RBBN", BIN="BIP", BOP="BON", VIP="VIN",
             BD1P="BD1N", BH1P="BH1N", BD2P="BD2N", EPN="ENN", EN="EP", QH="QL", QHB="QLB", DONEH="DONEL",
-            EZ="EZ", EZB="EZB", CKH="CKL", G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN", CLKB="CLKB")
+            EZ="EZ", EZB="EZB", G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN", CLKB="CLKB")
 # nets local to one half, and nets that each half takes on its own: their lanes stop short of the axis
 SIDED = set(TWIN)
 
@@ -651,11 +651,11 @@ CHARGE_CH = Channel("charge", ["VSS", "VCM", "RABP", "RBBP", "BIN", "VCM#2", "RA
 UPPER_CH = Channel("upper", ["VSS", "BN", "BP", "GN", "GP", "R57", "R63", "VSS#2", "TNx", "VSS#4", "TPx",
                              "VSS#3", "CLKB", "DVDD", "VCM", "AVDD", "BD2P"])
 DAC_CH = Channel("dac", ["BD1P", "VREFP", "VREFN", "VCM", "AVDD", "VSS"])
-RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CKH"])
+RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CK"])
 # EZ and EZB move in opposite directions, so a supply lane stands between them.
-LOGIC_CH = Channel("logic", ["CKH", "VSS", "DONEH", "QHB", "QH", "DVDD", "EN", "EPN", "EZ", "VSS#2", "EZB",
+LOGIC_CH = Channel("logic", ["CK", "VSS", "DONEH", "QHB", "QH", "DVDD", "EN", "EPN", "EZ", "VSS#2", "EZB",
                              "DVDD#2"], pitch=0.9)
-LOCAL_CH = Channel("local", ["EZ", "VSS", "EZB", "DVDD", "EPN", "ENN", "EN", "EP", "CK", "PT", "RES", "up", "dn",
+LOCAL_CH = Channel("local", ["EZ", "VSS", "EZB", "DVDD", "EPN", "ENN", "EN", "EP", "PT", "RES", "up", "dn",
                              "QH", "QL", "QHB", "QLB", "PTB", "RESN", "DONE", "DONEH", "DONEL"], pitch=0.9)
 LADDER_CH = Channel("ladder", ["VSS", "VREFP", "RL1M", "R63", "R57", "RL3M", "VREFN"])
 
@@ -1032,12 +1032,12 @@ replica_n = [dev("XMGPN", "n", W_REPLICA_RST, L_LOGIC, "GP", "CLKB", "R63"),
              dev("XMBPN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "R63"),
              dev("XMGNN", "n", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "R57"),
              dev("XMBNN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "R57"),
-             dev("XMIN", "n", W_CLKINV_N, L_LOGIC, "CLKB", "CKH", "VSS")]
-replica_p = [dev("XMIP", "p", W_CLKINV_P, L_LOGIC, "CLKB", "CKH", "DVDD"),
+             dev("XMIN", "n", W_CLKINV_N, L_LOGIC, "CLKB", "CK", "VSS")]
+replica_p = [dev("XMIP", "p", W_CLKINV_P, L_LOGIC, "CLKB", "CK", "DVDD"),
              dev("XMBNP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "R57"),
-             dev("XMGNP", "p", W_REPLICA_RST, L_LOGIC, "GN", "CKH", "R57"),
+             dev("XMGNP", "p", W_REPLICA_RST, L_LOGIC, "GN", "CK", "R57"),
              dev("XMBPP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "R63"),
-             dev("XMGPP", "p", W_REPLICA_RST, L_LOGIC, "GP", "CKH", "R63")]
+             dev("XMGPP", "p", W_REPLICA_RST, L_LOGIC, "GP", "CK", "R63")]
 x = BLOCK_X - BLOCK_WIDTH / 2 - 1.5
 pins, x = group(half, replica_n, x, COMPARATOR_BASE, "n", "VSS", flipped=True)
 replica_pins = pins
@@ -1074,10 +1074,10 @@ for net, points in block_ports.items():
         if net in ("GP", "GN"):
             stub(half, UPPER_CH, net, px, py)
         else:
-            stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CKH"}.get(net, net), px, py)
+            stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CK"}.get(net, net), px, py)
 
 # clock to the replica gates, supplies of the replica gates' lanes to the spines
-column(half, BLOCK_X - BLOCK_WIDTH / 2 - 0.9, [(RG_CH, "CKH"), (LOGIC_CH, "CKH")])
+column(half, BLOCK_X - BLOCK_WIDTH / 2 - 0.9, [(RG_CH, "CK"), (LOGIC_CH, "CK")])
 
 # supply spines: every supply lane of the half reaches its spine
 spine_top = LADDER_CH.y("VSS") + 1.0
@@ -1135,7 +1135,6 @@ STDCELL = {
                               "B2": (1.97, 2.1), "A2": (2.495, 1.7)}),
     "sg13g2_nand2_1": (1.92, {"B": (0.435, 1.685), "Y": (0.96, 2.6), "A": (1.48, 1.685)}),
     "sg13g2_dlygate4sd3_1": (4.32, {"A": (0.6, 1.745), "X": (3.84, 2.6)}),
-    "sg13g2_buf_4": (3.84, {"X": (1.895, 2.6), "A": (2.925, 1.68)}),
 }
 DRIVERS = [
     ("XDTB1", "sg13g2_inv_2", dict(Y="TRBb", A="TRB")),
@@ -1157,9 +1156,7 @@ DRIVERS = [
     ("XDTA4", "sg13g2_inv_1", dict(Y="TRAdb", A="TRAd")),
     ("XDTA5", "sg13g2_inv_1", dict(Y="TRAdt", A="TRAdb")),
 ]
-# each comparator's clock buffer at its end of the row
 LOGIC = [
-    ("XCKH", "sg13g2_buf_4", dict(X="CKH", A="CK")),
     ("XUP", "sg13g2_and2_1", dict(X="up", A="QH", B="QLB")),
     ("XEP", "sg13g2_a22oi_1", dict(Y="EPN", A1="PT", A2="up", B1="RES", B2="dn")),
     ("XENI", "sg13g2_inv_1", dict(Y="EN", A="ENN")),
@@ -1172,7 +1169,6 @@ LOGIC = [
     ("XEPI", "sg13g2_inv_1", dict(Y="EP", A="EPN")),
     ("XEN", "sg13g2_a22oi_1", dict(Y="ENN", A1="PT", A2="dn", B1="RES", B2="up")),
     ("XDW", "sg13g2_and2_1", dict(X="dn", A="QL", B="QHB")),
-    ("XCKL", "sg13g2_buf_4", dict(X="CKL", A="CK")),
 ]
 
 
@@ -1218,7 +1214,7 @@ for k, net in enumerate(driven):
     column(top, snap(-(len(driven) - 1) * 0.45 + 0.9 * k), [(DRIVE_CH, net), (GATE_CH, net)])
 
 # ---- logic row, with its own channel above; ties join that channel to the halves' logic lanes
-left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH, LOGIC_CH, {"CKH": "CKH", "CKL": "CKH"})
+left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH)
 rails(left, right, LOGIC_BASE, LOCAL_CH)
 for net, x_supply in (("VSS", left - 2.2), ("DVDD", right + 2.2)):
     column(top, x_supply, [(LOCAL_CH, net), (LOGIC_CH, net)])
@@ -1271,7 +1267,7 @@ PORT_LANES = {
     "BOP": ("half", CHARGE_CH, "BOP", 1), "BON": ("half", CHARGE_CH, "BOP", -1),
     "VREFP": ("qcore", LADDER_CH, "VREFP", 1), "VREFN": ("qcore", LADDER_CH, "VREFN", 1),
     "VCM": ("half", UPPER_CH, "VCM", 1), "PS": ("qcore", PORT_CH, "PS", 1), "PT": ("qcore", LOCAL_CH, "PT", 1),
-    "CK": ("qcore", LOCAL_CH, "CK", 1), "TRA": ("qcore", PORT_CH, "TRA", 1), "TRB": ("qcore", PORT_CH, "TRB", 1),
+    "CK": ("half", LOGIC_CH, "CK", 1), "TRA": ("qcore", PORT_CH, "TRA", 1), "TRB": ("qcore", PORT_CH, "TRB", 1),
     "FLA": ("qcore", PORT_CH, "FLA", 1), "FLB": ("qcore", PORT_CH, "FLB", 1), "BRST": ("qcore", PORT_CH, "BRST", 1),
     "QH": ("half", LOGIC_CH, "QH", 1), "QL": ("half", LOGIC_CH, "QH", -1), "DONE": ("qcore", LOCAL_CH, "DONE", 1),
     "AVDD": ("half", GATE_CH, "AVDD", 1), "DVDD": ("half", GATE_CH, "DVDD", 1), "VSS": ("half", GATE_CH, "VSS", 1),

@@ -1,0 +1,118 @@
+# Quantizer core layout
+
+qcore is drawn by `layout/qcore.py`, a KLayout script that places the kit's PCells and sg13g2 standard
+cells by coordinates. The P half (x < 0) is drawn once into the cell `half`, and the N half is the same
+cell mirrored about the axis x = 0, so every P net and its twin carry the same wire. Nets that both
+halves share (the supplies, VCM, the phases and their drivers, CK, EZ and EZB) run their lanes up to
+the axis, where the mirror image joins them. The few nets that change sides are drawn in the top cell:
+the comparator inputs, the buffer's output short and the bottom-plate logic.
+
+Build it with `make layout`. It writes `build/layout/qcore.gds` and `docs/qcore-layout.png`, and prints
+a warning for any two Metal2 stubs or Metal4 columns of different nets that come too close.
+
+![qcore layout](qcore-layout.png)
+
+## Floorplan
+
+The rows and channels are stacked from the bottom as listed below. A channel holds one Metal3 lane per
+net, in an order chosen by hand, and each pin reaches its lane by a Metal2 stub. Nets that need two
+channels change over on Metal4 columns. Supply lanes reach Metal4 spines at both outer edges.
+
+| level | contents | lanes or nets |
+|---|---|---|
+| port channel | inputs of the phase drivers | PS, TRA, TRB, FLA, FLB, BRST |
+| driver row | one driver pair per phase, centred, serving both halves | |
+| drive and gate channels | driver outputs, then the switch gates; Metal4 columns join them | phases, DVDD, VSS, AVDD, bootstrap G and P |
+| switch row | per half from the axis: buffer reset, C_res A and B switches, fixed C_DAC1 half's gates, bootstrapped switch | |
+| charge channel | sources and drains of the switch row, capacitor pins from above | C_res plates, BIN, BOP, TP, VIP, bootstrap plates, VCM and VSS shields |
+| capacitor array | 8 by 4 unit cells with a dummy ring; each bootstrap capacitor stands over its own devices | |
+| upper channel | replica plates, ladder taps, comparator inputs | TP and TN crossing, each between VSS shields |
+| comparator row | CH (P half) and CL (its mirror image) upside down, inputs towards the array; replica devices and C_DAC2's gates beside them; C_DAC1's switches at the top, next to the logic | |
+| logic channel | comparator outputs, CK, C_DAC1 gates | |
+| logic row and its channel | the bottom-plate logic, centred, with a tie column per net on each side | |
+| ladder | threshold ladder and its tap capacitors at the top; its nets run down the outer edges | VREFP, VREFN, R63, R57 |
+
+The array holds, in each half, C_res A and B in the lower row (their pins go straight down to their
+switches) and C_DAC1's two halves and C_DAC2 in the upper row and the outer column. The top plates of
+TP's four capacitors are joined on TopMetal1, with one pin down to the switches and one up to the
+comparators. C_DAC1's switched plate leaves the array upwards on one Metal4 column that lands next to
+its switches, so that no plate pin of a switching net passes the charge zone.
+
+## Charge nodes
+
+The charge nodes are TP and TN, both plates of each C_res, BIP and BIN, the bootstrap gates, and the
+comparators' replica plates. Their lanes lie in the charge and upper channels, which hold no switching
+net except the local bootstrap plates. The phases' lanes lie below the switch row and the switches'
+sources and drains above it, so a C_res plate meets a gate net only at its own switch. Where TP and TN
+cross between the comparators they run on adjacent lanes with a VSS lane between them and another on
+each side. In the sampling switch TP's stripe faces away from the bootstrap devices, with VIP's stripes
+between them.
+
+## Clock
+
+Both comparators and their replica devices take CK from one lane in the logic channel and one Metal4
+column per side. CK carries about 45 fF of drawn wire, most of it inside the comparator blocks, where
+the clock columns run between DVDD and VSS. phasegen drives it with a buf_8.
+
+## Checks
+
+You can sign off the layout alone with `signoff run signoff/qcore.toml` (about 2.5 minutes): DRC, LVS,
+extraction, the comparator bench at cold on the extracted core, and the fault `cap_units_exchanged`,
+which must fail LVS. After that run, `python3 layout/couplings.py` reads the extracted netlist under
+`build/signoff/qcore/netlists/` and rewrites the table below. It exits with 1 when a target is missed
+and with 2 when the netlist can't be read, and `tests/test_couplings.py` holds its test.
+
+## Coupling table
+
+Read from `build/signoff/qcore/netlists/qcore.spice` by `python3 layout/couplings.py` (extracted, capacitance only). Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. All targets are not met.
+
+### P/N pairs (fF)
+
+| P | N | total P | total N | imbalance | AVDD P / N | VREFP P / N | VREFN P / N | met |
+|---|---|---|---|---|---|---|---|---|
+| tp | tn | 43.12 | 43.27 | 0.3% | 0.98 / 0.98 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| ratp | ratn | 18.93 | 18.93 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rabp | rabn | 16.99 | 16.99 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rbtp | rbtn | 20.87 | 20.87 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rbbp | rbbn | 19.19 | 19.19 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bin | bip | 20.22 | 20.22 | 0.0% | 0.24 / 0.24 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bop | bon | 37.56 | 37.43 | 0.3% | 0.46 / 0.46 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| vip | vin | 4.95 | 4.95 | 0.0% | 0.01 / 0.01 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_g | xswn_g | 18.08 | 18.08 | 0.0% | 2.84 / 2.84 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_cbt | xswn_cbt | 14.45 | 14.45 | 0.0% | 5.06 / 5.06 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_cbb | xswn_cbb | 17.55 | 17.55 | 0.0% | 1.94 / 1.94 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_gp | xcl_gp | 22.15 | 22.15 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_gn | xcl_gn | 21.88 | 21.88 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bp | xcl_bp | 17.35 | 17.35 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bn | xcl_bn | 16.52 | 16.52 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bd1p | bd1n | 12.61 | 12.61 | 0.0% | 0.32 / 0.32 | 1.40 / 1.40 | 1.23 / 1.23 | yes |
+| bh1p | bh1n | 15.54 | 15.54 | 0.0% | 2.00 / 2.00 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bd2p | bd2n | 15.63 | 15.64 | 0.0% | 5.14 / 5.14 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| epn | enn | 17.29 | 17.53 | 1.4% | 0.18 / 0.18 | 0.01 / 0.01 | 0.00 / 0.00 | yes |
+| en | ep | 7.59 | 7.70 | 1.4% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
+| qh | ql | 19.03 | 19.98 | 4.7% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | no |
+| qhb | qlb | 22.70 | 22.74 | 0.2% | 0.00 / 0.00 | 0.00 / 0.00 | 0.03 / 0.03 | yes |
+| doneh | donel | 15.16 | 14.87 | 1.9% | 0.00 / 0.00 | 0.00 / 0.21 | 0.00 / 0.00 | no |
+
+### Charge nodes: largest coupling to a switching net (fF)
+
+| charge node | largest | to | met | largest to its own devices |
+|---|---|---|---|---|
+| tp | 0.00 | xswp_p | yes | 0.62 to bd1p |
+| tn | 0.00 | xswn_p | yes | 0.62 to bd1n |
+| ratp | 0.00 | - | yes | 0.08 to flat |
+| ratn | 0.00 | - | yes | 0.08 to flat |
+| rabp | 0.00 | - | yes | 0.16 to trat |
+| rabn | 0.00 | - | yes | 0.16 to trat |
+| rbtp | 0.00 | - | yes | 0.08 to flbt |
+| rbtn | 0.00 | - | yes | 0.08 to flbt |
+| rbbp | 0.00 | - | yes | 0.16 to trbt |
+| rbbn | 0.00 | - | yes | 0.16 to trbt |
+| bip | 0.00 | - | yes | 0.08 to flbt |
+| bin | 0.00 | - | yes | 0.08 to flbt |
+| xswp_g | 0.00 | - | yes | 3.21 to xswp_cbt |
+| xswn_g | 0.00 | - | yes | 3.21 to xswn_cbt |
+| xch_gp | 0.05 | bd1p | yes | 0.20 to xch_dr |
+| xch_gn | 0.05 | bd1p | yes | 0.20 to xch_dl |
+| xcl_gp | 0.05 | bd1n | yes | 0.20 to xcl_dr |
+| xcl_gn | 0.05 | bd1n | yes | 0.20 to xcl_dl |
