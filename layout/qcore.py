@@ -655,8 +655,10 @@ RG_CH = Channel("replica gates", ["VSS", "DVDD", "CLKB", "CK"])
 # EZ and EZB move in opposite directions, so a supply lane stands between them.
 LOGIC_CH = Channel("logic", ["CK", "VSS", "DONEH", "QHB", "QH", "DVDD", "EN", "EPN", "EZ", "VSS#2", "EZB",
                              "DVDD#2"], pitch=0.9)
-LOCAL_CH = Channel("local", ["EZ", "VSS", "EZB", "DVDD", "EPN", "ENN", "EN", "EP", "PT", "RES", "up", "dn",
-                             "QH", "QL", "QHB", "QLB", "PTB", "RESN", "DONE", "DONEH", "DONEL"], pitch=0.9)
+# Each twin pair shares its lanes' neighbours: a supply lane on either side of the pair.
+LOCAL_CH = Channel("local", ["EZ", "VSS", "EZB", "DVDD", "EPN", "ENN", "VSS#2", "EN", "EP", "DVDD#2", "PT", "RES",
+                             "VSS#3", "up", "dn", "DVDD#3", "QH", "QL", "VSS#4", "QHB", "QLB", "DVDD#4", "DONEH",
+                             "DONEL", "VSS#5", "PTB", "RESN", "DONE"], pitch=0.9)
 LADDER_CH = Channel("ladder", ["VSS", "VREFP", "RL1M", "R63", "R57", "RL3M", "VREFN"])
 
 TOP_LANES = {("port", lane) for lane in PORT_CH.lanes} | {("drive", lane) for lane in DRIVE_CH.lanes} | {("local", lane) for lane in LOCAL_CH.lanes} | \
@@ -1172,17 +1174,24 @@ LOGIC = [
 ]
 
 
-def stdcell_row(cells, base, pin_channel, port_channel=None, ports={}):
+def stdcell_row(cells, base, pin_channel, port_channel=None, ports={}, mirrored=()):
     """Cells centred on the axis; each pin's stub goes to pin_channel, or, for a net in ports, to that
-    net's lane in port_channel. Returns the row's ends."""
+    net's lane in port_channel. Cells named in mirrored are drawn as mirror images. Returns the row's
+    ends."""
     on(top)
     width = sum(STDCELL[kind][0] for _, kind, _ in cells)
     x = snap(-width / 2)
     left = x
-    for _, kind, nets in cells:
+    for name, kind, nets in cells:
         cell_width, vias = STDCELL[kind]
-        place(layout.cell(kind), x, base)
+        flip = name in mirrored
+        if flip:
+            top.insert(pya.CellInstArray(layout.cell(kind).cell_index(),
+                                         pya.Trans(2, True, dbu(x + cell_width), dbu(base))))
+        else:
+            place(layout.cell(kind), x, base)
         for pin, (px, py) in vias.items():
+            px = cell_width - px if flip else px
             on(top)
             via("Via1", "Metal1", "Metal2", x + px, base + py, False)
             net = nets[pin]
@@ -1214,14 +1223,17 @@ for k, net in enumerate(driven):
     column(top, snap(-(len(driven) - 1) * 0.45 + 0.9 * k), [(DRIVE_CH, net), (GATE_CH, net)])
 
 # ---- logic row, with its own channel above; ties join that channel to the halves' logic lanes
-left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH)
+# the N side's gates are the P side's mirror images, so that each twin net sees the same pins
+left, right = stdcell_row(LOGIC, LOGIC_BASE, LOCAL_CH, mirrored=("XEPI", "XEN", "XDW"))
 rails(left, right, LOGIC_BASE, LOCAL_CH)
-for net, x_supply in (("VSS", left - 2.2), ("DVDD", right + 2.2)):
-    column(top, x_supply, [(LOCAL_CH, net), (LOGIC_CH, net)])
+for net, x_supply in (("VSS", right + 2.2), ("DVDD", right + 3.0)):
+    for sign in (1, -1):
+        column(top, sign * x_supply,
+               [(LOCAL_CH, lane) for lane in LOCAL_CH.lanes if net_of(lane) == net] + [(LOGIC_CH, net)])
 # C_DAC1's zero gates are fed from each side's own tie, not along the axis, to keep EZ and EZB short.
 TIES = ["QH", "EZ", "QHB", "DONEH", "EZB", "EPN", "EN"]
 for k, net in enumerate(TIES):
-    x_tie = -(right + 3.1 + 0.9 * k)
+    x_tie = -(right + 3.9 + 0.9 * k)
     column(top, x_tie, [(LOGIC_CH, net), (LOCAL_CH, net)])
     column(top, -x_tie, [(LOGIC_CH, net), (LOCAL_CH, TWIN[net])])
 
