@@ -64,7 +64,7 @@ and with 2 when the netlist can't be read, and `tests/test_couplings.py` holds i
 
 ## Coupling table
 
-Read from `build/signoff/qcore/netlists/qcore.spice` by `python3 layout/couplings.py` (extracted, capacitance only). Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. All targets are not met.
+Read from `build/signoff/qcore/netlists/qcore.spice` by `python3 layout/couplings.py` (extracted, capacitance only). Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. All targets are met.
 
 ### P/N pairs (fF)
 
@@ -88,11 +88,11 @@ Read from `build/signoff/qcore/netlists/qcore.spice` by `python3 layout/coupling
 | bd1p | bd1n | 12.61 | 12.61 | 0.0% | 0.32 / 0.32 | 1.40 / 1.40 | 1.23 / 1.23 | yes |
 | bh1p | bh1n | 15.54 | 15.54 | 0.0% | 2.00 / 2.00 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | bd2p | bd2n | 15.63 | 15.64 | 0.0% | 5.14 / 5.14 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| epn | enn | 17.29 | 17.53 | 1.4% | 0.18 / 0.18 | 0.01 / 0.01 | 0.00 / 0.00 | yes |
-| en | ep | 7.59 | 7.70 | 1.4% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
-| qh | ql | 19.03 | 19.98 | 4.7% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | no |
-| qhb | qlb | 22.70 | 22.74 | 0.2% | 0.00 / 0.00 | 0.00 / 0.00 | 0.03 / 0.03 | yes |
-| doneh | donel | 15.16 | 14.87 | 1.9% | 0.00 / 0.00 | 0.00 / 0.21 | 0.00 / 0.00 | no |
+| epn | enn | 18.31 | 18.34 | 0.2% | 0.18 / 0.18 | 0.01 / 0.01 | 0.00 / 0.00 | yes |
+| en | ep | 8.07 | 8.12 | 0.6% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
+| qh | ql | 20.96 | 21.21 | 1.2% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
+| qhb | qlb | 25.47 | 25.55 | 0.3% | 0.00 / 0.00 | 0.00 / 0.00 | 0.03 / 0.03 | yes |
+| doneh | donel | 17.17 | 17.04 | 0.7% | 0.00 / 0.00 | 0.00 / 0.03 | 0.00 / 0.00 | yes |
 
 ### Charge nodes: largest coupling to a switching net (fF)
 
