@@ -58,19 +58,11 @@ W_DONE3_P, W_DONE3_N = 1.2, 0.8
 L_LOGIC = 0.13
 # fingers of the StrongARM's large devices, so that its rows stay low
 NG_INPUT, NG_LATCH_N, NG_LATCH_P = 2, 2, 2
-# space between the two comparator blocks, and between a block and its replica devices
-BLOCK_GAP = 2.0
-REPLICA_GAP = 1.5
 # space between a row of the block and its channels' tracks
 BLOCK_CLEAR = 0.35
 
 PORTS = "VIP VIN BIP BIN BOP BON VREFP VREFN VCM PS PT CK TRA TRB FLA FLB BRST QH QL DONE AVDD DVDD VSS".split()
 SUPPLIES = ("AVDD", "DVDD", "VSS")
-# floating plates and StrongARM nodes: their columns and tracks keep a wider space from every other net
-SENSITIVE = ("TP", "TN", "RATP", "RATN", "RBTP", "RBTN", "XCH.GP", "XCH.GN", "XCL.GP", "XCL.GN",
-             "QH", "QHB", "QL", "QLB")
-# pairs whose tracks are drawn to the same span in each channel, so that both carry the same wire
-PAIRS = [("TP", "TN"), ("RATP", "RATN"), ("RBTP", "RBTN"), ("XCH.GP", "XCH.GN"), ("XCL.GP", "XCL.GN")]
 # comparator nets and their mirror images within the comparator block
 MIRROR = dict(DL="DR", OL="OR", SL="SR", SLB="SRB", NS1="NS2", Q="QB", PD1="PD2", INP="INN", GN="GP")
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
@@ -84,8 +76,6 @@ BLOCK_EDGE = ("Q", "QB")
 # a stage's input and output, whose columns keep the wider space from each other too
 BLOCK_APART = [{"OL", "SL"}, {"SL", "SLB"}, {"SLB", "Q"}, {"OR", "SR"}, {"SR", "SRB"}, {"SRB", "QB"}]
 QUIET_SPACE = 0.8
-SENSITIVE_SPACE = 0.6
-SENSITIVE_LANE = 0.35
 
 # drawing rules in use (um)
 GRID = 0.005
@@ -101,9 +91,6 @@ TRUNK_SPACE = 0.4
 SUPPLY_WIDTH = 0.6
 SIGNAL_WIDTH = 0.29
 WELL_MARGIN = 0.4
-WELL_SPACE = 2.0
-CLEAR = 0.6
-TAP_EVERY = 12.0
 CAP_GAP_X = 2.0
 CAP_GAP_Y = 3.6
 
@@ -331,10 +318,6 @@ def add_tap(row, x, net, p_type, lift=0.0):
     row.height = max(row.height, lift + TAP)
 
 
-def add_well(row, x0, x1):
-    row.wells.append((x0 - WELL_MARGIN, x1 + WELL_MARGIN))
-
-
 # comparator block: each comparator is drawn once as its own cell with local channels, and only its ports
 # leave it; CL's block is the mirror image of CH's
 def block_row(name, flipped, pairs, middle, tap):
@@ -549,23 +532,6 @@ def block_routing(rows, merged, exits):
                     via("Via3", "Metal3", "Metal4", x, ey)
                     square("Metal3", x, ey, 0.4)
                     via("Via2", "Metal2", "Metal3", x, ey)
-
-    if os.environ.get("QCORE_BLOCK"):
-        for net in sorted(spans):
-            m3 = sum(x1 - x0 for (index, n), (ty, x0, x1, w) in track.items() if n == net)
-            ys = [track[(index, net)][0] for index in spans[net] if (index, net) in track]
-            ys += [exit_y[d] for n, d in exits.items() if n == net]
-            m4 = (max(ys) - min(ys)) * len(columns.get(net, []))
-            m2 = 0.0
-            for k, row in enumerate(rows):
-                for n, x, y, direction in row.pins:
-                    if n == net and not (direction == "up" and k + 1 == count):
-                        c = k + 1 if direction == "up" else k
-                        index = 2 * c + 1 if (direction == "down" or c in merged) else 2 * c
-                        m2 += abs(bases[k] + y - track[(index, net)][0])
-            print("block %-5s halves %-18s M3 %5.1f  M4 %5.1f  M2 %5.1f um" % (net, sorted(spans[net]), m3, m4, m2))
-        print("block rows at", ["%.2f" % b for b in bases], "height %.2f" % height)
-        print("block columns", " ".join("%s%s" % (n, ["%.2f" % x for x in xs]) for n, xs in sorted(columns.items(), key=lambda c: c[1][0])))
 
     # an exit straight above a port of its own net is reached by that port's stub
     ports = [(net, x, bases[-1] + y, "up") for net, x, y in direct]
@@ -1047,7 +1013,6 @@ clkb_x = x + TAP + 0.4
 pins, x = group(half, replica_p, x - GROUP_GAP, COMPARATOR_BASE, "p", "DVDD", flipped=True)
 replica_pins += pins
 wire_pins(half, replica_pins, UPPER_CH, RG_CH, UPPER_CH)
-REPLICA_LEFT = x
 column(half, clkb_x - 1.2, [(UPPER_CH, "CLKB"), (RG_CH, "CLKB")])
 
 # C_DAC2's gates beside the replica devices; C_DAC1's switches at the top of the row, next to the logic
