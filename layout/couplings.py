@@ -195,13 +195,14 @@ def fmt(value):
     return "%.2f" % (value * 1e15)
 
 
-def markdown(pair_rows, charge_rows, met, source):
+def markdown(pair_rows, charge_rows, met, source, run):
     out = [HEADING, ""]
-    out.append("Read from `%s` by `python3 layout/couplings.py` (extracted, capacitance only). Targets: each pair's "
-               "total within %d%%, each pair's coupling to AVDD, VREFP and VREFN within %.1f fF of its twin's, and "
-               "each charge node at most %.1f fF to any net that switches. All targets %s."
-               % (source, PAIR_TOLERANCE * 100, SUPPLY_TOLERANCE * 1e15, CHARGE_LIMIT * 1e15,
-                  "are met" if met else "are not met"))
+    out.append("Wiring capacitance of the extracted qcore (capacitance only), read from `%s` after %s by "
+               "`python3 layout/couplings.py`. Targets: each pair's total within %d%%, each pair's coupling to "
+               "AVDD, VREFP and VREFN within %.1f fF of its twin's, and each charge node at most %.1f fF to any "
+               "net that switches. %s."
+               % (source, run, PAIR_TOLERANCE * 100, SUPPLY_TOLERANCE * 1e15, CHARGE_LIMIT * 1e15,
+                  "Every target is met" if met else "Some targets are missed"))
     out += ["", "### P/N pairs (fF)", "",
             "| P | N | total P | total N | imbalance | AVDD P / N | VREFP P / N | VREFN P / N | met |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -233,6 +234,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="P/N balance and charge-node couplings of the extracted qcore")
     parser.add_argument("--netlist", default=DEFAULT_NETLIST)
     parser.add_argument("--doc", default=DEFAULT_DOC)
+    parser.add_argument("--run", default="the last `signoff run signoff/qcore.toml`",
+                        help="the run that made the netlist, as the table should name it")
     args = parser.parse_args(argv)
     print("couplings: reading %s" % args.netlist)
     try:
@@ -242,7 +245,7 @@ def main(argv=None):
         print("couplings: %s" % error, file=sys.stderr)
         return 2
     source = os.path.relpath(args.netlist, ROOT) if args.netlist.startswith(ROOT) else args.netlist
-    write_doc(args.doc, markdown(pair_rows, charge_rows, met, source))
+    write_doc(args.doc, markdown(pair_rows, charge_rows, met, source, args.run))
     missed = [p for p, n, cp, cn, imbalance, supply, ok in pair_rows if not ok]
     missed += [node for node, worst, inner, ok in charge_rows if not ok]
     print("couplings: %d pairs, %d charge nodes, written to %s" % (len(pair_rows), len(charge_rows), args.doc))

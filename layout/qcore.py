@@ -564,19 +564,16 @@ def comparator_block():
 BLOCK, BLOCK_WIDTH, BLOCK_HEIGHT, BLOCK_PORTS = comparator_block()
 
 
-# ---------------------------------------------------------------------------------------------------------
-# Floorplan. The P half (x < 0) is drawn into the cell "half" by coordinates; the N half is the same cell
-# mirrored about x = 0. Nets shared by both halves run their lanes up to the axis, where the mirror joins
-# them. Nets that change sides (the comparator inputs, the output short, the logic) are drawn in the top
-# cell. Rows and channels from the bottom: ports, phase drivers, gate channel, switch row, charge channel,
-# capacitor array, upper channel, comparators, logic channel, logic row, logic channel above, ladder.
-# ---------------------------------------------------------------------------------------------------------
-
+# floorplan
+# The P half (x < 0) is drawn into the cell "half"; the N half is that cell mirrored about x = 0. A shared
+# net's lane runs up to the axis, where its mirror image joins it; nets that change sides are drawn in the
+# top cell.
 half = layout.create_cell("half")
 
 TWIN = dict(TP="TN", RATP="RATN", RABP="RABN", RBTP="RBTN", RBBP="RBBN", BIN="BIP", BOP="BON", VIP="VIN",
             BD1P="BD1N", BH1P="BH1N", BD2P="BD2N", EPN="ENN", EN="EP", QH="QL", QHB="QLB", DONEH="DONEL",
-            EZ="EZ", EZB="EZB", G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN", CLKB="CLKB")
+            EZ="EZ", EZB="EZB", G="G", P="P", CBB="CBB", CBT="CBT", GD="GD", GP="GP", GN="GN", BP="BP", BN="BN",
+            CLKB="CLKB")
 # nets local to one half, and nets that each half takes on its own: their lanes stop short of the axis
 SIDED = set(TWIN)
 
@@ -627,9 +624,9 @@ LOCAL_CH = Channel("local", ["EZ", "VSS", "EZB", "DVDD", "EPN", "ENN", "VSS#2", 
                              "DONEL", "VSS#5", "PTB", "RESN", "DONE"], pitch=0.9)
 LADDER_CH = Channel("ladder", ["VSS", "VREFP", "RL1M", "R63", "R57", "RL3M", "VREFN"])
 
-TOP_LANES = {("port", lane) for lane in PORT_CH.lanes} | {("drive", lane) for lane in DRIVE_CH.lanes} | {("local", lane) for lane in LOCAL_CH.lanes} | \
-    {("ladder", lane) for lane in LADDER_CH.lanes} | \
-    {("charge", "BONx"), ("charge", "BOPx"), ("upper", "TPx"), ("upper", "TNx")}
+# lanes of the top cell: whole channels, and the crossings
+TOP_LANES = {(channel.name, lane) for channel in (PORT_CH, DRIVE_CH, LOCAL_CH, LADDER_CH) for lane in channel.lanes}
+TOP_LANES |= {("charge", "BONx"), ("charge", "BOPx"), ("upper", "TPx"), ("upper", "TNx")}
 spans = {}  # (cell name, channel name, lane) -> xs
 columns_drawn = []  # (cell name, x, width, y0, y1) of Metal4
 stubs_drawn = []  # (cell name, net, x, y0, y1) of Metal2
@@ -745,8 +742,9 @@ def group(cell, devices, x_right, y0, kind, tap_net, flipped=False):
     on(cell)
     if kind == "p":
         rect("pSD", left + TAP + 0.15 + DEVICE_GAP - 0.18, y0 - 0.3, x_right + 0.18, y0 + h + 0.3)
-        low, high = (y0 - WELL_MARGIN, y0 + h + 0.55 + WELL_MARGIN) if flipped else (y0 - 0.55 - WELL_MARGIN, y0 + h + WELL_MARGIN)
-        rect("NWell", left - WELL_MARGIN, low, x_right + WELL_MARGIN, high)
+        strap_low, strap_high = (0.0, 0.55) if flipped else (0.55, 0.0)
+        rect("NWell", left - WELL_MARGIN, y0 - strap_low - WELL_MARGIN, x_right + WELL_MARGIN,
+             y0 + h + strap_high + WELL_MARGIN)
     return pins, left
 
 
@@ -791,7 +789,8 @@ y += LOCAL_CH.height + 0.8
 LADDER_CH.base = y
 y += LADDER_CH.height + 0.9
 LADDER_BASE = y
-CHANNELS = {c.name: c for c in (PORT_CH, DRIVE_CH, GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, DAC_CH, LOGIC_CH, LOCAL_CH, LADDER_CH)}
+CHANNELS = {c.name: c for c in (PORT_CH, DRIVE_CH, GATE_CH, CHARGE_CH, UPPER_CH, RG_CH, DAC_CH, LOGIC_CH, LOCAL_CH,
+                                 LADDER_CH)}
 
 
 def wire_pins(cell, pins, stripes, gates, taps):
@@ -941,13 +940,15 @@ rect("Metal5", x2c + CAP_UNIT, cap_y(2) + 3.1, x3c, cap_y(2) + 5.1)
 ring = [(r, c) for r in range(4) for c in range(4) if (r, c) not in ARRAY]
 for (r, c) in ring:
     x_cell, y_cell = cap_x(c), cap_y(r)
-    right_neighbour = (r, c + 1) in ring or c == 3
-    if right_neighbour:
-        x_end = x_cell + CAP_PITCH_X if c < 3 else 0.0
-        ym = y_cell + CAP_UNIT / 2
-        rect("Metal5", x_cell + CAP_UNIT, ym - 1.0, x_end, ym + 1.0)
-        rect("TopMetal1", x_cell + CAP_UNIT - 0.5, ym - 1.0, x_end + (0.5 if c < 3 else 0.0), ym + 1.0)
-        square("TopVia1", x_cell + CAP_UNIT + (CAP_GAP_X / 2 if c < 3 else AXIS_CLEAR - 0.0), ym, 0.42) if c < 3 else None
+    ym = y_cell + CAP_UNIT / 2
+    if (r, c + 1) in ring:
+        rect("Metal5", x_cell + CAP_UNIT, ym - 1.0, x_cell + CAP_PITCH_X, ym + 1.0)
+        rect("TopMetal1", x_cell + CAP_UNIT - 0.5, ym - 1.0, x_cell + CAP_PITCH_X + 0.5, ym + 1.0)
+        square("TopVia1", x_cell + CAP_UNIT + CAP_GAP_X / 2, ym, 0.42)
+    elif c == 3:
+        # the mirror image completes the bridge across the axis
+        rect("Metal5", x_cell + CAP_UNIT, ym - 1.0, 0.0, ym + 1.0)
+        rect("TopMetal1", x_cell + CAP_UNIT - 0.5, ym - 1.0, 0.0, ym + 1.0)
     if (r + 1, c) in ring:
         xm = x_cell + CAP_UNIT / 2
         rect("Metal5", xm - 1.0, y_cell + CAP_UNIT, xm + 1.0, y_cell + CAP_PITCH_Y)
@@ -1060,9 +1061,7 @@ for channel in (CHARGE_CH, UPPER_CH):
             spans.setdefault(("half", channel.name, lane), []).append(SPINE[net_of(lane)])
 
 
-# ---------------------------------------------------------------------------------------------------------
-# top cell: both halves, then what crosses the axis
-# ---------------------------------------------------------------------------------------------------------
+# ---- top cell: both halves, then what crosses the axis
 on(top)
 top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(0, False, 0, 0)))
 top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(2, True, 0, 0)))
