@@ -39,14 +39,16 @@ XB1NZP BD1N EZB VCM AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 
 * fixed bottom plates
 * The second C_DAC1 half and C_DAC2 stay at VCM through always-on gates (C_DAC2 serves the later MASH stage).
-XH1PN BH1P DVDD VCM VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH1PP BH1P VSS VCM AVDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH1NN BH1N DVDD VCM VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH1NP BH1N VSS VCM AVDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XB2PN BD2P DVDD VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB2PP BD2P VSS VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB2NN BD2N DVDD VCM VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB2NP BD2N VSS VCM AVDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The gates are wide because the top plates drag these plates at every jump of V_int, and with 1 um and
+* 2 um gates they relaxed in about 4 ns at cold and slow, which the next sample still saw.
+XH1PN BH1P DVDD VCM VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XH1PP BH1P VSS VCM AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XH1NN BH1N DVDD VCM VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XH1NP BH1N VSS VCM AVDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XB2PN BD2P DVDD VCM VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XB2PP BD2P VSS VCM AVDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XB2NN BD2N DVDD VCM VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XB2NP BD2N VSS VCM AVDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * C_res A, P side
 * In the array on TRA (bottom to VCM, top to TP); flipped on FLA (bottom to BIN, top to BOP). The bottom

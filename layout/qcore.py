@@ -26,8 +26,8 @@ W_DAC1_N, L_DAC1_N = 0.5, 0.13
 W_DAC1_Z, L_DAC1_Z = 4.0, 0.5
 
 # fixed bottom plates
-W_HALF_HOLD, L_HOLD = 1.0, 0.5
-W_DAC2_HOLD = 2.0
+W_HALF_HOLD, L_HOLD = 4.0, 0.5
+W_DAC2_HOLD = 8.0
 
 # C_res switches
 W_RES_TOP, W_RES_BOTTOM, W_RES_FLIP, W_RES_OUT, L_RES = 4.0, 8.0, 4.0, 4.0, 0.5
@@ -1017,9 +1017,9 @@ wire_pins(half, replica_pins, UPPER_CH, RG_CH, UPPER_CH)
 column(half, clkb_x - 1.2, [(UPPER_CH, "CLKB"), (RG_CH, "CLKB")])
 
 # C_DAC2's gates beside the replica devices; C_DAC1's switches at the top of the row, next to the logic
-hold_pins, x = group(half, [dev("XB2PN", "n", W_DAC2_HOLD, L_HOLD, "BD2P", "DVDD", "VCM")], x - GROUP_GAP,
+hold_pins, x = group(half, [dev("XB2PN", "n", W_DAC2_HOLD, L_HOLD, "BD2P", "DVDD", "VCM", 2)], x - GROUP_GAP,
                      COMPARATOR_BASE, "n", "VSS", flipped=True)
-pins, x = group(half, [dev("XB2PP", "p", W_DAC2_HOLD, L_HOLD, "BD2P", "VSS", "VCM")], x - GROUP_GAP,
+pins, x = group(half, [dev("XB2PP", "p", W_DAC2_HOLD, L_HOLD, "BD2P", "VSS", "VCM", 2)], x - GROUP_GAP,
                 COMPARATOR_BASE, "p", "AVDD", flipped=True)
 hold_pins += pins
 wire_pins(half, hold_pins, UPPER_CH, RG_CH, UPPER_CH)
