@@ -64,30 +64,30 @@ and with 2 when the netlist can't be read, and `tests/test_couplings.py` holds i
 
 ## Coupling table
 
-Read from `build/signoff/qcore/netlists/qcore.spice` by `python3 layout/couplings.py` (extracted, capacitance only). Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. All targets are met.
+Wiring capacitance of the extracted qcore (capacitance only), read from `build/signoff/qcore/netlists/qcore.spice` after `signoff run signoff/qcore.toml --only pex` on commit b45f622 by `python3 layout/couplings.py`. Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. Every target is met.
 
 ### P/N pairs (fF)
 
 | P | N | total P | total N | imbalance | AVDD P / N | VREFP P / N | VREFN P / N | met |
 |---|---|---|---|---|---|---|---|---|
-| tp | tn | 43.12 | 43.27 | 0.3% | 0.98 / 0.98 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| tp | tn | 43.12 | 43.26 | 0.3% | 0.99 / 0.99 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | ratp | ratn | 18.93 | 18.93 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | rabp | rabn | 16.99 | 16.99 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| rbtp | rbtn | 20.87 | 20.87 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rbtp | rbtn | 20.87 | 20.86 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | rbbp | rbbn | 19.19 | 19.19 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | bin | bip | 20.22 | 20.22 | 0.0% | 0.24 / 0.24 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | bop | bon | 37.56 | 37.43 | 0.3% | 0.46 / 0.46 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| vip | vin | 4.95 | 4.95 | 0.0% | 0.01 / 0.01 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xswp_g | xswn_g | 18.08 | 18.08 | 0.0% | 2.84 / 2.84 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| vip | vin | 4.96 | 4.96 | 0.0% | 0.02 / 0.02 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_g | xswn_g | 18.08 | 18.08 | 0.0% | 2.85 / 2.85 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | xswp_cbt | xswn_cbt | 14.45 | 14.45 | 0.0% | 5.06 / 5.06 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | xswp_cbb | xswn_cbb | 17.55 | 17.55 | 0.0% | 1.94 / 1.94 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_gp | xcl_gp | 22.15 | 22.15 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_gp | xcl_gp | 22.15 | 22.16 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | xch_gn | xcl_gn | 21.88 | 21.88 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | xch_bp | xcl_bp | 17.35 | 17.35 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_bn | xcl_bn | 16.52 | 16.52 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bn | xcl_bn | 16.51 | 16.51 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | bd1p | bd1n | 12.61 | 12.61 | 0.0% | 0.32 / 0.32 | 1.40 / 1.40 | 1.23 / 1.23 | yes |
-| bh1p | bh1n | 15.54 | 15.54 | 0.0% | 2.00 / 2.00 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| bd2p | bd2n | 15.63 | 15.64 | 0.0% | 5.14 / 5.14 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bh1p | bh1n | 15.55 | 15.55 | 0.0% | 2.08 / 2.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bd2p | bd2n | 17.69 | 17.69 | 0.0% | 5.52 / 5.52 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | epn | enn | 18.31 | 18.34 | 0.2% | 0.18 / 0.18 | 0.01 / 0.01 | 0.00 / 0.00 | yes |
 | en | ep | 8.07 | 8.12 | 0.6% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
 | qh | ql | 20.96 | 21.21 | 1.2% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
