@@ -32,11 +32,11 @@ channels change over on Metal4 columns. Supply lanes reach Metal4 spines at both
 | logic row and its channel | the bottom-plate logic, centred, with a tie column per net on each side | |
 | ladder | threshold ladder and its tap capacitors at the top; its nets run down the outer edges | VREFP, VREFN, R63, R57 |
 
-The array holds, in each half, C_res A and B in the lower row (their pins go straight down to their
-switches) and C_DAC1's two halves and C_DAC2 in the upper row and the outer column. The top plates of
-TP's four capacitors are joined on TopMetal1, with one pin down to the switches and one up to the
-comparators. C_DAC1's switched plate leaves the array upwards on one Metal4 column that lands next to
-its switches, so that no plate pin of a switching net passes the charge zone.
+The array holds, in each half, C_res A and B and the fixed C_DAC1 half in the lower row, with their pins
+straight down to their switches, and C_DAC1's switched half and C_DAC2's two units in the upper row.
+The top plates of TP's four capacitors are joined on TopMetal1, with one pin down to the switches and
+one up to the comparators. C_DAC1's switched plate leaves the array upwards on one Metal4 column that
+lands next to its switches, so that no pin of a switching net passes the charge zone.
 
 ## Charge nodes
 
@@ -46,13 +46,16 @@ net except the local bootstrap plates. The phases' lanes lie below the switch ro
 sources and drains above it, so a C_res plate meets a gate net only at its own switch. Where TP and TN
 cross between the comparators they run on adjacent lanes with a VSS lane between them and another on
 each side. In the sampling switch TP's stripe faces away from the bootstrap devices, with VIP's stripes
-between them.
+between them. The bootstrap devices stand beside their switch and under their capacitor, so each gate
+net carries about 18 fF of wire (the table below gives each net's total).
 
 ## Clock
 
 Both comparators and their replica devices take CK from one lane in the logic channel and one Metal4
-column per side. CK carries about 45 fF of drawn wire, most of it inside the comparator blocks, where
-the clock columns run between DVDD and VSS. phasegen drives it with a buf_8.
+column per side. CK carries 44.7 fF of drawn wire in the extraction of commit b45f622, most of it inside
+the comparator blocks, where the clock columns run between DVDD and VSS. phasegen drives it with a
+buf_8, which gives it an edge near 0.15 ns at cold. A buffer beside each comparator kept each clock wire
+under 25 fF but added 0.16 ns before the decision, which left 25 ps of margin at cold, so it was not kept.
 
 ## Checks
 
