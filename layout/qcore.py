@@ -987,8 +987,8 @@ for y_cap, pins in ((replica_y, (("BP", 1.0, False), ("GP", 3.0, True))),
         py = cap_pin(half, SIDE_LEFT + offset, y_cap + CAP_REPLICA, top_plate, False)
         cap_drop(half, SIDE_LEFT + offset, py, UPPER_CH, net)
 
-# ---- comparator row: CH upside down so that its inputs face the array, its replica devices and the
-# C_DAC1 switches beside it, upside down too, with their sources and drains facing the array
+# ---- comparator row: CH upside down so that its inputs face the array, and its replica devices beside it,
+# upside down too, with their sources and drains facing the array
 BLOCK_X = -AXIS_CLEAR - BLOCK_WIDTH / 2
 BLOCK_TOP = COMPARATOR_BASE + BLOCK_HEIGHT
 on(half)
@@ -1044,7 +1044,7 @@ for net, points in block_ports.items():
         else:
             stub(half, LOGIC_CH, {"Q": "QH", "QB": "QHB", "DONE": "DONEH", "CLK": "CK"}.get(net, net), px, py)
 
-# clock to the replica gates, supplies of the replica gates' lanes to the spines
+# clock to the replica gates
 column(half, BLOCK_X - BLOCK_WIDTH / 2 - 0.9, [(RG_CH, "CK"), (LOGIC_CH, "CK")])
 
 # supply spines: every supply lane of the half reaches its spine
