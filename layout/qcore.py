@@ -46,7 +46,7 @@ W_TAIL, L_TAIL = 1.0, 0.13
 W_INPUT, L_INPUT = 6.0, 0.9
 W_LATCH_N, W_LATCH_P, L_LATCH = 6.0, 4.0, 0.3
 W_RESET_OUT, W_RESET_INT, L_RESET = 1.0, 2.0, 0.13
-W_REPLICA_TIE, L_REPLICA_TIE = 4.0, 0.5
+W_REPLICA_TIE, L_REPLICA_TIE = 8.0, 0.5
 W_CLKINV_P, W_CLKINV_N = 0.6, 0.4
 W_REPLICA_RST = 2.0
 W_OUTINV1_P, W_OUTINV1_N = 0.4, 0.6
@@ -607,7 +607,7 @@ DRIVE_CH = Channel("drive", ["VSS", "DVDD", "PSb", "PSt", "TRAd", "TRBd", "TRAt"
                              "FLAt", "FLAb", "TRBt", "TRBb", "TRBdt", "TRBdb", "FLBt", "FLBb", "BRSTt", "BRSTb"])
 GATE_CH = Channel("gate", ["PSb", "PSt", "TRAt", "TRAb", "TRAdt", "TRAdb", "FLAt", "FLAb",
                            "TRBt", "TRBb", "TRBdt", "TRBdb", "FLBt", "FLBb", "BRSTt", "BRSTb", "DVDD", "P",
-                           "VSS", "G", "AVDD"])
+                           "VSS", "G", "AVDD"], pitch=0.9)
 CHARGE_CH = Channel("charge", ["VSS", "VCM", "RABP", "RBBP", "BIN", "VCM#2", "RATP", "RBTP", "BOP", "VSS#4",
                                "BONx", "BOPx", "VSS#2", "TP", "VIP", "GD", "G", "P", "CBB", "AVDD", "CBT", "BH1P",
                                "VSS#3"])
@@ -828,11 +828,14 @@ switch_pins += [p for p in pins if p[0] != "BON"]
 pins, x = group(half, reset_p, x - GROUP_GAP, SWITCH_BASE, "p", "AVDD")
 short_pins += [p for p in pins if p[0] == "BON"]
 switch_pins += [p for p in pins if p[0] != "BON"]
-for c in ("A", "B"):
-    pins, x = group(half, res_devices(c, "n"), x - GROUP_GAP, SWITCH_BASE, "n", "VSS")
-    switch_pins += pins
-    pins, x = group(half, list(reversed(res_devices(c, "p"))), x - GROUP_GAP, SWITCH_BASE, "p", "AVDD")
-    switch_pins += pins
+# C_res A's and B's switches alternate, so that each phase's gate lanes reach as far as its twin's and the
+# phases keep their gaps at the gates.
+res_n = [device for pair in zip(res_devices("A", "n"), res_devices("B", "n")) for device in pair]
+res_p = [device for pair in zip(res_devices("A", "p")[::-1], res_devices("B", "p")[::-1]) for device in pair]
+pins, x = group(half, res_n, x - GROUP_GAP, SWITCH_BASE, "n", "VSS")
+switch_pins += pins
+pins, x = group(half, res_p, x - GROUP_GAP, SWITCH_BASE, "p", "AVDD")
+switch_pins += pins
 pins, x = group(half, [dev("XH1PN", "n", W_HALF_HOLD, L_HOLD, "BH1P", "DVDD", "VCM")], x - GROUP_GAP,
                 SWITCH_BASE, "n", "VSS")
 switch_pins += pins
@@ -998,14 +1001,14 @@ for net, px, py, direction in BLOCK_PORTS:
     block_ports.setdefault(net, []).append((BLOCK_X + px, BLOCK_TOP - py))
 
 replica_n = [dev("XMGPN", "n", W_REPLICA_RST, L_LOGIC, "GP", "CLKB", "R63"),
-             dev("XMBPN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "R63"),
+             dev("XMBPN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "DVDD", "R63", 2),
              dev("XMGNN", "n", W_REPLICA_RST, L_LOGIC, "GN", "CLKB", "R57"),
-             dev("XMBNN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "R57"),
+             dev("XMBNN", "n", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "DVDD", "R57", 2),
              dev("XMIN", "n", W_CLKINV_N, L_LOGIC, "CLKB", "CK", "VSS")]
 replica_p = [dev("XMIP", "p", W_CLKINV_P, L_LOGIC, "CLKB", "CK", "DVDD"),
-             dev("XMBNP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "R57"),
+             dev("XMBNP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BN", "VSS", "R57", 2),
              dev("XMGNP", "p", W_REPLICA_RST, L_LOGIC, "GN", "CK", "R57"),
-             dev("XMBPP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "R63"),
+             dev("XMBPP", "p", W_REPLICA_TIE, L_REPLICA_TIE, "BP", "VSS", "R63", 2),
              dev("XMGPP", "p", W_REPLICA_RST, L_LOGIC, "GP", "CK", "R63")]
 x = BLOCK_X - BLOCK_WIDTH / 2 - 1.5
 pins, x = group(half, replica_n, x, COMPARATOR_BASE, "n", "VSS", flipped=True)
