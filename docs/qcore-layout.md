@@ -47,12 +47,12 @@ sources and drains above it, so a C_res plate meets a gate net only at its own s
 cross between the comparators they run on adjacent lanes with a VSS lane between them and another on
 each side. In the sampling switch TP's stripe faces away from the bootstrap devices, with VIP's stripes
 between them. The bootstrap devices stand beside their switch and under their capacitor, so each gate
-net carries about 18 fF of wire (the table below gives each net's total).
+net carries about 16 fF of wire (the table below gives each net's total).
 
 ## Clock
 
 Both comparators and their replica devices take CK from one lane in the logic channel and one Metal4
-column per side. CK carries 44.7 fF of drawn wire in the extraction of commit b45f622, most of it inside
+column per side. CK carries 45.7 fF of drawn wire in the extraction of commit 8864ea2, most of it inside
 the comparator blocks, where the clock columns run between DVDD and VSS. phasegen drives it with a
 buf_8, which gives it an edge near 0.15 ns at cold. A buffer beside each comparator kept each clock wire
 under 25 fF but added 0.16 ns before the decision, which left 25 ps of margin at cold, so it was not kept.
@@ -67,30 +67,30 @@ and with 2 when the netlist can't be read, and `tests/test_couplings.py` holds i
 
 ## Coupling table
 
-Wiring capacitance of the extracted qcore (capacitance only), read from `build/signoff/qcore/netlists/qcore.spice` after `signoff run signoff/qcore.toml --only pex` on commit b45f622 by `python3 layout/couplings.py`. Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. Every target is met.
+Wiring capacitance of the extracted qcore (capacitance only), read from `build/signoff/qcore/netlists/qcore.spice` after `signoff run signoff/qcore.toml --only pex` on commit 8864ea2 by `python3 layout/couplings.py`. Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. Every target is met.
 
 ### P/N pairs (fF)
 
 | P | N | total P | total N | imbalance | AVDD P / N | VREFP P / N | VREFN P / N | met |
 |---|---|---|---|---|---|---|---|---|
-| tp | tn | 43.12 | 43.26 | 0.3% | 0.99 / 0.99 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| ratp | ratn | 18.93 | 18.93 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| rabp | rabn | 16.99 | 16.99 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| rbtp | rbtn | 20.87 | 20.86 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| rbbp | rbbn | 19.19 | 19.19 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| bin | bip | 20.22 | 20.22 | 0.0% | 0.24 / 0.24 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| bop | bon | 37.56 | 37.43 | 0.3% | 0.46 / 0.46 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| tp | tn | 41.90 | 42.05 | 0.3% | 0.89 / 0.89 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| ratp | ratn | 23.16 | 23.16 | 0.0% | 0.20 / 0.20 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rabp | rabn | 21.35 | 21.35 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rbtp | rbtn | 20.61 | 20.61 | 0.0% | 0.26 / 0.26 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| rbbp | rbbn | 19.46 | 19.46 | 0.0% | 0.27 / 0.27 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bin | bip | 16.96 | 16.96 | 0.0% | 0.24 / 0.24 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bop | bon | 34.93 | 34.80 | 0.4% | 0.45 / 0.45 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | vip | vin | 4.96 | 4.96 | 0.0% | 0.02 / 0.02 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xswp_g | xswn_g | 18.08 | 18.08 | 0.0% | 2.85 / 2.85 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xswp_cbt | xswn_cbt | 14.45 | 14.45 | 0.0% | 5.06 / 5.06 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xswp_cbb | xswn_cbb | 17.55 | 17.55 | 0.0% | 1.94 / 1.94 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_gp | xcl_gp | 22.15 | 22.16 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_gn | xcl_gn | 21.88 | 21.88 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_bp | xcl_bp | 17.35 | 17.35 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_bn | xcl_bn | 16.51 | 16.51 | 0.0% | 0.04 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| bd1p | bd1n | 12.61 | 12.61 | 0.0% | 0.32 / 0.32 | 1.40 / 1.40 | 1.23 / 1.23 | yes |
-| bh1p | bh1n | 15.55 | 15.55 | 0.0% | 2.08 / 2.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| bd2p | bd2n | 17.69 | 17.69 | 0.0% | 5.52 / 5.52 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_g | xswn_g | 15.61 | 15.61 | 0.0% | 1.56 / 1.56 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_cbt | xswn_cbt | 14.41 | 14.41 | 0.0% | 5.06 / 5.06 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xswp_cbb | xswn_cbb | 17.56 | 17.56 | 0.0% | 1.94 / 1.94 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_gp | xcl_gp | 22.25 | 22.25 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_gn | xcl_gn | 22.18 | 22.17 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bp | xcl_bp | 21.92 | 21.92 | 0.0% | 0.07 / 0.07 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bn | xcl_bn | 20.79 | 20.79 | 0.0% | 0.07 / 0.07 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bd1p | bd1n | 12.60 | 12.60 | 0.0% | 0.32 / 0.32 | 1.40 / 1.40 | 1.23 / 1.23 | yes |
+| bh1p | bh1n | 14.14 | 14.14 | 0.0% | 1.77 / 1.77 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| bd2p | bd2n | 18.39 | 18.39 | 0.0% | 6.02 / 6.02 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | epn | enn | 18.31 | 18.34 | 0.2% | 0.18 / 0.18 | 0.01 / 0.01 | 0.00 / 0.00 | yes |
 | en | ep | 8.07 | 8.12 | 0.6% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
 | qh | ql | 20.96 | 21.21 | 1.2% | 0.00 / 0.00 | 0.00 / 0.00 | 0.01 / 0.01 | yes |
@@ -107,8 +107,8 @@ Wiring capacitance of the extracted qcore (capacitance only), read from `build/s
 | ratn | 0.00 | - | yes | 0.08 to flat |
 | rabp | 0.00 | - | yes | 0.16 to trat |
 | rabn | 0.00 | - | yes | 0.16 to trat |
-| rbtp | 0.00 | - | yes | 0.08 to flbt |
-| rbtn | 0.00 | - | yes | 0.08 to flbt |
+| rbtp | 0.00 | - | yes | 0.08 to flbb |
+| rbtn | 0.00 | - | yes | 0.08 to flbb |
 | rbbp | 0.00 | - | yes | 0.16 to trbt |
 | rbbn | 0.00 | - | yes | 0.16 to trbt |
 | bip | 0.00 | - | yes | 0.08 to flbt |
