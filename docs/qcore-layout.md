@@ -23,7 +23,7 @@ channels change over on Metal4 columns. Supply lanes reach Metal4 spines at both
 | port channel | inputs of the phase drivers | PS, TRA, TRB, FLA, FLB, BRST |
 | driver row | one driver pair per phase, centred, serving both halves | |
 | drive and gate channels | driver outputs, then the switch gates; Metal4 columns join them | phases, DVDD, VSS, AVDD, bootstrap G and P |
-| switch row | per half from the axis: buffer reset, C_res A and B switches, fixed C_DAC1 half's gates, bootstrapped switch | |
+| switch row | per half from the axis: buffer reset, the switches of C_res A and B alternating (so that both phases carry the same gate wire), fixed C_DAC1 half's gates, bootstrapped switch | |
 | charge channel | sources and drains of the switch row, capacitor pins from above | C_res plates, BIN, BOP, TP, VIP, bootstrap plates, VCM and VSS shields |
 | capacitor array | 8 by 4 unit cells with a dummy ring; each bootstrap capacitor stands over its own devices | |
 | upper channel | replica plates, ladder taps, comparator inputs | TP and TN crossing, each between VSS shields |
