@@ -43,15 +43,16 @@ XM11 TL CLK DVDD DVDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 * to its tap through a gate like C_DAC2's. Keep it in step with qcore's array: with a 2 um gate the
 * threshold read -14 mV, with 3 um -5.3 mV, with 5 um +3.8 mV (tt, before the reset switch grew). Once
 * C_DAC2's always-on gates grew to 8 um, a 4 um tie left both thresholds 13 mV low at cold in the whole
-* core (4 mV before), and 6 um left 7.5 mV, so the tie is 8 um, the same gate as C_DAC2's. The reset
-* switch that ties each replica to its tap is 2 um: at 0.5 um it did not recharge the replica at cold, which
-* left -8.6 mV of threshold and a memory of the last decisions.
+* core (4 mV before), and 6 um left 7.5 mV, so the tie is 6 um: with 8 um the whole core's comparator bench
+* at cold stopped with a timestep too small. The reset switch that ties each replica to its tap is 2 um: at
+* 0.5 um it did not recharge the replica at cold, which left -8.6 mV of threshold and a memory of the last
+* decisions.
 XCGP GP BP cap_cmim w=11.55u l=11.55u
 XCGN GN BN cap_cmim w=11.55u l=11.55u
-XMBPN BP DVDD REFP VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMBPP BP VSS REFP DVDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMBNN BN DVDD REFN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMBNP BN VSS REFN DVDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBPN BP DVDD REFP VSS sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMBPP BP VSS REFP DVDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMBNN BN DVDD REFN VSS sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMBNP BN VSS REFN DVDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMIP CLKB CLK DVDD DVDD sg13_lv_pmos w=0.6u l=0.13u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMIN CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 XMGPN GP CLKB REFP VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
