@@ -52,7 +52,7 @@ net carries about 16 fF of wire (the table below gives each net's total).
 ## Clock
 
 Both comparators and their replica devices take CK from one lane in the logic channel and one Metal4
-column per side. CK carries 45.7 fF of drawn wire in the extraction of commit 8864ea2, most of it inside
+column per side. CK carries 45.7 fF of drawn wire in the extraction of commit 7034276, most of it inside
 the comparator blocks, where the clock columns run between DVDD and VSS. phasegen drives it with a
 buf_8, which gives it an edge near 0.15 ns at cold. A buffer beside each comparator kept each clock wire
 under 25 fF but added 0.16 ns before the decision, which left 25 ps of margin at cold, so it was not kept.
@@ -67,7 +67,7 @@ and with 2 when the netlist can't be read, and `tests/test_couplings.py` holds i
 
 ## Coupling table
 
-Wiring capacitance of the extracted qcore (capacitance only), read from `build/signoff/qcore/netlists/qcore.spice` after `signoff run signoff/qcore.toml --only pex` on commit 8864ea2 by `python3 layout/couplings.py`. Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. Every target is met.
+Wiring capacitance of the extracted qcore (capacitance only), read from `build/signoff/qcore/netlists/qcore.spice` after `signoff run signoff/qcore.toml --only pex` on commit 7034276 by `python3 layout/couplings.py`. Targets: each pair's total within 2%, each pair's coupling to AVDD, VREFP and VREFN within 0.2 fF of its twin's, and each charge node at most 0.1 fF to any net that switches. Every target is met.
 
 ### P/N pairs (fF)
 
@@ -86,8 +86,8 @@ Wiring capacitance of the extracted qcore (capacitance only), read from `build/s
 | xswp_cbb | xswn_cbb | 17.56 | 17.56 | 0.0% | 1.94 / 1.94 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | xch_gp | xcl_gp | 22.25 | 22.25 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | xch_gn | xcl_gn | 22.18 | 22.17 | 0.0% | 0.08 / 0.08 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_bp | xcl_bp | 21.92 | 21.92 | 0.0% | 0.07 / 0.07 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
-| xch_bn | xcl_bn | 20.79 | 20.79 | 0.0% | 0.07 / 0.07 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bp | xcl_bp | 21.46 | 21.46 | 0.0% | 0.07 / 0.07 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
+| xch_bn | xcl_bn | 20.33 | 20.33 | 0.0% | 0.07 / 0.07 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | bd1p | bd1n | 12.60 | 12.60 | 0.0% | 0.32 / 0.32 | 1.40 / 1.40 | 1.23 / 1.23 | yes |
 | bh1p | bh1n | 14.14 | 14.14 | 0.0% | 1.77 / 1.77 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
 | bd2p | bd2n | 18.39 | 18.39 | 0.0% | 6.02 / 6.02 | 0.00 / 0.00 | 0.00 / 0.00 | yes |
