@@ -345,7 +345,7 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     the old bench; whether the neighbours or a new mismatch draw (the integrator's devices now come before
     qcore in the netlist) cause it is not yet known.
 
-## Benches that see their rows (figures from single-bench runs on 2026-12-21, qcore extracted from the layout of commit 05352df)
+## Benches that see their rows (figures from single-bench runs on 2026-12-21, qcore extracted from the layout of commit 05352df unless a note says otherwise)
 
 73. **The buffer reset closed 0.03 ns after the last flip gate opened** when NC_OFF was raised (phases at tt,
     first run of the bench with NC_OFF toggled). Cause: NCS and the last flip phase's fall come from the same
@@ -378,3 +378,61 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
 79. **A uniform -0.07 to -0.10% remained**, because the zero group's gates are lighter and its chain closed
     early. Fix: a small trim load on its enable. The bench then reads 0.024 (tt), 0.036 (slow), 0.036 (cold)
     and 0.031 (fast), row 0.1; DACP peaks at 1.03 V at cold. The balance was not run under mismatch.
+
+## Bench repairs (figures from single-bench runs, qcore extracted from the layout of commit 05352df)
+
+80. **ncgain read +7.4% on the old extracted core, where the loop had lost most of its noise coupling.** The
+    loop fit's gamma search ended at 1.5 and sat on that edge: a drawn coupling that follows the code reads as
+    gamma near 3.35. Fix: the search runs from 0.2 to 5 and an optimum at either end gives no figure; the fit
+    then reads -60.1%, and the buffer's output fitted against the held residue, the code and the A/B phase
+    reads 0.963, -0.639 and -0.070 step (design review G1), now printed by name.
+81. **`let started = start_mv < 0.05` wrote a file.** ngspice reads `<` in `let` as a redirection. Fix: the
+    decks use `lt` and `gt`.
+82. **buffer_loop ran past its 30 minutes** once its transient held qcore run from phasegen with decided codes:
+    20 ps steps over 220 ns, and its .ac part alone takes about 11 minutes. Fix: 100 ps steps, KLU and reltol
+    1e-3 in the transient only, eight captures, 45 minutes: 19 minutes at tt. It now judges the charge across
+    C_nc against the residue held on C_res (G10): delivered_pct -57.9 at tt on the old core.
+83. **The comparator deck stopped at cold with a timestep too small on VREFP as the clock fell** (nominal run).
+    Cause: KLU; the default solver runs through, at about 30% more run time.
+84. **ngspice's default transient operating point (100 ns steps over 10 us) failed on mismatch seed 1 at
+    cold**, after gmin and source stepping had failed. Fix: `optran 1 1 1 1n 3u 0`. Seeds 4 and 10 at cold
+    still stop with a timestep too small on VREFP or VCM while a comparator sits within 0.3 mV of its
+    threshold (pending sawnec:spec:comparator_*).
+85. **The search bracket started at 5.4 and 38 mV instead of 15 and 105** when the operating point fell back
+    to a transient one (G6, reproduced at tt). Fix: the bracket's state is pulled to its start values for
+    the first 0.5 ns and the deck gives no figure unless it reads them at t = 0; the guard cycle follows an
+    idle cycle and gives no figure unless its sampled V_int is within 1 mV of the target.
+
+## Quantizer core redrawn by hand (figures from single-bench runs on 2026-12-21, qcore extracted)
+
+86. **LVS: BOP shorted to BON.** The top cell's crossing column met a BOP lane of the top cell that ran
+    across the axis. Fix: where the top cell reaches into a half's lane, it extends that half's lane instead.
+87. **LVS: CK shorted to DVDD and VSS.** The replica gates' shared lanes ran to the axis through the
+    comparator block. Fix: lanes inside the comparator row stop at their own group.
+88. **LVS: BRSTt to BRSTb and FLAt to DVDD.** Driver stubs coming up met switch-gate stubs coming down in one
+    channel. Fix: the drivers have their own channel and reach the gate lanes on Metal4, and the script
+    warns when two Metal2 stubs of different nets come too close.
+89. **LVS: VCM lanes of different channels left apart.** Fix: a VCM spine. **DRC: 24 M3.b and M3.e errors**
+    where the C_DAC1 switches' lanes crossed the comparator block; those lanes stop at their group, and
+    ladder columns on both sides close the N side's VREFP and VREFN.
+90. **No decision at cold in the whole core's comparator bench.** C_DAC1's plates came back to VCM 1.5 to 2 ns
+    after CK, because EZ (44 fF) and EZB (39 fF) ran side by side with 11 fF between them, moving in opposite
+    directions. Fix: C_DAC1's switches next to the logic, a tie on each side, a supply lane between EZ and
+    EZB and a 0.9 um lane pitch: EZ 15 fF, EZB 20 fF, decision 1.74 ns.
+91. **TP coupled 1.1 fF to the bootstrap's plate**, the sampling switch's TP stripe lying beside M9's CBB
+    stripe. Fix: stripes reordered with VIP between them (under 0.01 fF). The replica plate GN coupled 0.39 fF
+    to the bootstrap capacitor: the capacitor now sits over its own devices.
+92. **BOP and BON 10.7% apart**, the crossing lanes having different neighbours. Fix: a VSS lane between BOP
+    and the crossing pair (0.3%). **Logic twins 4 to 11% apart**: the N side's gates are mirrored, with a
+    supply lane beside each pair and supply columns on both sides (within 1.2%).
+93. **Local CK buffers (buf_4) beside each comparator** cut each clock wire to 24.6 fF but added 0.156 ns:
+    1.975 ns at cold. Fix: phasegen drives CK with a buf_8 instead, 1.742 ns. CK still carries 45.7 fF of
+    wire, most of it inside the comparator blocks, against the 30 fF of architecture section 11.
+94. **Track 1.81% at slow on the new layout.** Fix: the always-on gates of C_DAC2 and the fixed C_DAC1 half
+    at 8 um and 4 um (note 67): 0.095% at slow. With them the comparator thresholds moved to -13 mV at cold;
+    replica ties of 6 um bring them to -7.6 mV (8 um stopped the cold comparator run with a timestep too small).
+    With the narrow gates ncgain had read +1.49% with a lag of 0.83% at tt; with the wide ones -2.61% and 3.08%,
+    and the residue's span fell from 0.83 to 0.53 step, so whether the lag moved in the circuit or in the fit is
+    not yet known (pending nc_lag).
+95. **Phases 0.177 ns at fast** on the new layout: C_res B's gate lanes carried 35 to 39 fF against A's 23 to
+    24 fF. Fix: A's and B's switches alternate in the switch row: 0.241 ns.
