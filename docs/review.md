@@ -54,3 +54,26 @@ says extracted.
 | F10 | comparator offset against the halved step | dead zone 1.2 steps; comparator of revision 2; project rows comparator_offset_h and _l (sigma over 10 seeds at every corner) on the bench with the real neighbours and a 45 mV search | clean-clone CI of commit ae07cc8: 13 and 12 of 40 runs give no figure on the extracted qcore, so not measured; on the schematic CL 7.00 mV cold and 6.38 tt, CH 4.70 and 4.59 (single-bench runs) | missed (pending) |
 | F11 | ladder taps for a half-scale C_DAC1 | C_DAC1 drawn as two half units, one switched between VCM and VREFP or VREFN, one held at VCM | ncgain and modulator on the new array | shown on the schematic |
 | F12 | CI time and tolerance | reltol 1e-3 only in modulator, startup and the comparator bench; ncgain and track keep 1e-4 | the 1e-3 check at the new scale: design notes, item 24 | shown |
+
+## Review of the drawn quantizer in the loop
+
+qcore was redrawn by hand (layout/qcore.py: the P half placed by coordinates, the N half its mirror image) and
+every bench that holds it simulates its extraction. "Single runs" are `signoff sim signoff/sawnec.toml BENCH`
+runs on 2026-12-21 on the commits named; "CI" is the clean-clone run of `.ci/run` named in the README.
+
+| # | finding | test or run that shows it fixed | figure | state |
+|---|---|---|---|---|
+| G1 | noise coupling lost on the extracted qcore (C_DAC1 plates and track gates beside the buffer's inputs) | ncgain on the extracted qcore at every corner, printing the buffer's output fitted against the held residue, the code and the A/B phase; nc_loop from the modulator; the coupling table in docs/qcore-layout.md | G1_FIGURE | G1_STATE |
+| G2 | supply rejection 38 dB on the extracted qcore (P/N asymmetry of the buffer's nets) | psrr, 10 seeds, every corner, on the extracted qcore; the coupling table's pairs and supply couplings | G2_FIGURE | G2_STATE |
+| G3 | decision 2.10 ns at cold in the core (CK's driver and 66 fF of wire) | comparator bench in the whole core at cold (locked comparator_time); qcore.toml alone | G3_FIGURE | G3_STATE |
+| G4 | tracking 2.5% at slow (57 fF on the bootstrap gate net) | track at every corner on the extracted qcore; bootstrap devices beside their switch, always-on gates 8 and 4 um | G4_FIGURE | G4_STATE |
+| G5 | the DAC's charge depends on its transitions | dac bench (isi_pct) and project row dac_isi, every corner | G5_FIGURE | G5_STATE |
+| G6 | comparator bench loses its search when the operating point falls back to a transient one | the bracket forced for 0.5 ns and checked at t = 0; the guard cycle after an idle cycle and checked within 1 mV; a transient operating point in 1 ns steps | single run at tt before the fix (commit 05352df, extracted): no figure, bracket at 5.4 and 38 mV; after it: offsets -3.55 and -3.07 mV, decision 1.33 ns. G6_CI | G6_STATE |
+| G7 | nc_loop cannot see a late injection | loopfit.py fits c0 and c1 with gamma by line search; nc_loop judges c0; tests/test_loopfit.py | the test recovers c0 0.8500 and c1 0.1500 on a synthetic loop, a swapped sign reads -0.85; G7_CI | G7_STATE |
+| G8 | two recorded checks could not fail | make crossings runs psrr's 10 seeds and the record says so; startup_post.py bounds V_int by 4 steps (inside the op-amp's range), tests/test_startup_post.py | the test's 4.5-step V_int fails the startup row; crossings not yet rerun on this circuit | start-up bound shown; crossings record pending |
+| G9 | the layout script was a channel router | layout/qcore.py placed by coordinates and mirrored, DRC zero, LVS matched, coupling table | G9_FIGURE | G9_STATE |
+| G10 | buffer_loop judged settling against its own final value | buffer_loop compares the charge across C_nc with the residue held on C_res while qcore runs from phasegen with decided codes | single run at tt on the old extracted core (commit 05352df): delivered_pct -57.9; G10_CI | G10_STATE |
+
+Smaller points: the gap from the last flip phase's fall to the buffer reset's closing with NC_OFF raised is now
+read by phases and counts in its row (0.03 ns at first, 0.37 ns at tt and 0.27 at fast after the fix, design
+notes item 73).
