@@ -22,9 +22,12 @@ VNCOFF ncoff_s 0 0
 RNCOFF ncoff_s NC_OFF 1k
 XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 .options reltol=1e-3 klu
-.tran 100p 3.001u
+* 2 us: the 1 us ramp and 1 us (64 cycles) after it. The row allows 2 us of settling after the ramp, so a core that
+* settles later than about 0.75 us (the last 16 cycles must be clean) fails here first; the run is a third shorter
+* than 3 us, which CI's time needs.
+.tran 100p 2.001u
 .control
-echo "startup: 3 us of the whole core from a supply ramp"
+echo "startup: 2 us of the whole core from a supply ramp"
 save v(DP) v(DN) v(xdut.vop) v(xdut.von) v(xdut.bop) v(xdut.bon) i(VAVDD)
 run
 wrdata startup.txt v(DP) v(DN) v(xdut.vop) v(xdut.von) v(xdut.bop) v(xdut.bon) i(VAVDD)

@@ -3,7 +3,8 @@
 
 Each condition is read once per cycle: the op-amp's output common mode and V_int at the sampling instant, the
 buffer's output common mode at the end of its window, and the mean AVDD current over the cycle. settle_us is the
-time from the ramp's end (1 us) to the end of the last cycle in which any condition failed.
+time from the ramp's end (1 us) to the end of the last cycle in which any condition failed; a core that has not
+settled over the run's last 16 cycles gives no figure.
 
 V_int is held to the loop's envelope at half scale: discrete-time runs of the loop stay within -0.9 to +2.8
 steps over the RC spread (kTs 0.83 to 1.23), gamma 0.78 to 1 and the DAC's excess delay, and the transistor loop
@@ -45,6 +46,12 @@ def main():
     final = current[-16:].mean()
     bad = ((np.abs(opamp_cm - VCM) > 0.02) | (np.abs(buffer_cm - VCM) > 0.02) |
            (np.abs(current - final) > 0.05 * abs(final)) | (np.abs(vint) > ENVELOPE_STEPS))
+    # A core still moving over the last 16 cycles has not settled within the run: no figure.
+    if bad[-16:].any():
+        np.savetxt(folder / "startup_cycles.txt", np.column_stack([rise[:cycles], vint, opamp_cm, buffer_cm, current]),
+                   header="t vint opamp_cm buffer_cm i_avdd", fmt="%.6g")
+        print(f"startup: not settled by the end of the run (V_int {vint[-16:].min():.2f} to {vint[-16:].max():.2f} steps)")
+        sys.exit(1)
     last_bad = np.where(bad)[0]
     settle = max(0.0, (rise[last_bad[-1] + 1] - RAMP)) if len(last_bad) else 0.0
     code = (at("dp", rise[:cycles] + PERIOD / 2) > half).astype(int) - (at("dn", rise[:cycles] + PERIOD / 2) > half).astype(int)

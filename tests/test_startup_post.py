@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD, FIRST_EDGE, STOP = 15.625e-9, 1.0e-9, 3.001e-6
+PERIOD, FIRST_EDGE, STOP = 15.625e-9, 1.0e-9, 2.001e-6
 
 
 def write_run(folder, vint_steps):
@@ -52,15 +52,15 @@ def test_vint_beyond_envelope_fails(tmp_path):
     # V_int at 4.5 steps to the end: inside the old 8-step bound and the op-amp's range, outside the envelope
     write_run(tmp_path, lambda t: np.where(t > 1.5e-6, 4.5, 1.0))
     status, figures = measure(tmp_path)
-    assert status == 0
-    assert figures["settle_us"] > 2
+    assert status != 0
+    assert "settle_us" not in figures
 
 
 def test_late_excursion_sets_settle_time(tmp_path):
-    write_run(tmp_path, lambda t: np.where((t > 2.0e-6) & (t < 2.1e-6), -4.2, 1.0))
+    write_run(tmp_path, lambda t: np.where((t > 1.4e-6) & (t < 1.5e-6), -4.2, 1.0))
     status, figures = measure(tmp_path)
     assert status == 0
-    assert 1.05 < figures["settle_us"] < 1.2
+    assert 0.45 < figures["settle_us"] < 0.6
 
 
 def test_garbled_run_fails(tmp_path):
