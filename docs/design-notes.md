@@ -436,3 +436,13 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     not yet known (pending nc_lag).
 95. **Phases 0.177 ns at fast** on the new layout: C_res B's gate lanes carried 35 to 39 fF against A's 23 to
     24 fF. Fix: A's and B's switches alternate in the switch row: 0.241 ns.
+
+## CI time (figures from the clean-clone run of commit 85e8282, stopped at 55 minutes, and single runs)
+
+96. **CI would have taken close to three hours.** In the clean-clone run of commit 85e8282 one ncgain run took 24
+    to 27 minutes, opamp_loop 7 to 12, buffer_loop 7 to 14, the comparator bench at cold 13, and each modulator
+    run more than 50; a start-up run takes 59 minutes alone. signoff starts the benches in the order of the rows
+    that use them, the locked rows first, so the start-up runs began only after 50 minutes, and the comparator's
+    40 offset samples (12 to 14 minutes each, 520 core-minutes) came after them. Fix: the offset rows leave CI
+    for `make mismatch`, which judges them against the same 6 mV sigma (pending comparator_offset), and the
+    start-up run is 2 us long, where a core that has not settled over its last 16 cycles gives no figure.
