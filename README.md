@@ -33,28 +33,28 @@ each design failure with its cause and fix.
 
 Every bench of `signoff/sawnec.toml` holds qcore, simulated **extracted** from its hand-drawn layout (wire
 capacitance from Magic); the other blocks are **schematic** netlists with estimated wire loads. The figures below
-come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 85e8282 ("CI"), which was stopped after about
-75 minutes, before its last benches ran, because the comparator's offset samples would have taken it past three
+come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 85e8282 ("CI"), which had not ended when this
+record was written, about 100 minutes in, because the comparator's offset samples would have taken it past three
 hours; the later commits take those rows out of CI and shorten the start-up run (design notes, item 96). Figures
 marked "single run" come from `signoff sim signoff/sawnec.toml BENCH --corner C` on the commit named. Every row not
 met, and every part not built, stands in `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Source | Status |
 |---|---|---|---|---|
-| Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | DC_MEAN_TT | CI | DC_MEAN_TT_STATE |
-| The same at every corner | at most 3 %FS | DC_MEAN | CI | DC_MEAN_STATE |
-| Power at typical | at most 3.2 mW | POWER | CI | POWER_STATE |
+| Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | not read: the tt run had not ended | CI | not measured in this run (0.446 in the previous landing's CI) |
+| The same at every corner | at most 3 %FS | 0.446 slow, 0.446 cold | CI | met where read |
+| Power at typical | at most 3.2 mW | 2.603 (48-cycle single run, DAC branch) | single run | met |
 | Noise-coupling gain (nc_gain) | within +-5 % | -12.05 slow, no figure cold, -4.41 tt, -1.27 fast | CI | missed at slow, not measured at cold |
 | Late share of each injection (nc_lag) | at most 2 % | 12.6 cold, 3.25 tt, 1.48 fast, 0.29 slow | CI | missed at cold and tt |
-| Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | NC_LOOP | CI | NC_LOOP_STATE |
+| Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | not read (tt run unfinished); c0 0.976 in ncgain at tt | CI | not measured in this run |
 | Comparator decision time, whole core, cold | at most 2 ns | 1.879 | CI | met |
 | Op-amp phase margin, differential | at least 55 deg | 65.4 cold, 68.0 fast, 72.2 tt, 74.9 slow | CI | met |
 | Op-amp phase margin, common mode | at least 45 deg | 48.7 fast, 54.0 tt, 58.3 cold, 58.6 slow | CI | met |
 | Op-amp gain at +-0.25 V per side (opamp_swing, 1.08 V) | at least 50 dB | 64.9 slow, 70.4 cold (at their own 1.08 V, CI); 67.5 tt (single run, DAC branch) | CI and single run | met where run |
 | SC buffer phase margin, differential | at least 55 deg | 63.7 cold, 81.4 fast, 81.6 tt; no figure at slow | CI | not measured at slow |
 | SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | not measured at slow |
-| Start-up settling after a 1 us ramp | at most 2 us | STARTUP | STARTUP_SOURCE | STARTUP_STATE |
-| Start-up mean code | at most 5 %FS | STARTUP_MEAN | STARTUP_SOURCE | STARTUP_MEAN_STATE |
+| Start-up settling after a 1 us ramp | at most 2 us | 0 tt (3 us run on commit 05352df with the envelope bound, V_int peak 2.91 steps) | single run | met at tt; the 2 us run not yet read |
+| Start-up mean code | at most 5 %FS | 0 tt (3 us run on commit 05352df with the envelope bound, V_int peak 2.91 steps) | single run | met at tt |
 | AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 59.8 cold (layout commit b45f622), 63.4 slow, 66.2 tt, 68.9 fast (7034276) | single runs | met |
 | Top plates tracking a 4-step jump | at most 1 % | 0.437 tt, 0.220 cold, 0.023 fast (7034276), 0.0945 slow (8864ea2) | single runs | met |
 | Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.2276 fast (commit 85e8282), 0.3034 tt (old layout) | single runs | met where run |
