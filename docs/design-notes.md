@@ -446,3 +446,8 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     40 offset samples (12 to 14 minutes each, 520 core-minutes) came after them. Fix: the offset rows leave CI
     for `make mismatch`, which judges them against the same 6 mV sigma (pending comparator_offset), and the
     start-up run is 2 us long, where a core that has not settled over its last 16 cycles gives no figure.
+97. **buffer_loop gives no margin at slow on the redrawn qcore** (clean-clone run of commit 85e8282): its
+    operating point fails (gmin and source stepping, then ngspice's transient operating point, stop on VREFP),
+    and at fast the transient's operating point stepped gmin 14 times and took 35 minutes, with both margins
+    met. A transient operating point in 1 ns steps (`optran`, as in the comparator bench) was being tried at
+    slow and fast when this was written; open (pending sawnec:spec:buffer_pm_*).
