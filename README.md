@@ -53,8 +53,8 @@ met, and every part not built, stands in `signoff/pending`.
 | Op-amp gain at +-0.25 V per side (opamp_swing, 1.08 V) | at least 50 dB | 64.9 slow, 70.4 cold (at their own 1.08 V, CI); 67.5 tt (single run, DAC branch) | CI and single run | met where run |
 | SC buffer phase margin, differential | at least 55 deg | 63.7 cold, 81.4 fast, 81.6 tt; no figure at slow | CI | not measured at slow |
 | SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | not measured at slow |
-| Start-up settling after a 1 us ramp | at most 2 us | 0 tt (3 us run on commit 05352df with the envelope bound, V_int peak 2.91 steps) | single run | met at tt; the 2 us run not yet read |
-| Start-up mean code | at most 5 %FS | 0 tt (3 us run on commit 05352df with the envelope bound, V_int peak 2.91 steps) | single run | met at tt |
+| Start-up settling after a 1 us ramp | at most 2 us | 0.251 fast (2 us run, commit 85e8282 with the 2 us deck); 0 tt (3 us run on commit 05352df with the envelope bound) | single runs | met where run |
+| Start-up mean code | at most 5 %FS | 1.56 fast (2 us run), 0 tt (3 us run) | single runs | met where run |
 | AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 59.8 cold (layout commit b45f622), 63.4 slow, 66.2 tt, 68.9 fast (7034276) | single runs | met |
 | Top plates tracking a 4-step jump | at most 1 % | 0.437 tt, 0.220 cold, 0.023 fast (7034276), 0.0945 slow (8864ea2) | single runs | met |
 | Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.2276 fast (commit 85e8282), 0.3034 tt (old layout) | single runs | met where run |

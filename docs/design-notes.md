@@ -449,5 +449,5 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
 97. **buffer_loop gives no margin at slow on the redrawn qcore** (clean-clone run of commit 85e8282): its
     operating point fails (gmin and source stepping, then ngspice's transient operating point, stop on VREFP),
     and at fast the transient's operating point stepped gmin 14 times and took 35 minutes, with both margins
-    met. A transient operating point in 1 ns steps (`optran`, as in the comparator bench) was being tried at
-    slow and fast when this was written; open (pending sawnec:spec:buffer_pm_*).
+    met. A transient operating point in 1 ns steps (`optran`, as in the comparator bench) still stopped with a
+    timestep too small at slow (single run), so it was not kept; open (pending sawnec:spec:buffer_pm_*).
