@@ -41,12 +41,12 @@ met, and every part not built, stands in `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Source | Status |
 |---|---|---|---|---|
-| Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | not read: the tt run had not ended | CI | not measured in this run (0.446 in the previous landing's CI) |
-| The same at every corner | at most 3 %FS | 0.446 slow, 0.446 cold | CI | met where read |
-| Power at typical | at most 3.2 mW | 2.603 (48-cycle single run, DAC branch) | single run | met |
+| Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | 0.000 | CI | met |
+| The same at every corner | at most 3 %FS | 0.446 slow, 0.446 cold, 0.000 tt; fast not read | CI | met where read |
+| Power at typical | at most 3.2 mW | 2.601 | CI | met |
 | Noise-coupling gain (nc_gain) | within +-5 % | -12.05 slow, no figure cold, -4.41 tt, -1.27 fast | CI | missed at slow, not measured at cold |
 | Late share of each injection (nc_lag) | at most 2 % | 12.6 cold, 3.25 tt, 1.48 fast, 0.29 slow | CI | missed at cold and tt |
-| Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | not read (tt run unfinished); c0 0.976 in ncgain at tt | CI | not measured in this run |
+| Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | 0.965 (c0 of the two-part fit) | CI | met |
 | Comparator decision time, whole core, cold | at most 2 ns | 1.879 | CI | met |
 | Op-amp phase margin, differential | at least 55 deg | 65.4 cold, 68.0 fast, 72.2 tt, 74.9 slow | CI | met |
 | Op-amp phase margin, common mode | at least 45 deg | 48.7 fast, 54.0 tt, 58.3 cold, 58.6 slow | CI | met |
@@ -55,7 +55,7 @@ met, and every part not built, stands in `signoff/pending`.
 | SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | not measured at slow |
 | Start-up settling after a 1 us ramp | at most 2 us | 0.251 fast (2 us run, commit 85e8282 with the 2 us deck); 0 tt (3 us run on commit 05352df with the envelope bound) | single runs | met where run |
 | Start-up mean code | at most 5 %FS | 1.56 fast (2 us run), 0 tt (3 us run) | single runs | met where run |
-| AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 59.8 cold (layout commit b45f622), 63.4 slow, 66.2 tt, 68.9 fast (7034276) | single runs | met |
+| AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 63.4 slow, 64.7 cold, 66.2 tt, 68.9 fast | CI | met |
 | Top plates tracking a 4-step jump | at most 1 % | 0.437 tt, 0.220 cold, 0.023 fast (7034276), 0.0945 slow (8864ea2) | single runs | met |
 | Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.2276 fast (commit 85e8282), 0.3034 tt (old layout) | single runs | met where run |
 | DAC transition charge, isolated +-1 against a run (dac_isi) | at most 0.1 % | 0.036 slow and cold, 0.031 fast, 0.024 tt | single runs (DAC branch) | met |
