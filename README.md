@@ -6,9 +6,10 @@ It gets its second order of noise shaping from a single active-RC integrator by 
 quantizer's error is extracted on a switched-capacitor array and injected, through an SC buffer and a
 capacitor, into the integrator's summing node. The input is differential (0.8 V peak differential full
 scale, through 1 kOhm per leg); the output is a tri-level code at 64 MHz on DP and DN, and a production test
-mode (not built yet) will read gain and offset through a serial word. One quantizer step is 0.1 V differential on
-the integrator's output and on the quantizer's top plates, which sample it through bootstrapped switches; the
-residue is captured as soon as both comparators have decided.
+mode (not built yet) will read gain and offset through a serial word. IBIAS takes 10 uA, sourced into the pin
+from AVDD. One quantizer step is 0.1 V differential on the integrator's output and on the quantizer's top
+plates, which sample it through bootstrapped switches; the residue is captured as soon as both comparators
+have decided.
 
 ## Block diagram
 
@@ -44,7 +45,7 @@ met, and every part not built, stands in `signoff/pending`.
 | Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | 0.000 | CI | met |
 | The same at every corner | at most 3 %FS | 0.446 slow, 0.446 cold, 0.000 tt; fast not read | CI | met where read |
 | Power at typical | at most 3.2 mW | 2.601 | CI | met |
-| Noise-coupling gain (nc_gain) | within +-5 % | -12.05 slow, no figure cold, -4.41 tt, -1.27 fast | CI | missed at slow, not measured at cold |
+| Noise-coupling gain (nc_gain) | within +-5 % | fails at cold (ncgain gives no figure there), -12.05 slow, -4.41 tt, -1.27 fast | CI | missed at slow and cold |
 | Late share of each injection (nc_lag) | at most 2 % | 12.6 cold, 3.25 tt, 1.48 fast, 0.29 slow | CI | missed at cold and tt |
 | Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | 0.965 (c0 of the two-part fit) | CI | met |
 | Comparator decision time, whole core, cold | at most 2 ns | 1.879 | CI | met |
@@ -60,7 +61,7 @@ met, and every part not built, stands in `signoff/pending`.
 | Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.2276 fast (commit 85e8282), 0.3034 tt (old layout) | single runs | met where run |
 | DAC transition charge, isolated +-1 against a run (dac_isi) | at most 0.1 % | 0.036 slow and cold, 0.031 fast, 0.024 tt | single runs (DAC branch) | met |
 | Input-referred noise in 1 MHz (.noise estimate, stretch) | at most 30 uVrms | 57.5 tt | single run (DAC branch) | stretch, missed |
-| Model SNDR, agreement; test-mode logic and flow rows | | | | not built (pending) |
+| Model SNDR, agreement; test-mode logic and flow rows | | | | not built (pending); the SNDR row (at least 60 dB) already fails at slow and cold through the nc_gain miss there |
 | Comparator offset, sigma over 10 seeds (outside CI, `make mismatch`) | at most 6 mV | not run on this circuit | | pending |
 
 The drawn quantizer core alone (`signoff/qcore.toml`, **extracted** layout; DRC zero errors and LVS matched in
