@@ -34,33 +34,31 @@ each design failure with its cause and fix.
 
 Every bench of `signoff/sawnec.toml` holds qcore, simulated **extracted** from its hand-drawn layout (wire
 capacitance from Magic); the other blocks are **schematic** netlists with estimated wire loads. The figures below
-come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 85e8282 ("CI"), which had not ended when this
-record was written, about 100 minutes in, because the comparator's offset samples would have taken it past three
-hours; the later commits take those rows out of CI and shorten the start-up run (design notes, item 96). Figures
-marked "single run" come from `signoff sim signoff/sawnec.toml BENCH --corner C` on the commit named. Every row not
-met, and every part not built, stands in `signoff/pending`.
+("CI") come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 9b8bb44, with an empty HOME, which
+took 68.6 minutes on 8 cores (the budget is 60; pending ci_time). Every row not met, and every part not built,
+stands in `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Source | Status |
 |---|---|---|---|---|
 | Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | 0.000 | CI | met |
-| The same at every corner | at most 3 %FS | 0.446 slow, 0.446 cold, 0.000 tt; fast not read | CI | met where read |
+| The same at every corner | at most 3 %FS | 0.446 slow, cold and fast, 0.000 tt | CI | met |
 | Power at typical | at most 3.2 mW | 2.601 | CI | met |
-| Noise-coupling gain (nc_gain) | within +-5 % | fails at cold (ncgain gives no figure there), -12.05 slow, -4.41 tt, -1.27 fast | CI | missed at slow and cold |
+| Noise-coupling gain (nc_gain) | within +-5 % | -12.05 slow, -4.41 tt, -1.27 fast; ncgain gives no figure at cold | CI | missed at slow and cold |
 | Late share of each injection (nc_lag) | at most 2 % | 12.6 cold, 3.25 tt, 1.48 fast, 0.29 slow | CI | missed at cold and tt |
 | Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | 0.965 (c0 of the two-part fit) | CI | met |
 | Comparator decision time, whole core, cold | at most 2 ns | 1.879 | CI | met |
 | Op-amp phase margin, differential | at least 55 deg | 65.4 cold, 68.0 fast, 72.2 tt, 74.9 slow | CI | met |
 | Op-amp phase margin, common mode | at least 45 deg | 48.7 fast, 54.0 tt, 58.3 cold, 58.6 slow | CI | met |
-| Op-amp gain at +-0.25 V per side (opamp_swing, 1.08 V) | at least 50 dB | 64.9 slow, 70.4 cold (at their own 1.08 V, CI); 67.5 tt (single run, DAC branch) | CI and single run | met where run |
+| Op-amp gain at +-0.25 V per side (opamp_swing, 1.08 V) | at least 50 dB | 64.9 slow, 67.5 tt, 68.6 fast, 70.4 cold | CI | met |
 | SC buffer phase margin, differential | at least 55 deg | 63.7 cold, 81.4 fast, 81.6 tt; no figure at slow | CI | not measured at slow |
 | SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | not measured at slow |
-| Start-up settling after a 1 us ramp | at most 2 us | 0.251 fast (2 us run, commit 85e8282 with the 2 us deck); 0 tt (3 us run on commit 05352df with the envelope bound) | single runs | met where run |
-| Start-up mean code | at most 5 %FS | 1.56 fast (2 us run), 0 tt (3 us run) | single runs | met where run |
+| Start-up settling after a 1 us ramp (2 us run) | at most 2 us | 0.251 fast, 0.142 cold, 0 tt, 0 slow | CI | met |
+| Start-up mean code over the last 64 cycles | at most 5 %FS | 4.69 cold, 3.13 tt, 1.56 slow, 1.56 fast | CI | met; at cold one more code in 64 would miss it |
 | AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 63.4 slow, 64.7 cold, 66.2 tt, 68.9 fast | CI | met |
-| Top plates tracking a 4-step jump | at most 1 % | 0.437 tt, 0.220 cold, 0.023 fast (7034276), 0.0945 slow (8864ea2) | single runs | met |
-| Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.2276 fast (commit 85e8282), 0.3034 tt (old layout) | single runs | met where run |
-| DAC transition charge, isolated +-1 against a run (dac_isi) | at most 0.1 % | 0.036 slow and cold, 0.031 fast, 0.024 tt | single runs (DAC branch) | met |
-| Input-referred noise in 1 MHz (.noise estimate, stretch) | at most 30 uVrms | 57.5 tt | single run (DAC branch) | stretch, missed |
+| Top plates tracking a 4-step jump | at most 1 % | 0.567 tt, 0.184 cold, 0.073 slow, 0.015 fast | CI | met |
+| Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.228 fast, 0.255 cold, 0.305 tt, 0.397 slow | CI | met |
+| DAC transition charge, isolated +-1 against a run (dac_isi) | at most 0.1 % | 0.036 cold and slow, 0.031 fast, 0.024 tt | CI | met |
+| Input-referred noise in 1 MHz (.noise estimate, stretch) | at most 30 uVrms | 66.8 slow, 56.1 tt, 55.0 cold, 49.3 fast | CI | stretch, missed |
 | Model SNDR, agreement; test-mode logic and flow rows | | | | not built (pending); the SNDR row (at least 60 dB) already fails at slow and cold through the nc_gain miss there |
 | Comparator offset, sigma over 10 seeds (outside CI, `make mismatch`) | at most 6 mV | not run on this circuit | | pending |
 
@@ -87,7 +85,7 @@ means that everything that failed stands in `signoff/pending`, which lists what 
 
     make demo                          # the whole modulator on transistors at typical (about 90 minutes)
     make check                         # all of CI: the tests, qcore's layout, signoff run on each
-                                       # configuration, signoff/pending (about 100 to 115 minutes on 8 cores, estimated)
+                                       # configuration, signoff/pending (68.6 minutes on 8 cores, commit 9b8bb44)
     make test                          # the measurement scripts' and the coupling table's tests (seconds)
     make sim BENCH=ncgain CORNER=cold  # one bench at one corner (2 to 90 minutes)
     make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (10 seconds)

@@ -66,8 +66,8 @@ runs on 2026-12-21 on the commits named; "CI" is the clean-clone run of `.ci/run
 | G1 | noise coupling lost on the extracted qcore (C_DAC1 plates and track gates beside the buffer's inputs) | ncgain on the extracted qcore at every corner, printing the buffer's output fitted against the held residue, the code and the A/B phase; nc_loop from the modulator; the coupling table in docs/qcore-layout.md | CI run of commit 85e8282: the buffer's code and A/B terms at most 0.036 and 0.001 step at every corner (-0.639 and 0.070 on the old layout); gain_error_pct -4.41 tt, -12.05 slow, no figure at cold (the fit cannot tell c0 from c1 on the ramp's 0.7 steps of residue), -1.27 fast; coupling table: each charge node at most 0.05 fF to a switching net | the drawn couplings are gone; nc_gain missed at slow and cold, nc_lag missed at tt and cold (pending sawnec:spec:nc_*) |
 | G2 | supply rejection 38 dB on the extracted qcore (P/N asymmetry of the buffer's nets) | psrr, 10 seeds, every corner, on the extracted qcore; the coupling table's pairs and supply couplings | CI run of commit 85e8282, worst of 10 seeds: 66.2 dB tt, 63.4 slow, 64.7 cold, 68.9 fast (37.7 before); coupling table: pairs within 1.2%, supply couplings within 0.03 fF of the twin's | shown |
 | G3 | decision 2.10 ns at cold in the core (CK's driver and 66 fF of wire) | comparator bench in the whole core at cold (locked comparator_time); qcore.toml alone | CI run of commit 85e8282: 1.879 ns at cold in the whole core, 1.711 ns on qcore alone (signoff/qcore.toml); CK driven by a buf_8, with 45.7 fF of wire | comparator_time met; CK's 30 fF wire target missed (pending ck_wire) |
-| G4 | tracking 2.5% at slow (57 fF on the bootstrap gate net) | track at every corner on the extracted qcore; bootstrap devices beside their switch, always-on gates 8 and 4 um | single runs: track_err_pct 0.437 tt, 0.220 cold, 0.023 fast (layout commit 7034276), 0.0945 slow (8864ea2); the bootstrap gate net carries 15.6 fF of wire (57 before) | shown in single runs (docs/attempts/track-4.md) |
-| G5 | the DAC's charge depends on its transitions | dac bench (isi_pct) and project row dac_isi, every corner | single runs of the dac bench (DAC schematic): isi_pct 0.024 tt, 0.036 slow, 0.036 cold, 0.031 fast (2.02 at cold before) | shown in single runs |
+| G4 | tracking 2.5% at slow (57 fF on the bootstrap gate net) | track at every corner on the extracted qcore; bootstrap devices beside their switch, always-on gates 8 and 4 um | CI run of commit 9b8bb44: track_err_pct 0.567 tt, 0.184 cold, 0.073 slow, 0.015 fast; the bootstrap gate net carries 15.6 fF of wire (57 before) | shown (docs/attempts/track-4.md) |
+| G5 | the DAC's charge depends on its transitions | dac bench (isi_pct) and project row dac_isi, every corner | CI run of commit 9b8bb44 (DAC schematic): isi_pct 0.024 tt, 0.036 slow, 0.036 cold, 0.031 fast (2.02 at cold before) | shown |
 | G6 | comparator bench loses its search when the operating point falls back to a transient one | the bracket forced for 0.5 ns and checked at t = 0; the guard cycle after an idle cycle and checked within 1 mV; a transient operating point in 1 ns steps | single run at tt before the fix (commit 05352df, extracted): no figure, bracket at 5.4 and 38 mV; after it: offsets -3.55 and -3.07 mV, decision 1.33 ns. CI run of commit 85e8282 at cold: guard V_int within 0.03 mV of its target, offsets -7.69 and -7.50 mV, decision 1.879 ns | shown on the nominal runs; the offset rows' mismatch runs moved to make mismatch for CI's time (pending comparator_offset) |
 | G7 | nc_loop cannot see a late injection | loopfit.py fits c0 and c1 with gamma by line search; nc_loop judges c0; tests/test_loopfit.py | the test recovers c0 0.8500 and c1 0.1500 on a synthetic loop, a swapped sign reads -0.85; CI run of commit 85e8282: ncgain's c0 0.976 and c1 -0.020 at tt; the modulator's nc_loop_c (c0) 0.965 at tt | shown |
 | G8 | two recorded checks could not fail | make crossings runs psrr's 10 seeds and the record says so; startup_post.py bounds V_int by 4 steps (inside the op-amp's range), tests/test_startup_post.py | the test's 4.5-step V_int fails the startup row; crossings not yet rerun on this circuit | start-up bound shown; crossings record pending |
