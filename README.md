@@ -51,8 +51,8 @@ stands in `signoff/pending`.
 | Op-amp phase margin, differential | at least 55 deg | 65.4 cold, 68.0 fast, 72.2 tt, 74.9 slow | CI | met |
 | Op-amp phase margin, common mode | at least 45 deg | 48.7 fast, 54.0 tt, 58.3 cold, 58.6 slow | CI | met |
 | Op-amp gain at +-0.25 V per side (opamp_swing, 1.08 V) | at least 50 dB | 64.9 slow, 67.5 tt, 68.6 fast, 70.4 cold | CI | met |
-| SC buffer phase margin, differential | at least 55 deg | 63.7 cold, 81.4 fast, 81.6 tt; no figure at slow | CI | not measured at slow |
-| SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | not measured at slow |
+| SC buffer phase margin, differential | at least 55 deg | 63.7 cold, 81.4 fast, 81.6 tt; no figure at slow | CI | fails at slow, where buffer_loop's operating point fails |
+| SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | fails at slow, where buffer_loop's operating point fails |
 | Start-up settling after a 1 us ramp (2 us run) | at most 2 us | 0.251 fast, 0.142 cold, 0 tt, 0 slow | CI | met |
 | Start-up mean code over the last 64 cycles | at most 5 %FS | 4.69 cold, 3.13 tt, 1.56 slow, 1.56 fast | CI | met; at cold one more code in 64 would miss it |
 | AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 63.4 slow, 64.7 cold, 66.2 tt, 68.9 fast | CI | met |
