@@ -35,9 +35,9 @@ each design failure with its cause and fix.
 Every bench of `signoff/sawnec.toml` holds qcore, simulated **extracted** from its hand-drawn layout (wire
 capacitance from Magic); the other blocks are **schematic** netlists with estimated wire loads. The figures below
 ("CI") come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 9b8bb44, with an empty HOME, which
-took 68.6 minutes on 8 cores; a second clean-clone run, of commit 61e9321, gave the same figures in 50.2 minutes
-(the budget is 60; pending ci_time). Every row not met, and every part not built,
-stands in `signoff/pending`.
+took 68.6 minutes on 8 cores. Two more clean-clone runs gave the same figures: commit 61e9321 in 50.2 minutes,
+and commit 732aa6a in 96.5 minutes (the budget is 60; pending ci_time). Every row not met, and every
+part not built, stands in `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Source | Status |
 |---|---|---|---|---|
@@ -86,7 +86,7 @@ means that everything that failed stands in `signoff/pending`, which lists what 
 
     make demo                          # the whole modulator on transistors at typical (about 90 minutes)
     make check                         # all of CI: the tests, qcore's layout, signoff run on each
-                                       # configuration, signoff/pending (50 to 69 minutes on 8 cores)
+                                       # configuration, signoff/pending (50 to 97 minutes on 8 cores)
     make test                          # the measurement scripts' and the coupling table's tests (seconds)
     make sim BENCH=ncgain CORNER=cold  # one bench at one corner (2 to 90 minutes)
     make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (10 seconds)
