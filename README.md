@@ -35,8 +35,8 @@ each design failure with its cause and fix.
 Every bench of `signoff/sawnec.toml` holds qcore, simulated **extracted** from its hand-drawn layout (wire
 capacitance from Magic); the other blocks are **schematic** netlists with estimated wire loads. The figures below
 ("CI") come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 9b8bb44, with an empty HOME, which
-took 68.6 minutes on 8 cores. Two more clean-clone runs gave the same figures: commit 61e9321 in 50.2 minutes,
-and commit 732aa6a in 96.5 minutes (the budget is 60; pending ci_time). Every row not met, and every
+took 68.6 minutes on 8 cores. Three more clean-clone runs gave the same figures: commit 61e9321 in 50.2 minutes,
+732aa6a in 96.5 and 2e20086 in 91.3 (the budget is 60; pending ci_time). Every row not met, and every
 part not built, stands in `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Source | Status |
