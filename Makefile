@@ -4,7 +4,7 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/sawnec.toml
-BENCHES := modulator ncgain track comparator opamp_loop buffer_loop startup psrr noise phases dac
+BENCHES := modulator ncgain track comparator opamp_loop opamp_swing buffer_loop startup psrr noise phases dac
 CORNERS := tt slow cold fast
 BENCH ?=
 CORNER ?= tt

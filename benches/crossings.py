@@ -26,13 +26,13 @@ CROSSINGS = [
     ("tt_wcs", "tt", 1.2, 27, "wcs", "typical transistors with high RC"),
     ("tt_bcs", "tt", 1.2, 27, "bcs", "typical transistors with low RC"),
 ]
-BENCHES = ["opamp_loop", "buffer_loop", "comparator", "track", "phases", "psrr"]
+BENCHES = ["opamp_loop", "opamp_swing", "buffer_loop", "comparator", "track", "phases", "psrr"]
 # psrr's row is the worst of its fixed-seed mismatch samples: a symmetric netlist without mismatch has no path from
 # AVDD to the differential output, so one plain run could not fail. The comparator's offset rows are sigmas over
 # seeds and stay unanswered here (docs/mismatch.md holds them).
 SAMPLES = {"psrr": 10}
 
-# The op-amp's swing row is held at 1.08 V, so the crossings on 1.2 V run opamp_loop once more there.
+# The op-amp's swing row is held at 1.08 V, so the crossings on 1.2 V run opamp_swing once more there.
 LOW_SUPPLY = 1.08
 
 
@@ -171,7 +171,7 @@ def report(results):
     lines += ["", "## Figures against the rows", "",
               "Each figure is set beside the row of `signoff/sawnec.limits.toml` or `signoff/sawnec.toml` that it answers.",
               f"The op-amp's swing row is held at {LOW_SUPPLY} V, so at the crossings on 1.2 V its figure comes from a second",
-              f"run of opamp_loop with AVDD and DVDD at {LOW_SUPPLY} V.", "",
+              f"run of opamp_swing with AVDD and DVDD at {LOW_SUPPLY} V.", "",
               "| Bench | Crossing | Row | Figure | Limit | Value | Verdict |", "|---|---|---|---|---|---|---|"]
     notes, counts = set(), {"met": 0, "missed": 0}
     for result in results:
@@ -248,8 +248,8 @@ def main():
         (OUT / "commit.txt").write_text(outside.commit())
         chosen = args.crossings.split(",")
         jobs = [(bench, crossing, None) for bench in args.benches.split(",") for crossing in chosen]
-        if "opamp_loop" in args.benches.split(","):
-            jobs += [("opamp_loop", c[0], LOW_SUPPLY) for c in CROSSINGS if c[0] in chosen and c[2] != LOW_SUPPLY]
+        if "opamp_swing" in args.benches.split(","):
+            jobs += [("opamp_swing", c[0], LOW_SUPPLY) for c in CROSSINGS if c[0] in chosen and c[2] != LOW_SUPPLY]
         print(f"crossings: {len(jobs)} runs, {args.jobs} at a time", flush=True)
         start = time.monotonic()
         with ThreadPoolExecutor(args.jobs) as pool:

@@ -34,7 +34,9 @@ XDAC QH QL CKD VREFP VREFN VCM DP DN DACP DACN AVDD DVDD 0 dac
 * for the operating point. A summing node left free sat at the input's divided DC and kicked V_int.
 .ic v(VOP)=0.6 v(VON)=0.6 v(xint.sp)=0.6 v(xint.sn)=0.6 v(BIP)=0.6 v(BIN)=0.6 v(BOP)=0.6 v(BON)=0.6
 .nodeset v(QH)=0 v(QL)=0 v(xint.sp)=0.6 v(xint.sn)=0.6 v(xq.tp)=0.6 v(xq.tn)=0.6 v(DP)=0 v(DN)=0
-.option rshunt=1e11 klu
+* trtol 20 (7 by default) lets the truncation-error control take longer steps between edges: 29% fewer Newton
+* iterations at tt, where gain_error_pct read -4.38 and lag_pct 3.29, against -4.41 and 3.25 at trtol 7.
+.option rshunt=1e11 klu trtol=20
 .tran 100p 0.501u
 
 .control

@@ -39,15 +39,15 @@ XWON VON VSS cparasitic c=20f
 * the buffer with no feedback (the swap gap).
 .subckt surround VOP VON DACP DACN NCP NCN IBOPA VCM FLB AVDD DVDD VSS
 * references from the bench, 10 Ohm each
-VREFPS RPS VSS {1.0*live}
-VREFNS RNS VSS {0.2*live}
-VVCMS CMS VSS {0.6*live}
+VREFPS RPS VSS 1.0
+VREFNS RNS VSS 0.2
+VVCMS CMS VSS 0.6
 RREFP RPS VREFP 10
 RREFN RNS VREFN 10
 RVCM CMS VCM 10
 
 * bias cell fed with 10 uA
-IBIAS AVDD IBIAS {10u*live}
+IBIAS AVDD IBIAS 10u
 XBIAS IBIAS IBOPA IBBUF AVDD VSS bias
 
 * DAC held at code 0: codes low, clock low
@@ -65,20 +65,14 @@ LBIN NCP BIN 1meg
 LBIP NCN BIP 1meg
 .ends surround
 
-* DC sweep points may take more Newton steps than the default 50 before ngspice falls back on gmin stepping.
-.option itl2=300
-
-* A, K, H and G run from AVDDL and DVDD, which follow live. The analyses of C alone set live to 0, so that their
-* operating points need not solve three quantizers, DACs and buffers again.
-.param live=1
-VDD AVDD 0 {vdd}
-VDDL AVDDL 0 {vdd*live}
-VDVDD DVDD 0 {dvdd*live}
+* Supplies. The op-amp alone (its gain over the output swing, and its noise) is bench opamp_swing's.
+VDDL AVDDL 0 {vdd}
+VDVDD DVDD 0 {dvdd}
 VCMB VCMB 0 0.6
 
 * Hold qcore's bootstrapped gates (xq.xswp_g, xq.xswn_g) at VCM + AVDD through 1 MH, as qcore.sp asks. The
 * operating point alone leaves them near AVDD, where the switches conduct far less than while tracking.
-VBOOT GBOOT 0 {(0.6 + vdd)*live}
+VBOOT GBOOT 0 {0.6 + vdd}
 LBH1 GBOOT xrh.xq.xswp_g 1meg
 LBH2 GBOOT xrh.xq.xswn_g 1meg
 LBG1 GBOOT xrg.xq.xswp_g 1meg
@@ -86,7 +80,7 @@ LBG2 GBOOT xrg.xq.xswn_g 1meg
 
 * ---- A and K: the integrator cell and its copy, for the copy check only ----
 * Both get the same plain terminations (DAC legs and C_nc to VCM). The loop margins are judged on H and G.
-IBA AVDDL A_IBIAS {10u*live}
+IBA AVDDL A_IBIAS 10u
 XBA A_IBIAS A_IBOPA A_IBBUF AVDDL 0 bias
 VBBA A_IBBUF AVDDL 0
 * EINA mirrors VINA about 0.6 V: ac +1/2 on INP's source and -1/2 on INN's
@@ -106,7 +100,7 @@ ESAN A_QN VCMB A_VOP A_VON -0.5
 LSAP A_QP A_INN 100
 LSAN A_QN A_INP 100
 
-IBK AVDDL K_IBIAS {10u*live}
+IBK AVDDL K_IBIAS 10u
 XBK K_IBIAS K_IBOPA K_IBBUF AVDDL 0 bias
 VBBK K_IBBUF AVDDL 0
 VINK K_SIN 0 dc 0.6 ac 0
@@ -157,25 +151,6 @@ ESGN G_QN G_VCM G_VOP G_VON -0.5
 LSGP G_QP G_INN 100
 LSGN G_QN G_INP 100
 
-* ---- C: the op-amp alone in a DC-coupled inverting loop, Ri = 150k, Rf = 160k (beta = 0.484) ----
-* The feedback resistors are fed from ideal buffers of VCM -+ (VOP - VON)/2, so the inputs stay at VCM in common
-* mode, as Rin and Rdac hold them in the integrator, and the outputs carry no DC load. Fed from the outputs
-* themselves, a low output common mode would pull the inputs down and starve the tail, a latch that the
-* integrator cannot enter. Ri and Rf are noiseless.
-IBC AVDD C_IBIAS 10u
-XBC C_IBIAS C_IBOPA C_IBBUF AVDD 0 bias
-VBBC C_IBBUF AVDD 0
-VDIF C_D 0 dc 0 ac 0
-ECP C_DP VCMB C_D 0 0.5
-ECN C_DN VCMB C_D 0 -0.5
-RCIP C_DP C_SP 150k noisy=0
-RCIN C_DN C_SN 150k noisy=0
-EFP C_FP VCMB C_VOP C_VON 0.5
-EFN C_FN VCMB C_VOP C_VON -0.5
-RCFP C_FN C_SP 160k noisy=0
-RCFN C_FP C_SN 160k noisy=0
-XOPC C_SP C_SN C_VOP C_VON VCMB C_IBOPA AVDD 0 opamp
-
 * Give C_res B's plates in G an operating point: in the gap every switch around them is off. Without these the
 * operating point fails gmin and source stepping at tt and ends in a transient op, which leaves the gap
 * buffer's inputs 0.1 V off. A global rshunt does the same but makes the slow corner's gmin stepping 30 times
@@ -204,23 +179,17 @@ let legs[3] = abs(v(g_dacn) - v(g_vcm))
 let dac_leg_mv = 1000 * vecmax(legs)
 echo "dac_leg_mv = $&dac_leg_mv"
 
-* ---- closed loop of A and K (copy check), and C's gain at VDIF = 0 ----
+* ---- closed loop of A and K (copy check) ----
 alter vina acmag=0.5
 alter vink acmag=0.5
-alter vdif acmag=1
 ac dec 20 1 10e9
 let ha = (v(a_vop) - v(a_von)) / (v(a_sin) - v(a_sinn))
 let hk = (v(k_vop) - v(k_von)) / (v(k_sin) - v(k_sinn))
 let dh = abs(db(ha) - db(hk))
 meas ac copy_err_db max dh from=1e5 to=1e9
 echo "copy_err_db = $&copy_err_db"
-let aol = mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn)))
-meas ac a0 find aol at=1
-let gain_db = 20*log10(a0)
-echo "gain_db = $&gain_db"
 alter vina acmag=0
 alter vink acmag=0
-alter vdif acmag=0
 
 * ---- differential loop of H and G: voltage injection, then current injection ----
 alter vtph acmag=1
@@ -397,49 +366,5 @@ alter itph acmag=0
 alter itnh acmag=0
 alter itpg acmag=0
 alter itng acmag=0
-
-* ---- C alone from here on ----
-alterparam live=0
-reset
-
-* ---- swing of C: output per side where d(VOP - VON)/dVDIF is 1% below its value at VDIF = 0 ----
-* Sweep the positive side only, since C is symmetric.
-dc vdif 0 1.2 0.005
-let vo = (v(c_vop) - v(c_von))/2
-let g = deriv(v(c_vop) - v(c_von))
-meas dc g0 find g at=0
-let gn = g / g0
-meas dc swing_v find vo when gn=0.99 fall=last
-echo "swing_v = $&swing_v"
-
-* ---- open-loop gain of C at +-0.25 V per side of output ----
-* VDIF comes from the ideal closed-loop gain Rf/Ri, and the level it gives is read off the sweep above.
-let vd = 2 * 0.25 * 150/160
-set vdpos = "$&vd"
-let vd = -2 * 0.25 * 150/160
-set vdneg = "$&vd"
-meas dc level_v find vo at=$vdpos
-echo "level reached per side: $&level_v V"
-alter vdif acmag=1
-alter vdif dc = $vdpos
-ac lin 1 1 1
-let apos = db(mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn))))
-set apos = "$&apos"
-alter vdif dc = $vdneg
-ac lin 1 1 1
-let aneg = db(mag((v(c_vop) - v(c_von)) / (v(c_sp) - v(c_sn))))
-alter vdif acmag=0
-echo "open-loop gain at +0.25 V per side: $apos dB, at -0.25 V: $&aneg dB"
-let a025_db = aneg
-if $apos < aneg
-  let a025_db = $apos
-end
-echo "a025_db = $&a025_db"
-
-* ---- input-referred noise at 1 MHz (C at VDIF = 0): VDIF's input noise times Rf/(Ri + Rf) ----
-alter vdif dc = 0
-noise v(c_vop, c_von) vdif lin 1 1e6 1e6
-let vn_nv = inoise_spectrum * 160/310 * 1e9
-echo "vn_nv = $&vn_nv"
 .endc
 .end

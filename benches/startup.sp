@@ -21,7 +21,9 @@ RCLK clk_s CLK 50
 VNCOFF ncoff_s 0 0
 RNCOFF ncoff_s NC_OFF 1k
 XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
-.options reltol=1e-3 klu
+* trtol 20 (7 by default): 25% fewer Newton iterations at tt, with the same settling, both output common modes
+* within 0.12 mV, and one of the last 64 codes different.
+.options reltol=1e-3 klu trtol=20
 * 2 us: the 1 us ramp and 1 us (64 cycles) after it. The row allows 2 us of settling after the ramp, so a core that
 * settles later than about 0.75 us (the last 16 cycles must be clean) fails here first; the run is a third shorter
 * than 3 us, which CI's time needs.

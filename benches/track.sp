@@ -45,7 +45,8 @@ RLN LEGN VCM 32k
 * Start V_int at -2.5 steps; hold the buffer's nodes at VCM for the operating point.
 .ic v(VOP)=0.475 v(VON)=0.725 v(xint.sp)=0.6 v(xint.sn)=0.6 v(BIP)=0.6 v(BIN)=0.6 v(BOP)=0.6 v(BON)=0.6
 .nodeset v(QH)=0 v(QL)=0 v(xint.sp)=0.6 v(xint.sn)=0.6 v(xq.tp)=0.475 v(xq.tn)=0.725
-.option rshunt=1e11 klu
+* trtol 20 (7 by default): 29% fewer Newton iterations at tt, where track_err_pct read 0.571 against 0.567 at trtol 7.
+.option rshunt=1e11 klu trtol=20
 .tran 100p 0.252u
 
 .control

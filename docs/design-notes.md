@@ -451,3 +451,23 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     and at fast the transient's operating point stepped gmin 14 times and took 35 minutes, with both margins
     met. A transient operating point in 1 ns steps (`optran`, as in the comparator bench) still stopped with a
     timestep too small at slow (single run), so it was not kept; open (pending sawnec:spec:buffer_pm_*).
+98. **The CI of commit 64523ba passed its 120 minutes and did not land**, where four clean-clone runs of the same
+    benches had taken 50 to 97 minutes here. The work is about 650 core-minutes, and each whole-core run spends
+    its time in the transistor models: the core holds 1,110 PSP devices, and a profile (perf, 3 cycles) puts about
+    70% of the run in psp103.osdi and the libm calls it makes. Fixes, each checked on runs at tt in scratch
+    folders against the unchanged deck:
+    - trtol 20 (7 by default) in the modulator, start-up, ncgain and track decks: 25 to 29% fewer Newton
+      iterations. Over 24 cycles of the modulator deck the codes stay the same and V_int stays within 1.8 mV of a
+      run at reltol 1e-4 (0.8 mV at trtol 7; reltol 2e-3 gave 3.8 mV). The full 256 cycles gave the same mean code
+      at tt and slow and nc_loop_c 0.965 at tt; ncgain read -4.38% and a lag of 3.29% against -4.41% and 3.25%;
+      track 0.571% against 0.567%. Note 52 had rejected trtol 20 because V_int moved by up to 150 mV over 96 cycles.
+      That comparison ran past the cycle where the codes part, and any change does that there, even a 250 ps step
+      cap. phases keeps trtol 7, because its gaps moved by up to 8 ps.
+    - The op-amp alone (gain, swing, a025_db and noise) moves from opamp_loop into a bench of its own,
+      opamp_swing. In opamp_loop each of its analyses had solved the whole deck's operating point again, with the
+      three copies unpowered: 135 of about 400 seconds. The opamp_swing row at 1.08 V had also run the whole
+      opamp_loop deck a second time at every corner. opamp_loop at tt now takes 2 minutes, with the same margins,
+      and opamp_swing takes seconds (a025_db 67.5 at tt, as before).
+    - Tried and not kept: a transient operating point without gmin stepping in buffer_loop. It failed on VREFP
+      at tt, or with source stepping left in, its operating point with the +-0.125 V offset took 13 minutes.
+      abstol 1e-10 or 1e-9 and itl4 40 changed nothing. 10 pF on the references with a 0.5 ns step cap saved 7%.
