@@ -34,18 +34,19 @@ each design failure with its cause and fix.
 
 Every bench of `signoff/sawnec.toml` holds qcore, simulated **extracted** from its hand-drawn layout (wire
 capacitance from Magic); the other blocks are **schematic** netlists with estimated wire loads. The figures below
-("CI") come from the clean-clone run of `.ci/run` on 2026-12-21 for commit 9b8bb44, with an empty HOME, which
-took 68.6 minutes on 8 cores. Three more clean-clone runs gave the same figures: commit 61e9321 in 50.2 minutes,
-732aa6a in 96.5 and 2e20086 in 91.3 (the budget is 60; pending ci_time). Every row not met, and every
+("CI") come from the clean-clone run of `.ci/run` on 2026-12-22 for commit 0bd1955, with an empty HOME, which
+took 79.2 minutes on 8 cores (the budget is 60; pending ci_time). That commit set trtol 20 in the modulator,
+start-up, ncgain and track decks (`docs/design-notes.md`, item 98), so their figures differ a little from the
+runs before it. Every row not met, and every
 part not built, stands in `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Source | Status |
 |---|---|---|---|---|
 | Whole modulator at typical, \|mean - input\| over the last 224 codes | at most 3 %FS | 0.000 | CI | met |
-| The same at every corner | at most 3 %FS | 0.446 slow, cold and fast, 0.000 tt | CI | met |
-| Power at typical | at most 3.2 mW | 2.601 | CI | met |
-| Noise-coupling gain (nc_gain) | within +-5 % | -12.05 slow, -4.41 tt, -1.27 fast; ncgain gives no figure at cold | CI | missed at slow and cold |
-| Late share of each injection (nc_lag) | at most 2 % | 12.6 cold, 3.25 tt, 1.48 fast, 0.29 slow | CI | missed at cold and tt |
+| The same at every corner | at most 3 %FS | 0.446 fast, 0.000 tt, slow and cold | CI | met |
+| Power at typical | at most 3.2 mW | 2.603 | CI | met |
+| Noise-coupling gain (nc_gain) | within +-5 % | -11.94 slow, -4.38 tt, -1.24 fast; ncgain gives no figure at cold | CI | missed at slow and cold |
+| Late share of each injection (nc_lag) | at most 2 % | 13.2 cold, 3.29 tt, 1.49 fast, 0.51 slow | CI | missed at cold and tt |
 | Noise coupling in the loop (nc_loop, tt) | 0.9 to 1.1 | 0.965 (c0 of the two-part fit) | CI | met |
 | Comparator decision time, whole core, cold | at most 2 ns | 1.879 | CI | met |
 | Op-amp phase margin, differential | at least 55 deg | 65.4 cold, 68.0 fast, 72.2 tt, 74.9 slow | CI | met |
@@ -53,10 +54,10 @@ part not built, stands in `signoff/pending`.
 | Op-amp gain at +-0.25 V per side (opamp_swing, 1.08 V) | at least 50 dB | 64.9 slow, 67.5 tt, 68.6 fast, 70.4 cold | CI | met |
 | SC buffer phase margin, differential | at least 55 deg | 63.7 cold, 81.4 fast, 81.6 tt; no figure at slow | CI | fails at slow, where buffer_loop's operating point fails |
 | SC buffer phase margin, common mode | at least 45 deg | 86.0 tt, 86.4 fast, 86.9 cold; no figure at slow | CI | fails at slow, where buffer_loop's operating point fails |
-| Start-up settling after a 1 us ramp (2 us run) | at most 2 us | 0.251 fast, 0.142 cold, 0 tt, 0 slow | CI | met |
-| Start-up mean code over the last 64 cycles | at most 5 %FS | 4.69 cold, 3.13 tt, 1.56 slow, 1.56 fast | CI | met; at cold one more code in 64 would miss it |
+| Start-up settling after a 1 us ramp (2 us run) | at most 2 us | 0.376 fast, 0.126 cold, 0 tt, 0 slow | CI | met |
+| Start-up mean code over the last 64 cycles | at most 5 %FS | 4.69 cold, 1.56 tt, slow and fast | CI | met; at cold one more code in 64 would miss it |
 | AVDD-to-input rejection at 1 MHz, worst of 10 seeds | at least 40 dB | 63.4 slow, 64.7 cold, 66.2 tt, 68.9 fast | CI | met |
-| Top plates tracking a 4-step jump | at most 1 % | 0.567 tt, 0.184 cold, 0.073 slow, 0.015 fast | CI | met |
+| Top plates tracking a 4-step jump | at most 1 % | 0.571 tt, 0.182 cold, 0.074 slow, 0.015 fast | CI | met |
 | Phase generator's least gap at the switches' gates | at least 0.2 ns | 0.228 fast, 0.255 cold, 0.305 tt, 0.397 slow | CI | met |
 | DAC transition charge, isolated +-1 against a run (dac_isi) | at most 0.1 % | 0.036 cold and slow, 0.031 fast, 0.024 tt | CI | met |
 | Input-referred noise in 1 MHz (.noise estimate, stretch) | at most 30 uVrms | 66.8 slow, 56.1 tt, 55.0 cold, 49.3 fast | CI | stretch, missed |
@@ -72,8 +73,8 @@ the same run):
 
 The redrawn qcore brings the supply rejection, the decision time and the tracking back on the extracted layout,
 and the couplings that had broken the noise coupling are gone (the buffer's code term fell from -0.64 to under 0.04
-step). What remains open in the loop is the SC buffer's own delivery: its gain against the held residue reads 0.925
-at slow, the lag 12.6% at cold, and the ncgain ramp spans too little residue to separate the on-time and late
+step). What remains open in the loop is the SC buffer's own delivery: its gain against the held residue reads 0.924
+at slow, the lag 13.2% at cold, and the ncgain ramp spans too little residue to separate the on-time and late
 parts there (`docs/attempts/nc_gain-1.md`). buffer_loop's operating point fails at slow. The crossings
 (`docs/crossings.md`) and the 30-seed runs (`docs/mismatch.md`) are still the records of commit bdf1fa0.
 
@@ -84,9 +85,9 @@ and **signoff**, the project's sign-off command, which runs the benches at every
 figure to the specification. Its last line is the verdict: **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`, which lists what is not met or not built yet.
 
-    make demo                          # the whole modulator on transistors at typical (about 90 minutes)
+    make demo                          # the whole modulator on transistors at typical (about an hour)
     make check                         # all of CI: the tests, qcore's layout, signoff run on each
-                                       # configuration, signoff/pending (50 to 97 minutes on 8 cores)
+                                       # configuration, signoff/pending (about 80 minutes on 8 cores)
     make test                          # the measurement scripts' and the coupling table's tests (seconds)
     make sim BENCH=ncgain CORNER=cold  # one bench at one corner (2 to 90 minutes)
     make layout                        # qcore's GDS in build/layout and docs/qcore-layout.png (10 seconds)

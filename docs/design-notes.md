@@ -471,3 +471,6 @@ wider spacing, and each P/N or left/right pair is drawn to the same span.
     - Tried and not kept: a transient operating point without gmin stepping in buffer_loop. It failed on VREFP
       at tt, or with source stepping left in, its operating point with the +-0.125 V offset took 13 minutes.
       abstol 1e-10 or 1e-9 and itl4 40 changed nothing. 10 pF on the references with a 0.5 ns step cap saved 7%.
+    The clean-clone run of commit 0bd1955 took 79.2 minutes, about 530 core-minutes (91.3 minutes and about 650
+    core-minutes before, for commit 2e20086), with each modulator run at 50 to 61 minutes. Those four runs set a
+    floor near 50 minutes, so the 60-minute budget is still missed (pending ci_time).
