@@ -47,7 +47,7 @@ XDUT INP INN VREFP VREFN VCM IBIAS CLK NC_OFF DP DN AVDD DVDD 0 sawnec_core
 * 96 cycles at tt and 24 at cold. trtol 20 (7 by default) lets the truncation-error control take longer steps
 * between edges: 29% fewer Newton iterations over 24 cycles at tt, with the same codes and V_int within 1.8 mV of a
 * run at reltol 1e-4 (trtol 7: 0.8 mV), and over the full 256 cycles the same mean code, nc_loop_c 0.965 and power
-* within 0.1%. A looser reltol (2e-3: 3.8 mV) or chgtol, or trap integration, moves V_int by more than 2 mV.
+* within 0.1%. reltol 2e-3 moved V_int by 3.8 mV over the same 24 cycles; chgtol and trap were not rerun so.
 .options reltol=1e-3 klu vntol=1e-4 trtol=20
 .tran 100p 4.001u
 
